@@ -1,0 +1,239 @@
+import argparse
+import math
+import os
+import statistics
+import sys
+
+import klayout.db as db
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44),
+    "poly": (66, 20), "licon": (66, 44), "li1": (67, 20), "mcon": (67, 44),
+    "met1": (68, 20), "via": (68, 44), "met2": (69, 20), "via2": (69, 44),
+    "met3": (70, 20), "nsdm": (93, 44), "psdm": (94, 20),
+}
+STACK = ["poly", "licon", "li1", "mcon", "met1", "via", "met2", "via2", "met3"]
+LABELED = ["poly", "li1", "met1", "met2", "met3"]
+LABEL_DATATYPES = (5, 16)
+CENTROID_LIMIT_NM = 10.0
+DUMMY_REACH_PITCHES = 2.0
+GDS_HEADER = b"\x00\x06\x00\x02"
+
+
+class CheckError(Exception):
+    pass
+
+
+class Finger:
+    def __init__(self, polygon, nets):
+        self.polygon = polygon
+        self.nets = nets
+        self.area = polygon.area()
+        self.x, self.y = centroid(polygon)
+        box = polygon.bbox()
+        self.width, self.height = box.width(), box.height()
+
+
+def centroid(polygon):
+    points = list(polygon.each_point_hull())
+    area = sx = sy = 0.0
+    for p, q in zip(points, points[1:] + points[:1]):
+        cross = p.x * q.y - q.x * p.y
+        area += cross
+        sx += (p.x + q.x) * cross
+        sy += (p.y + q.y) * cross
+    return sx / (3 * area), sy / (3 * area)
+
+
+def load(path, cell_name):
+    if not os.path.isfile(path):
+        raise CheckError(f"{path}: no such file")
+    with open(path, "rb") as stream:
+        if stream.read(4) != GDS_HEADER:
+            raise CheckError(f"{path}: not a GDS file")
+    layout = db.Layout()
+    try:
+        layout.read(path)
+    except RuntimeError as error:
+        raise CheckError(f"{path}: unreadable GDS: {error}")
+    cell = layout.cell(cell_name)
+    if cell is None:
+        raise CheckError(f"{path}: no cell {cell_name}")
+
+    # flatten so that every label names the top-level net it sits on
+    cell.flatten(True)
+    return layout, cell
+
+
+def extract_fingers(layout, cell):
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+    layers = {name: l2n.make_layer(layout.layer(*LAYERS[name]), name)
+              for name in STACK + ["diff", "tap"]}
+    source_drain = layers["diff"] - layers["poly"]
+    l2n.register(source_drain, "source_drain")
+
+    for name in STACK:
+        l2n.connect(layers[name])
+    for lower, upper in zip(STACK, STACK[1:]):
+        l2n.connect(layers[lower], layers[upper])
+    for region in (source_drain, layers["tap"]):
+        l2n.connect(region)
+        l2n.connect(region, layers["licon"])
+    for name in LABELED:
+        for datatype in LABEL_DATATYPES:
+            index = layout.layer(LAYERS[name][0], datatype)
+            l2n.connect(layers[name], l2n.make_text_layer(index, f"{name}_{datatype}"))
+    l2n.extract_netlist()
+
+    gates = (shapes(layout, cell, "poly") & shapes(layout, cell, "diff")).merged()
+    fingers = []
+    for gate in gates.each():
+        inner = gate.decompose_trapezoids()[0].bbox().center()
+        net = l2n.probe_net(layers["poly"], inner)
+        names = set(net.name.split(",")) if net is not None and net.name else set()
+        fingers.append(Finger(gate, names))
+    return fingers
+
+
+def shapes(layout, cell, name):
+    return db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[name])))
+
+
+def split_rows(fingers):
+    tolerance = min(f.height for f in fingers) / 2
+    rows = []
+    for finger in sorted(fingers, key=lambda f: -f.y):
+        if rows and rows[-1][0].y - finger.y <= tolerance:
+            rows[-1].append(finger)
+        else:
+            rows.append([finger])
+    return rows, tolerance
+
+
+def check_dummies(group_fingers, others):
+    rows, tolerance = split_rows(group_fingers)
+    steps = []
+    for row in rows:
+        xs = sorted(f.x for f in row)
+        steps += [b - a for a, b in zip(xs, xs[1:])]
+    pitch = statistics.median(steps) if steps else 2 * max(f.width for f in group_fingers)
+    reach = DUMMY_REACH_PITCHES * pitch
+
+    dummies, missing = [], []
+    for number, row in enumerate(rows, 1):
+        row_y = statistics.mean(f.y for f in row)
+        near = [f for f in others if abs(f.y - row_y) <= tolerance]
+        left = min(f.x for f in row)
+        right = max(f.x for f in row)
+        ends = {
+            "left": (left, [f for f in near if left - reach <= f.x < left]),
+            "right": (right, [f for f in near if right < f.x <= right + reach]),
+        }
+        for side, (edge, candidates) in ends.items():
+            if candidates:
+                dummies.append(min(candidates, key=lambda f: abs(f.x - edge)))
+            else:
+                missing.append(f"row {number} {side} end has no dummy")
+    return dummies, missing
+
+
+def check_ring(layout, cell, group_fingers, members):
+    nwell = shapes(layout, cell, "nwell")
+    tap = shapes(layout, cell, "tap")
+    rings = {"n-tap": tap & shapes(layout, cell, "nsdm"), "p-tap": tap & shapes(layout, cell, "psdm")}
+    gates = db.Region([f.polygon for f in group_fingers])
+    if (gates - nwell).is_empty():
+        well, need, other = "n-well", "n-tap", "p-tap"
+    elif (gates & nwell).is_empty():
+        well, need, other = "p-substrate", "p-tap", "n-tap"
+    else:
+        return "group fingers sit partly in n-well, no guard ring type fits"
+
+    enclosed = db.Region([f.polygon for f in members])
+    if encloses(rings[need], enclosed):
+        return None
+    if encloses(rings[other], enclosed):
+        return f"guard ring around the group is {other}, {well} needs {need}"
+    return f"no closed {need} guard ring around the group"
+
+
+def encloses(ring, enclosed):
+    for polygon in ring.merged().each():
+        for h in range(polygon.holes()):
+            hole = db.Region(db.Polygon(list(polygon.each_point_hole(h))))
+            if (enclosed - hole).is_empty():
+                return True
+    return False
+
+
+def weighted_centre(fingers):
+    area = sum(f.area for f in fingers)
+    return (sum(f.x * f.area for f in fingers) / area,
+            sum(f.y * f.area for f in fingers) / area)
+
+
+def check_group(layout, cell, fingers, group):
+    names = group.split(",")
+    if len(names) != 2 or not all(names):
+        raise CheckError(f"group {group}: give two gate nets as A,B")
+    net_a, net_b = names
+    side_a = [f for f in fingers if net_a in f.nets]
+    side_b = [f for f in fingers if net_b in f.nets]
+    for net, side in ((net_a, side_a), (net_b, side_b)):
+        if not side:
+            raise CheckError(f"group {group}: no finger on net {net}")
+    shorted = sum(1 for f in side_a if net_b in f.nets)
+    if shorted:
+        raise CheckError(f"group {group}: nets {net_a} and {net_b} are shorted "
+                         f"on {shorted} of {len(fingers)} fingers")
+    group_fingers = side_a + side_b
+    others = [f for f in fingers if f not in group_fingers]
+
+    dummies, missing = check_dummies(group_fingers, others)
+    ring_error = check_ring(layout, cell, group_fingers, group_fingers + dummies)
+
+    (xa, ya), (xb, yb) = weighted_centre(side_a), weighted_centre(side_b)
+    distance_nm = math.hypot(xa - xb, ya - yb) * layout.dbu * 1000
+    centroid_error = None
+
+    # a margin for float rounding, so that exactly 10 nm passes
+    if distance_nm > CENTROID_LIMIT_NM + 1e-6:
+        centroid_error = (f"A and B centroids {distance_nm:.1f} nm apart, "
+                          f"limit {CENTROID_LIMIT_NM:.0f} nm")
+
+    return [
+        ("guard ring", ring_error, "pass"),
+        ("dummy", "; ".join(missing) or None, "pass"),
+        ("centroid", centroid_error, f"pass ({distance_nm:.1f} nm)"),
+    ]
+
+
+def main():
+    parser = argparse.ArgumentParser(
+        usage="layout_rules.py GDS --cell CELL --group NET_A,NET_B [--group ...]")
+    parser.add_argument("gds")
+    parser.add_argument("--cell", required=True)
+    parser.add_argument("--group", action="append", required=True)
+    args = parser.parse_args()
+
+    try:
+        layout, cell = load(args.gds, args.cell)
+        fingers = extract_fingers(layout, cell)
+        lines = []
+        for group in args.group:
+            for rule, error, passed in check_group(layout, cell, fingers, group):
+                verdict = f"FAIL {error}" if error else passed
+                lines.append((f"{args.cell} {group} {rule}: {verdict}", error))
+    except CheckError as error:
+        print(f"layout rules: cannot run: {error}", file=sys.stderr)
+        return 2
+
+    for line, _ in lines:
+        print(line)
+    failures = sum(1 for _, error in lines if error)
+    print(f"layout rules: FAIL ({failures})" if failures else "layout rules: pass")
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,104 @@
+Design review
+=============
+
+The plan of the amplifier and the level shifter was reviewed before design work by working concrete cases through it at
+the worst corner. Each finding below holds the failing case, the change made to the plan and the test or run that
+covers it. A finding whose test belongs to a part that is not built yet names that part and stays open there, with a row
+on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 36 32 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - high
+     - The common-mode loop is closed inside the cell. Tian probes in the external feedback wires, driven in phase,
+       break only the input common-mode path, whose gain stays far below 1, so cm_pm_deg finds no crossing at any of
+       the 42 runs, whether the loop is stable or C is missing.
+     - The loop is broken at cm_sense inside the cell. The loop bench is a command bench that moves the cm_sense
+       terminals of Rs1 and Rs2 onto a new node in a copy of the netlist and places the probe there.
+     - Open: the loop bench at every corner and combination, with its tests of the DC point (1 mV with the probe at
+       rest) and of a two-pole loop of known margin (1 deg).
+   * - R2
+     - high
+     - The quiescent-current loop's break at the sink gates is a single net in the flat extracted netlist, so no series
+       probe can be inserted there, and a probe drawn into the cell is an ideal element that fails LVS.
+     - The filter resistor Rq (res_high_po, iq_ctrl to sink_gate) is the break point. The loop bench finds it by its
+       nets and model and moves its sink_gate terminal onto the probe.
+     - Open: the loop bench and its tests, including one with Rq missing that must fail.
+   * - R3
+     - high
+     - The CMFB pair's gates sit at 0.9 V. An NMOS pair has no tail headroom at ss and -40 C, and a PMOS pair that feeds
+       the Md diode nodes directly has its drain above its source at tt and at ff, -40 C, 3.6 V, so the loop opens.
+     - The CMFB pair is PMOS and folded through an NMOS mirror that sinks a common-mode current from Md1 and Md2. The
+       mirror pole enters the predicted CM phase margin.
+     - Open: the engine's headroom test at every table corner, op.vocm_err_mv and loop.cm_pm_deg at 42 combinations.
+   * - R4
+     - high
+     - A Cc halved in the engine before gm1 is derived halves gm1 too, so the margin moves by about 2 deg and
+       phase_margin still passes. A build that remakes only the layout leaves the schematic with the full Cc and fails
+       LVS instead.
+     - Size faults patch the final value in the engine's writer, and their build remakes the schematics and the layout.
+     - Open: the cc_halved fault, against phase_margin.
+   * - R5
+     - medium
+     - The quiescent-current loop restores the Ms current, so a halved Mn can only lower the supply current, and a fault
+       held against supply_current (a maximum) can never be caught.
+     - One fault with Mn halved alone and Ms kept, held against sfdr. If the seven fft corners miss it, it is listed as a
+       miss and nothing is resized.
+     - Open: the output_nmos_halved fault, against sfdr.
+   * - R6
+     - medium
+     - Sized for a margin of 1.5 at its cold corner, the level shifter has a ratio of about 1.8 to 2.1 at 1.62 V, 3.6 V,
+       ss, 125 C, so at half width it is near 1 and may still switch slowly. With no layout, switches fails on the clean
+       copy and a fault against it catches nothing.
+     - switches uses a fixed 20 ns window with its crossing measures in may_fail, and the fault is held against
+       switches/schematic until the layout exists. The engine prints the ratio at that case.
+     - Open: the pulldown_halved fault and the engine's contention test.
+   * - R7
+     - high
+     - Counted at the first times per run, CI needs 63 to 78 minutes on two cores.
+     - The budget is CPU time per run times the runs that sign-off counts, over two cores, about 84 CPU minutes. Runs
+       are made cheaper, and no corner, combination, sample or fault is dropped.
+     - .ci/run prints the time of every step.
+   * - R8
+     - medium
+     - Tables that stop at VSB = 0.8 V refuse every lookup of the PMOS input pair with its well on vdd at 3.6 V, where
+       VSB is near 1.0 V at ss, -40 C.
+     - VSB runs from 0 to 2.0 V in 0.4 V steps.
+     - Open: the tables test of the input pair's point at ss and ff, 3.6 V.
+   * - R9
+     - medium
+     - A Pelgrom fit from 30 samples a size, held against a third size within 25 %, fails a correct fit about one run in
+       five.
+     - 200 samples a size, as instances in one deck.
+     - Open: the tables test of the Pelgrom fit.
+   * - R10
+     - medium
+     - Views that make writes in place are compared with themselves, so a stale committed schematic passes once make
+       has overwritten it.
+     - make writes only under build/, make update-views copies views onto their committed paths outside CI, and the
+       rebuilt check compares the committed view with the built one.
+     - Open: the rebuilt entries and a test that a stale view fails, with the generated schematics.
+   * - S1
+     - high
+     - Phase margin is read at the first unity crossing. With N = 4 the CMFB pair's gain rises five times between its
+       zero at gm1/C and its pole at (gmN + gm1)/C, so a common-mode loop gain that levels off below 1 can rise above 1
+       again and cross a second time at tens of MHz with a small margin, while the bench prints the margin of the first
+       crossing.
+     - The loop bench finds every unity crossing of each loop from 1 kHz to 1 GHz, well above the mirror poles, and
+       prints the smallest margin among them. A loop with no crossing still fails its figure.
+     - Open: the loop bench, with a test loop of three crossings.
+   * - P1
+     - medium
+     - The plan's input pair area of 20 um2 per device was meant to give 2 mV offset sigma. The kit's mismatch gives a
+       threshold sigma of 1.37 mV per device at 80 um2 (200 samples, make first-cut), about 12 mV um, so 20 um2 gives
+       a pair offset sigma near 3.9 mV.
+     - The first cut of the pair is 80 um2 per device (16 fingers of 5 um by 1 um), for a pair threshold sigma of
+       1.93 mV. The engine sizes the area from the Pelgrom fit.
+     - make first-cut; open: the Pelgrom fit and the offset bench.
