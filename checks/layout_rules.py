@@ -201,11 +201,8 @@ def check_group(layout, cell, fingers, group):
         centroid_error = (f"A and B centroids {distance_nm:.1f} nm apart, "
                           f"limit {CENTROID_LIMIT_NM:.0f} nm")
 
-    return [
-        ("guard ring", ring_error, "pass"),
-        ("dummy", "; ".join(missing) or None, "pass"),
-        ("centroid", centroid_error, f"pass ({distance_nm:.1f} nm)"),
-    ]
+    rules = [("guard ring", ring_error), ("dummy", "; ".join(missing) or None), ("centroid", centroid_error)]
+    return rules, distance_nm
 
 
 def main():
@@ -214,23 +211,30 @@ def main():
     parser.add_argument("gds")
     parser.add_argument("--cell", required=True)
     parser.add_argument("--group", action="append", required=True)
+    parser.add_argument("--verbose", action="store_true", help="print every rule, not only failures")
     args = parser.parse_args()
 
+    # a rule's name is printed only with its failure, so that a fault's word never shows on a clean layout
     try:
         layout, cell = load(args.gds, args.cell)
         fingers = extract_fingers(layout, cell)
-        lines = []
+        lines, failures = [], 0
         for group in args.group:
-            for rule, error, passed in check_group(layout, cell, fingers, group):
-                verdict = f"FAIL {error}" if error else passed
-                lines.append((f"{args.cell} {group} {rule}: {verdict}", error))
+            rules, distance_nm = check_group(layout, cell, fingers, group)
+            for rule, error in rules:
+                if error:
+                    failures += 1
+                    lines.append(f"{args.cell} {group} {rule}: FAIL {error}")
+                elif args.verbose:
+                    lines.append(f"{args.cell} {group} {rule}: pass")
+            if not any(error for _, error in rules):
+                lines.append(f"{args.cell} {group}: pass, centroids {distance_nm:.1f} nm apart")
     except CheckError as error:
         print(f"layout rules: cannot run: {error}", file=sys.stderr)
         return 2
 
-    for line, _ in lines:
+    for line in lines:
         print(line)
-    failures = sum(1 for _, error in lines if error)
     print(f"layout rules: FAIL ({failures})" if failures else "layout rules: pass")
     return 1 if failures else 0
 

@@ -42,46 +42,65 @@ proc case {name args} {
 # passing groups
 tcltest::test pmos-pass {pmos group with every rule met} -body {
     case pmos_pass
-} -match glob -result {0 *guard ring: pass*dummy: pass*centroid: pass (0.0 nm)*layout rules: pass}
+} -match glob -result {0 input_pair gate_a,gate_b: pass, centroids 0.0 nm apart
+layout rules: pass}
 
 tcltest::test nmos-pass {nmos group with p-tap ring} -body {
     case nmos_pass
-} -match glob -result {0 *guard ring: pass*dummy: pass*centroid: pass (0.0 nm)*layout rules: pass}
+} -match glob -result {0 input_pair gate_a,gate_b: pass, centroids 0.0 nm apart
+layout rules: pass}
 
 tcltest::test centroid-5 {5 nm apart, inside the limit} -body {
     case centroid_5
-} -match glob -result {0 *centroid: pass (5.0 nm)*layout rules: pass}
+} -match glob -result {0 input_pair gate_a,gate_b: pass, centroids 5.0 nm apart
+layout rules: pass}
+
+tcltest::test pass-verbose {every rule printed on request} -body {
+    case pmos_pass --verbose
+} -match glob -result {0 *guard ring: pass*dummy: pass*centroid: pass*layout rules: pass}
+
+tcltest::test pass-quiet {no rule name on a clean layout} -body {
+    set output [case pmos_pass]
+    list [string match *guard* $output] [string match *dummy* $output]
+} -result {0 0}
 
 # guard ring
 tcltest::test ring-gap {ring with a gap} -body {
     case ring_gap
-} -match glob -result {1 *guard ring: FAIL no closed n-tap guard ring*dummy: pass*centroid: pass*layout rules: FAIL (1)}
+} -match glob -result {1 input_pair gate_a,gate_b guard ring: FAIL no closed n-tap guard ring*
+layout rules: FAIL (1)}
 
 tcltest::test ring-type {p-tap ring around pmos} -body {
     case ring_wrong_type
-} -match glob -result {1 *guard ring: FAIL guard ring around the group is p-tap*dummy: pass*layout rules: FAIL (1)}
+} -match glob -result {1 input_pair gate_a,gate_b guard ring: FAIL guard ring around the group is p-tap*
+layout rules: FAIL (1)}
 
 # dummies
 tcltest::test dummy-row1-left {row 1 without its left dummy} -body {
     case row1_left_dummy
-} -match glob -result {1 *guard ring: pass*dummy: FAIL row 1 left end has no dummy*centroid: pass*layout rules: FAIL (1)}
+} -match glob -result {1 input_pair gate_a,gate_b dummy: FAIL row 1 left end has no dummy
+layout rules: FAIL (1)}
 
 tcltest::test dummy-row2-right {row 2 without its right dummy} -body {
     case row2_right_dummy
-} -match glob -result {1 *guard ring: pass*dummy: FAIL row 2 right end has no dummy*centroid: pass*layout rules: FAIL (1)}
+} -match glob -result {1 input_pair gate_a,gate_b dummy: FAIL row 2 right end has no dummy
+layout rules: FAIL (1)}
 
 tcltest::test dummy-far {row 1 right dummy 2.5 pitches out} -body {
     case dummy_far
-} -match glob -result {1 *dummy: FAIL row 1 right end has no dummy*layout rules: FAIL (1)}
+} -match glob -result {1 input_pair gate_a,gate_b dummy: FAIL row 1 right end has no dummy
+layout rules: FAIL (1)}
 
 # centroid
 tcltest::test centroid-x15 {A 15 nm off in +x} -body {
     case centroid_x15
-} -match glob -result {1 *guard ring: pass*dummy: pass*centroid: FAIL * 15.0 nm apart*layout rules: FAIL (1)}
+} -match glob -result {1 input_pair gate_a,gate_b centroid: FAIL * 15.0 nm apart, limit 10 nm
+layout rules: FAIL (1)}
 
 tcltest::test centroid-y15 {A 15 nm off in -y} -body {
     case centroid_y15
-} -match glob -result {1 *guard ring: pass*dummy: pass*centroid: FAIL * 15.0 nm apart*layout rules: FAIL (1)}
+} -match glob -result {1 input_pair gate_a,gate_b centroid: FAIL * 15.0 nm apart, limit 10 nm
+layout rules: FAIL (1)}
 
 # inputs that stop the check
 tcltest::test nets-absent {group whose nets are absent} -body {
