@@ -1,9 +1,8 @@
 Design review
 =============
 
-The plan of the amplifier and the level shifter was reviewed before design work by working concrete cases through it at
-the worst corner. Each finding below holds the failing case, the change made to the plan and the test or run that
-covers it. A finding whose test belongs to a part that is not built yet names that part and stays open there, with a row
+The table holds the faults found in the plan of the amplifier and the level shifter before design work, each shown by a
+concrete case at its worst corner, with the change made to the plan and the test or run that covers it. A finding whose test belongs to a part that is not built yet names that part and stays open there, with a row
 on the pending list.
 
 .. list-table::

@@ -58,7 +58,8 @@ shorted dummies and the kit's DRC asks for no guard ring, so these rules are che
 | dummy | each row has a dummy finger beyond its outermost finger at both ends |
 | centroid | the gate-area centroids of the A and B fingers lie within 10 nm of each other |
 
-The tests in tests/layout_rules.test draw a passing case and a case just past each rule with
+The check prints a rule only when it fails (every rule with --verbose), so the word of a planted fault never shows
+on a clean layout. The tests in tests/layout_rules.test draw a passing case and a case just past each rule with
 tests/cases/make_layout_cases.py, and hold a missing and a garbled file, which must fail.
 
 ## Planted faults
