@@ -2,8 +2,8 @@ Design review
 =============
 
 The table holds the faults found in the plan of the amplifier and the level shifter before design work, each shown by a
-concrete case at its worst corner, with the change made to the plan and the test or run that covers it. A finding whose test belongs to a part that is not built yet names that part and stays open there, with a row
-on the pending list.
+concrete case at its worst corner, with the change made to the plan and the test or run that covers it. A finding whose
+test belongs to a part that is not built yet names that part and stays open there, with a row on the pending list.
 
 .. list-table::
    :header-rows: 1

@@ -118,7 +118,7 @@ The origin of the cell is the common centroid of both devices. Drains and source
 and the gates run in the channel between the rows (gate_a on two tracks, gate_b on one). Metal1 joins at both ends tie
 the rows together. Each dummy has its gate, drain and source on a sheet of li tied to the ring, so LVS drops it. A
 closed HV n-tap ring with li and metal1 on top surrounds the group, and one n-well covers it 0.4 um beyond the ring.
-The cell is 42.68 um by 15.85 um. Every port is labelled on metal2 (well on metal1) at x = 0.
+The cell is 42.68 um by 15.85 um, as make layout prints it. Every port is labelled on metal2 (well on metal1) at x = 0.
 
 The netlist that signoff extracts in its pex check shows one asymmetry: gate_a couples 1.96 fF to drain_b, and gate_b only
 0.69 fF to drain_a, because gate_a has two tracks and the end joins. It is on the pending list until the gate routing is
