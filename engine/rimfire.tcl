@@ -1,6 +1,6 @@
 set engine [file dirname [file normalize [info script]]]
 set root [file dirname $engine]
-foreach library {gmid passives mna reduce amplifier writer compare} {
+foreach library {gmid passives mna reduce amplifier operate loops distortion predict sizing writer compare} {
     source [file join $engine $library.tcl]
 }
 

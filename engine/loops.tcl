@@ -1,0 +1,161 @@
+# passive values at one corner
+proc amplifier::passive_values {sizes process temp} {
+    set res [passive_state $process $temp res]
+    set cap [passive_state $process $temp cap]
+    set values [dict create]
+    dict for {name passive} [dict get $sizes passives] {
+        set w [dict get $passive w]
+        set l [dict get $passive l]
+        if {[dict get $passive model] eq "res_high_po"} {
+            dict set values $name [passives::resistance $res $temp $w $l]
+        } else {
+            dict set values $name [passives::capacitance $cap $temp $w $l]
+        }
+    }
+    return $values
+}
+
+# small-signal circuit at an operating point; mode dm drives the inputs, cm and iq close unity feedback
+# and place a probe at cm_sense or at the sink_gate end of Rq
+proc amplifier::circuit {sizes op values load mode} {
+    set ops [dict get $op ops]
+    set c [mna::circuit]
+    foreach node {vdd vddo vss bias_p vocm} {
+        mna::fix c $node 0.0
+    }
+    if {$mode eq "dm"} {
+        mna::fix c vinp 0.5
+        mna::fix c vinn -0.5
+        set gate_p vinp
+        set gate_n vinn
+    } else {
+        set gate_p voutn
+        set gate_n voutp
+    }
+    set w [dict create]
+    dict for {role entry} $sizes {
+        if {[dict exists $entry device]} {
+            dict set w $role [width $role $sizes]
+        }
+    }
+    set mos {{role d g s b} {
+        upvar 1 c c ops ops w w
+        mna::mosfet c $d $g $s $b [dict get $ops $role] [dict get $w $role]
+    }}
+    apply $mos tail tail bias_p vdd vdd
+    apply $mos pair first_p $gate_p tail vdd
+    apply $mos pair first_n $gate_n tail vdd
+    apply $mos sink first_p sink_gate vss vss
+    apply $mos sink first_n sink_gate vss vss
+    apply $mos output_n voutp first_p vss vss
+    apply $mos output_n voutn first_n vss vss
+    apply $mos sense mirror_n first_p vss vss
+    apply $mos sense mirror_p first_n vss vss
+    apply $mos mirror_diode mirror_p mirror_p vdd vdd
+    apply $mos mirror_diode mirror_n mirror_n vdd vdd
+    apply $mos output_p voutp mirror_p vddo vddo
+    apply $mos output_p voutn mirror_n vddo vddo
+    apply $mos iq_sense iq_sense first_p vss vss
+    apply $mos iq_sense iq_sense first_n vss vss
+    apply $mos iq_diode iq_sense iq_sense vdd vdd
+    apply $mos iq_mirror iq_ctrl iq_sense vdd vdd
+    apply $mos iq_ref iq_ctrl iq_ctrl vss vss
+    apply $mos cm_tail cm_tail bias_p vdd vdd
+    apply $mos cm_wide cm_fold cm_sense cm_tail vdd
+    apply $mos cm_narrow vss vocm cm_tail vdd
+    apply $mos fold_diode cm_fold cm_fold vss vss
+    apply $mos fold mirror_p cm_fold vss vss
+    apply $mos fold mirror_n cm_fold vss vss
+
+    # compensation, loop filters and sensing
+    mna::capacitance c voutp czp [dict get $values cc]
+    mna::capacitance c voutn czn [dict get $values cc]
+    mna::resistor c czp first_p [dict get $values rz]
+    mna::resistor c czn first_n [dict get $values rz]
+    mna::capacitance c sink_gate vss [dict get $values cq]
+    mna::capacitance c cm_tail vdd [dict get $values ccm]
+    set rq_end [expr {$mode eq "iq" ? "iq_break" : "sink_gate"}]
+    set rs_end [expr {$mode eq "cm" ? "cm_break" : "cm_sense"}]
+    mna::resistor c iq_ctrl $rq_end [dict get $values rq]
+    mna::resistor c voutp $rs_end [dict get $values rs]
+    mna::resistor c voutn $rs_end [dict get $values rs]
+    if {$mode eq "iq"} {
+        mna::source c vprobe iq_break sink_gate 0.0
+        mna::inject c iprobe iq_break 0.0
+    } elseif {$mode eq "cm"} {
+        mna::source c vprobe cm_break cm_sense 0.0
+        mna::inject c iprobe cm_break 0.0
+    }
+    mna::capacitance c voutp vss $load
+    mna::capacitance c voutn vss $load
+    return $c
+}
+
+# gain of the loop at one frequency, as {re im}
+proc amplifier::loop_gain {circuit mode frequency} {
+    variable pi
+    set omega [expr {2 * $pi * $frequency}]
+    if {$mode eq "dm"} {
+        set result [mna::solve $circuit $omega]
+        return [mna::csub [dict get $result voutp] [dict get $result voutn]]
+    }
+    return [mna::tian $circuit $omega [expr {$mode eq "cm" ? "cm_break" : "iq_break"}]]
+}
+
+# every unity crossing from 1 kHz to 1 GHz with its phase margin
+proc amplifier::crossings {circuit mode} {
+    set frequencies {}
+    for {set k 0} {$k <= 30} {incr k} {
+        lappend frequencies [expr {1e3 * 10 ** ($k / 5.0)}]
+    }
+    set previous ""
+    set phase_offset 0.0
+    set found {}
+    foreach frequency $frequencies {
+        set gain [loop_gain $circuit $mode $frequency]
+        set magnitude [mna::magnitude $gain]
+        set phase [mna::phase $gain]
+        if {$previous ne ""} {
+            lassign $previous f0 m0 p0
+            # unwrap against the previous point
+            while {$phase + $phase_offset - $p0 > 180} { set phase_offset [expr {$phase_offset - 360}] }
+            while {$phase + $phase_offset - $p0 < -180} { set phase_offset [expr {$phase_offset + 360}] }
+            set phase [expr {$phase + $phase_offset}]
+            if {($m0 - 1.0) * ($magnitude - 1.0) < 0} {
+                set low $f0
+                set high $frequency
+                set low_magnitude $m0
+                for {set i 0} {$i < 12} {incr i} {
+                    set middle [expr {sqrt($low * $high)}]
+                    set m [mna::magnitude [loop_gain $circuit $mode $middle]]
+                    if {($low_magnitude - 1.0) * ($m - 1.0) > 0} {
+                        set low $middle
+                        set low_magnitude $m
+                    } else {
+                        set high $middle
+                    }
+                }
+                set crossing [expr {sqrt($low * $high)}]
+                set p [mna::phase [loop_gain $circuit $mode $crossing]]
+                while {$p - $p0 > 180} { set p [expr {$p - 360}] }
+                while {$p - $p0 < -180} { set p [expr {$p + 360}] }
+                lappend found [list $crossing [expr {180.0 + $p}]]
+            }
+        } else {
+            set phase [expr {$phase + $phase_offset}]
+        }
+        set previous [list $frequency $magnitude $phase]
+    }
+    return $found
+}
+
+proc amplifier::margin {found loop label} {
+    if {![llength $found]} {
+        error "the $loop loop has no unity crossing from 1 kHz to 1 GHz at $label"
+    }
+    set worst [lindex $found 0 1]
+    foreach crossing $found {
+        set worst [expr {min($worst, [lindex $crossing 1])}]
+    }
+    return $worst
+}

@@ -1,0 +1,300 @@
+# the smallest square capacitor of the choices whose loop meets the margin at every point
+proc amplifier::choose_capacitor {spec sizes name mode points vdd} {
+    set target [choice pm_target]
+    set load [expr {[dict get $spec load_pf] * 1e-12}]
+    set needs [dict create]
+    foreach point $points {
+        lassign $point process temp
+        set op [operate $spec $sizes $process $temp $vdd [dict get $spec vocm]]
+        set chosen ""
+        foreach side [choice cap_sides] {
+            dict set sizes passives $name [square $name $side]
+            set values [passive_values $sizes $process $temp]
+            set found [crossings [circuit $sizes $op $values $load $mode] $mode]
+            if {[llength $found] && [margin $found $mode [name $point]] >= $target} {
+                set chosen $side
+                break
+            }
+        }
+        if {$chosen eq ""} {
+            error "no $name of the choices gives the $mode loop a margin of $target deg at [name $point]"
+        }
+        dict set needs [name $point] $name $chosen
+    }
+    return $needs
+}
+
+proc amplifier::size {spec} {
+    variable nmos
+    variable pmos
+    variable pi
+    require $spec {load_pf gain vocm source_cm ibias_ua {supply min} {supply nominal} {supply max} temperatures swing
+        step_vppd settle_band tone_khz output_vppd limits}
+    foreach name {dc_gain unity_gain_freq phase_margin cm_phase_margin iq_phase_margin supply_current sfdr settling
+            offset_sigma cm_error powerdown_current iq_error} {
+        if {![dict exists $spec limits $name]} {
+            error "spec: missing key limits.$name"
+        }
+    }
+    set points [points $spec]
+    set labels [lmap point $points {name $point}]
+    set vnominal [dict get $spec supply nominal]
+    set vocm [dict get $spec vocm]
+    set finger [choice finger]
+    set load [expr {[dict get $spec load_pf] * 1e-12}]
+    set ibias [expr {[dict get $spec ibias_ua] * 1e-6}]
+    foreach role {pair sink output mirror bias_n bias_p tail iq iq_ref cmfb fold switch} {
+        set length($role) [choice [list length $role]]
+    }
+
+    # 1 unity-gain frequency for settling at the feedback factor, with time left for slewing
+    set beta [expr {1.0 / (1.0 + [dict get $spec gain])}]
+    set settle [expr {[limit $spec settling max] * 1e-9}]
+    set slewing [expr {[choice slew_fraction] * $settle}]
+    set ugf_settle [expr {log(1.0 / [dict get $spec settle_band]) / (2 * $pi * $beta * ($settle - $slewing))}]
+    set ugf_target [expr {max([limit $spec unity_gain_freq min] * 1e6, $ugf_settle) * [choice ugf_margin]}]
+    set slew_target [expr {[dict get $spec step_vppd] / 2.0 / $slewing}]
+
+    # bias: a pmos diode of fixed fingers sets the unit current of every pmos source
+    set bias_fingers_p [choice bias_fingers_p]
+    set unit [expr {$ibias / $bias_fingers_p}]
+    set needs [dict create]
+    foreach point $points {
+        lassign $point process temp
+        set n [gmid::size $nmos $process $temp $length(bias_n) 1.0 0 [choice bias_gm_id]]
+        dict set needs [name $point] bias_diode [expr {$ibias / [dict get $n current_density]}]
+    }
+    set bias_width [dict get [reduce::corners $labels $needs [blank $labels] {}] \
+        widths bias_diode width]
+    set sizes [dict create]
+    dict set sizes bias_diode [device $nmos $length(bias_n) [fingers_for $bias_width]]
+    dict set sizes bias_mirror [dict get $sizes bias_diode]
+    dict set sizes bias_p [device $pmos $length(bias_p) $bias_fingers_p]
+
+    # 2 Cc, gm1 and the pair; Cc is raised until it is well above the first-stage node capacitance
+    set cc [choice cc_min]
+    set c1 0.25e-12
+    set c2 [expr {$load + 0.2e-12}]
+    set sense_ratio [choice sense_ratio]
+    set mirror_ratio [choice mirror_ratio]
+    set avt_pmos [gmid::pelgrom $pmos]
+    set offset_target [expr {[choice offset_share] * [limit $spec offset_sigma max]}]
+    set pair_area_width [expr {($avt_pmos / $offset_target) ** 2 / $length(pair)}]
+    for {set pass 0} {$pass < 6} {incr pass} {
+        set cc_side [passives::side nominal 27 $cc]
+        set gm1 [dict create]
+        foreach point $points {
+            lassign $point process temp
+            set c [passives::capacitance [passive_state $process $temp cap] $temp $cc_side $cc_side]
+            dict set gm1 [name $point] [expr {2 * $pi * $ugf_target * $c}]
+        }
+        set gm1_max [tcl::mathfunc::max {*}[dict values $gm1]]
+        set ipair [expr {max($gm1_max / [choice pair_gm_id], $slew_target * $cc / 2.0)}]
+        set tail_fingers [expr {int(ceil(2.0 * $ipair / $unit - 1e-9))}]
+        set ipair [expr {$tail_fingers * $unit / 2.0}]
+        set needs [dict create]
+        foreach point $points {
+            lassign $point process temp
+            set gm_id [expr {[dict get $gm1 [name $point]] / $ipair}]
+            if {[catch {gmid::size $pmos $process $temp $length(pair) 1.4 1.0 $gm_id} p]} {
+                error "the input pair cannot reach gm1 [format %.3g [dict get $gm1 [name $point]]] S with [format %.1f [expr {$ipair * 1e6}]] uA at [name $point]: $p"
+            }
+            dict set needs [name $point] pair [expr {max($pair_area_width, $ipair / [dict get $p current_density])}]
+        }
+        set reduced [reduce::corners $labels $needs [blank $labels] {}]
+        set pair_fingers [round_up [fingers_for [dict get $reduced widths pair width]] 4]
+        dict set sizes tail [device $pmos $length(tail) $tail_fingers]
+        dict set sizes pair [device $pmos $length(pair) $pair_fingers]
+        set pair_width [width pair $sizes]
+
+        # 3 output stage: its gm puts the second pole at pole_ratio times the unity-gain frequency
+        set ugf [dict create]
+        set needs [dict create]
+        set gmn_need [dict create]
+        foreach point $points {
+            lassign $point process temp
+            set c [passives::capacitance [passive_state $process $temp cap] $temp $cc_side $cc_side]
+            set p [device_point pair $pmos $process $temp $length(pair) 1.4 1.0 id [expr {$ipair / $pair_width}]]
+            set u [expr {[dict get $p gm] * $pair_width / (2 * $pi * $c)}]
+            dict set ugf [name $point] $u
+            set ceff [expr {$c2 + $c1 * (1.0 + $c2 / $c)}]
+            set gm2 [expr {[choice pole_ratio] * 2 * $pi * $u * $ceff}]
+            dict set gmn_need [name $point] [expr {$gm2 / (1.0 + double($mirror_ratio) / $sense_ratio)}]
+        }
+        set ugf_max [tcl::mathfunc::max {*}[dict values $ugf]]
+        set iq_target [expr {[tcl::mathfunc::max {*}[dict values $gmn_need]] / [choice output_gm_id]}]
+        foreach point $points {
+            lassign $point process temp
+            set gm_id [expr {[dict get $gmn_need [name $point]] / $iq_target}]
+            set n [gmid::size $nmos $process $temp $length(output) $vocm 0 $gm_id]
+            dict set needs [name $point] output_n [expr {$iq_target / [dict get $n current_density]}]
+        }
+        set reduced [reduce::corners $labels $needs [blank $labels] {}]
+        set output_fingers [round_up [fingers_for [dict get $reduced widths output_n width]] $sense_ratio]
+        dict set sizes output_n [device $nmos $length(output) $output_fingers]
+        dict set sizes sense [device $nmos $length(output) [expr {$output_fingers / $sense_ratio}]]
+        dict set sizes iq_sense [device $nmos $length(output) 1]
+
+        # mirror diode: the largest gm/ID of the choices whose pole clears mirror_pole_ratio times the fastest loop
+        set imirror [expr {$iq_target / $mirror_ratio}]
+        set chosen ""
+        for {set gm_id [choice mirror_gm_id]} {$gm_id >= 3.0} {set gm_id [expr {$gm_id - 0.5}]} {
+            set needs [dict create]
+            foreach point $points {
+                lassign $point process temp
+                set d [gmid::size $pmos $process $temp $length(mirror) 1.2 0 $gm_id]
+                dict set needs [name $point] mirror_diode [expr {$imirror / [dict get $d current_density]}]
+            }
+            set reduced [reduce::corners $labels $needs [blank $labels] {}]
+            set md_fingers [fingers_for [dict get $reduced widths mirror_diode width]]
+            set poles {}
+            foreach point $points {
+                lassign $point process temp
+                set d [diode mirror_diode $pmos $process $temp $length(mirror) 0 [expr {$imirror / ($md_fingers * $finger)}]]
+                set cm [expr {[dict get $d cgg] * $md_fingers * $finger * (1 + $mirror_ratio) + [dict get $d cdb] * $md_fingers * $finger}]
+                lappend poles [expr {[dict get $d gm] * $md_fingers * $finger / (2 * $pi * $cm)}]
+            }
+            if {[tcl::mathfunc::min {*}$poles] >= [choice mirror_pole_ratio] * $ugf_max} {
+                set chosen $md_fingers
+                break
+            }
+        }
+        if {$chosen eq ""} {
+            error "no mirror diode puts the mirror pole at [choice mirror_pole_ratio] times the fastest unity-gain frequency ([format %.1f [expr {$ugf_max / 1e6}]] MHz)"
+        }
+        dict set sizes mirror_diode [device $pmos $length(mirror) $chosen]
+        dict set sizes output_p [device $pmos $length(mirror) [expr {$chosen * $mirror_ratio}]]
+
+        # node capacitances at tt for the next pass
+        set ops [dict create]
+        foreach role {output_n sense iq_sense pair output_p} device [list $nmos $nmos $nmos $pmos $pmos] \
+                vds [list $vocm 2.0 2.0 1.0 [expr {$vnominal - $vocm}]] \
+                current [list $iq_target [expr {$iq_target / $sense_ratio}] [expr {$iq_target / $output_fingers}] $ipair $iq_target] {
+            dict set ops $role [device_point $role $device tt 27 [length_of $role $sizes] $vds 0 id [expr {$current / [width $role $sizes]}]]
+        }
+        set c1 [expr {[dict get $ops output_n cgg] * [width output_n $sizes] + [dict get $ops sense cgg] * [width sense $sizes]
+            + [dict get $ops iq_sense cgg] * [width iq_sense $sizes] + [dict get $ops pair cdb] * $pair_width
+            + [dict get $ops pair cgd] * $pair_width}]
+        set c2 [expr {$load + [dict get $ops output_n cdb] * [width output_n $sizes]
+            + [dict get $ops output_p cdb] * [width output_p $sizes] + [dict get $ops pair cgg] * $pair_width}]
+        set cc_need [expr {[choice cc_over_c1] * $c1}]
+        if {$cc_need <= $cc * 1.001} {
+            break
+        }
+        set cc $cc_need
+    }
+    set cc_side [passives::side nominal 27 $cc]
+    dict set sizes passives cc [square cc $cc_side]
+
+    # 4 Rz puts the zero on the second pole at tt
+    set gmn [device_point output_n $nmos tt 27 $length(output) $vocm 0 id [expr {$iq_target / [width output_n $sizes]}]]
+    set gm2 [expr {[dict get $gmn gm] * [width output_n $sizes] * (1.0 + double($mirror_ratio) / $sense_ratio)}]
+    set cc_value [passives::capacitance nominal 27 $cc_side $cc_side]
+    set rz [expr {(1.0 + $c2 / $cc_value) / $gm2}]
+    dict set sizes passives rz [dict create model res_high_po w [choice rz_width] l [passives::length nominal 27 [choice rz_width] $rz]]
+
+    # 5 sinks and the quiescent-current loop: the loop holds the sinks at the pair current
+    set needs [dict create]
+    foreach point $points {
+        lassign $point process temp
+        set s [gmid::size $nmos $process $temp $length(sink) 0.8 0 [choice sink_gm_id]]
+        dict set needs [name $point] sink [expr {$ipair / [dict get $s current_density]}]
+    }
+    set reduced [reduce::corners $labels $needs [blank $labels] {}]
+    set sink_fingers [fingers_for [dict get $reduced widths sink width]]
+    dict set sizes sink [device $nmos $length(sink) $sink_fingers]
+    set iq_diode_fingers 2
+    dict set sizes iq_diode [device $pmos $length(iq) $iq_diode_fingers]
+    dict set sizes iq_mirror [device $pmos $length(iq) $iq_diode_fingers]
+    set ref_fingers [expr {max(1, int(ceil(2.0 * $sink_fingers * $iq_target / ($ipair * $output_fingers) - 1e-9)))}]
+    dict set sizes iq_ref [device $nmos $length(sink) $ref_fingers]
+    set iq [expr {$ipair * $output_fingers * $ref_fingers / (2.0 * $sink_fingers)}]
+    dict set sizes currents [dict create iq $iq ipair $ipair itail [expr {2 * $ipair}]]
+    dict set sizes ratios [dict create ks $sense_ratio mirror $mirror_ratio iq_sense $output_fingers \
+        iq_reference [expr {double($sink_fingers) / $ref_fingers}] bias_unit_ua [expr {$unit * 1e6}]]
+
+    # common-mode loop: the fold current balances the mirror against the sense current at tt
+    set p [device_point output_p $pmos tt 27 $length(mirror) [expr {$vnominal - $vocm}] 0 id [expr {$iq / [width output_p $sizes]}]]
+    set vsg [dict get $p vgs]
+    set d [device_point mirror_diode $pmos tt 27 $length(mirror) $vsg 0 vgs $vsg]
+    set imirror [expr {[dict get $d id] * [width mirror_diode $sizes]}]
+    set n [device_point output_n $nmos tt 27 $length(output) $vocm 0 id [expr {$iq / [width output_n $sizes]}]]
+    set s [device_point sense $nmos tt 27 $length(output) [expr {$vnominal - $vsg}] 0 vgs [dict get $n vgs]]
+    set ifold [expr {$imirror - [dict get $s id] * [width sense $sizes]}]
+    if {$ifold <= 0} {
+        error "the sense ratio leaves no fold current for the common-mode loop"
+    }
+    set f [gmid::size $nmos tt 27 $length(fold) [expr {$vnominal - $vsg}] 0 [choice fold_gm_id]]
+    set fold_fingers [fingers_for [expr {$ifold / [dict get $f current_density]}]]
+    dict set sizes fold [device $nmos $length(fold) $fold_fingers]
+    dict set sizes fold_diode [device $nmos $length(fold) $fold_fingers]
+    set cmfb_ratio [choice cmfb_ratio]
+    set cm_tail_fingers [expr {max(1, int(round($ifold * ($cmfb_ratio + 1.0) / $cmfb_ratio / $unit)))}]
+    dict set sizes cm_tail [device $pmos $length(tail) $cm_tail_fingers]
+    set inarrow [expr {$cm_tail_fingers * $unit / ($cmfb_ratio + 1.0)}]
+    set cn [gmid::size $pmos tt 27 $length(cmfb) 1.3 1.0 [choice cmfb_gm_id]]
+    set narrow_fingers [fingers_for [expr {$inarrow / [dict get $cn current_density]}]]
+    dict set sizes cm_narrow [device $pmos $length(cmfb) $narrow_fingers]
+    dict set sizes cm_wide [device $pmos $length(cmfb) [expr {$narrow_fingers * $cmfb_ratio}]]
+    dict set sizes ratios cmfb $cmfb_ratio
+    dict set sizes ratios fold 1
+
+    # sensing resistors, the loop filters and the feedback network of the benches
+    foreach {name ohms_key width_key} {rs rs_ohms rs_width rq rq_ohms rq_width} {
+        set w [choice $width_key]
+        dict set sizes passives $name [dict create model res_high_po w $w l [passives::length nominal 27 $w [choice $ohms_key]]]
+    }
+    dict set sizes passives cq [square cq [lindex [choice cap_sides] 0]]
+    dict set sizes passives ccm [square ccm [lindex [choice cap_sides] 0]]
+    dict set sizes passives rf [dict create model res_high_po w 1.41 l [passives::length nominal 27 1.41 20e3]]
+    dict set sizes passives rin [dict create model res_high_po w 1.41 l [passives::length nominal 27 1.41 10e3]]
+
+    # power-down switches
+    foreach role {switch_n switch_p} device [list $nmos $pmos] {
+        dict set sizes $role [dict create device $device l $length(switch) fingers 1 w [choice switch_width]]
+    }
+
+    foreach {name mode} {ccm cm cq iq} {
+        set needs [choose_capacitor $spec $sizes $name $mode $points $vnominal]
+        set reduced [reduce::corners $labels $needs [blank $labels] {}]
+        dict set sizes passives $name [square $name [dict get $reduced widths $name width]]
+    }
+
+    # 6 headroom at both supply ends with the output at both swing ends
+    foreach point $points {
+        lassign $point process temp
+        foreach vdd [list [dict get $spec supply min] [dict get $spec supply max]] {
+            foreach vout [dict get $spec swing] {
+                headroom $spec $sizes $process $temp $vdd $vout
+            }
+        }
+    }
+
+    # 7 and 8 predictions at every point and both supply ends, reduced to the worst corner
+    set senses [dict create]
+    dict for {name entry} [dict get $spec limits] {
+        set bound [expr {[dict exists $entry min] ? "min" : "max"}]
+        dict set senses $name [dict create sense $bound limit [dict get $entry $bound]]
+    }
+    dict set senses slew_rate {sense min}
+    dict set senses quiescent_current {sense min}
+    set figures [dict create]
+    set corners {}
+    foreach point $points {
+        lassign $point process temp
+        foreach vdd [list [dict get $spec supply min] [dict get $spec supply max]] {
+            set label [name [list $process $temp $vdd]]
+            lappend corners $label
+            dict set figures $label [predict $spec $sizes $process $temp $vdd]
+        }
+    }
+    # the nominal point, where the rows without combinations are held
+    set label [name [list tt 27 $vnominal]]
+    lappend corners $label
+    dict set figures $label [predict $spec $sizes tt 27 $vnominal]
+    set widths [blank $corners]
+    set reduced [reduce::corners $corners $widths $figures $senses]
+    set design [dict create sizes $sizes figures $figures worst [dict get $reduced worst] \
+        targets [dict create ugf_hz $ugf_target slew_v_per_s $slew_target iq_a $iq_target ipair_a $ipair c1_f $c1 c2_f $c2]]
+    return $design
+}
