@@ -1,7 +1,6 @@
 namespace eval amplifier {
     variable nmos nfet_g5v0d10v5
     variable pmos pfet_g5v0d10v5
-    variable processes {tt ss ff sf fs}
     variable pi [expr {acos(-1)}]
 
     # design choices of the engine, none of them a limit
@@ -31,6 +30,7 @@ namespace eval amplifier {
         rs_width 0.69
         rq_ohms 10e3
         rq_width 0.69
+        feedback_width 1.41
         cap_sides {5 6 7 8 10 12 14 17 20 24 28}
         pm_target 60.0
         saturation_margin 0.05
@@ -38,37 +38,64 @@ namespace eval amplifier {
     }
 }
 
-# process corners of the tables with each temperature; passives follow the pairing of the sign-off corners
-proc amplifier::points {spec} {
-    variable processes
+# sign-off points: every corner of the limits file at every combination of temperature and supply, then each
+# corner's own point where it is not among them
+proc amplifier::points {corners combinations} {
     set points {}
-    foreach process $processes {
-        foreach temp [dict get $spec temperatures] {
-            lappend points [list $process $temp]
+    set labels {}
+    foreach corner $corners {
+        foreach temp [dict get $combinations temp] {
+            foreach vdd [dict get $combinations vdd] {
+                lappend points [point $corner $temp $vdd]
+            }
+        }
+    }
+    foreach corner $corners {
+        set own [point $corner [dict get $corner temp] [dict get $corner vdd]]
+        if {[dict get $own label] ni [lmap point $points {dict get $point label}]} {
+            lappend points $own
         }
     }
     return $points
 }
 
-proc amplifier::passive_state {process temp kind} {
-    if {$process eq "sf"} {
-        return [expr {$kind eq "res" ? "high" : "low"}]
+proc amplifier::point {corner temp vdd} {
+    set point [dict create corner [dict get $corner name]]
+    foreach key {process res cap} {
+        dict set point $key [dict get $corner $key]
     }
-    if {$process eq "fs"} {
-        return [expr {$kind eq "res" ? "low" : "high"}]
-    }
-    if {$temp > 27} {
-        return high
-    }
-    if {$temp < 27} {
-        return low
-    }
-    return nominal
+    dict set point temp $temp
+    dict set point vdd $vdd
+    dict set point label [label [dict get $corner name] $temp $vdd]
+    return $point
 }
 
-proc amplifier::name {point} {
-    lassign $point process temp vdd
-    set label ${process}_[expr {$temp < 0 ? "m[expr {-$temp}]" : $temp}]
+# one point of each corner and temperature, for the steps whose devices do not see the supply
+proc amplifier::sites {points} {
+    set sites {}
+    set seen {}
+    foreach point $points {
+        set label [label [dict get $point corner] [dict get $point temp]]
+        if {$label ni $seen} {
+            lappend seen $label
+            lappend sites [dict replace $point label $label vdd ""]
+        }
+    }
+    return $sites
+}
+
+# corner, temperature and supply of each point by its label, as the predictions are written
+proc amplifier::point_table {points} {
+    set table [dict create]
+    foreach point $points {
+        dict set table [dict get $point label] [dict create corner [dict get $point corner] temp [dict get $point temp] \
+            vdd [dict get $point vdd]]
+    }
+    return $table
+}
+
+proc amplifier::label {corner temp {vdd ""}} {
+    set label ${corner}_[expr {$temp < 0 ? "m[expr {-$temp}]" : $temp}]
     if {$vdd ne ""} {
         append label _[string map {. v} [format %.1f $vdd]]
     }

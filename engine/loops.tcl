@@ -1,7 +1,8 @@
-# passive values at one corner
-proc amplifier::passive_values {sizes process temp} {
-    set res [passive_state $process $temp res]
-    set cap [passive_state $process $temp cap]
+# passive values at one point of sign-off, with its res and cap states
+proc amplifier::passive_values {sizes point} {
+    set res [dict get $point res]
+    set cap [dict get $point cap]
+    set temp [dict get $point temp]
     set values [dict create]
     dict for {name passive} [dict get $sizes passives] {
         set w [dict get $passive w]

@@ -29,36 +29,79 @@ proc opcheck::transistors {path} {
     return $devices
 }
 
-# the amplifier in its gain-of-2 circuit with the engine's res_high_po network, at one corner
-proc opcheck::deck {netlist sizes process temp vdd} {
-    set library [spice::library]
-    set passives [dict get $sizes passives]
-    set rin [dict get $passives rin]
-    set rf [dict get $passives rf]
-    set lines [list "adc_driver operating point, $process, $temp C, $vdd V" ".lib $library $process" \
-        ".include [file normalize $netlist]" ".temp $temp" \
-        "vdd vdd 0 $vdd" "vddo vddo 0 $vdd" "vss vss 0 0" "vocm vocm 0 0.9" "vpd pd 0 0" "ib vdd ibias 10u" \
-        "vsp src_p 0 0.9" "vsn src_n 0 0.9"]
-    foreach {name a b entry} [list rinp src_p vinn $rin rfp vinn voutp $rf rinn src_n vinp $rin rfn vinp voutn $rf] {
-        lappend lines [format "x%s %s %s 0 sky130_fd_pr__res_high_po W=%g L=%g mult=1 m=1" $name $a $b \
-            [dict get $entry w] [dict get $entry l]]
+# the op bench's deck at one corner, with its control block replaced by an operating point at each condition
+# {temp vdd vsp vsn}; the temperature and the sources are set after the reset that alterparam needs, which
+# would undo them
+proc opcheck::deck {bench corner conditions} {
+    if {![file readable $bench]} {
+        error "opcheck: no bench deck at $bench"
     }
-    lappend lines "cl1 voutp 0 2p" "cl2 voutn 0 2p" "x1 vinp vinn voutp voutn vocm ibias pd vdd vddo vss adc_driver"
-    lappend lines ".control" "op" "echo supply \$&i(vdd) \$&i(vddo)" "echo output \$&v(voutp) \$&v(voutn)"
-    foreach device [transistors $netlist] {
-        lassign $device name gate model
-        set vector "@m.x1.x$name.msky130_fd_pr__$model"
-        lappend lines "echo device $name \$&$vector\[vds\] \$&$vector\[vdsat\] \$&$vector\[id\]"
+    set in [open $bench]
+    set cards [spice::cards [read $in]]
+    close $in
+    set start [lsearch -exact -nocase $cards .control]
+    set end [lsearch -exact -nocase $cards .endc]
+    if {$start < 1 || $end < $start} {
+        error "opcheck: no control block in $bench"
     }
-    lappend lines ".endc" ".end"
-    return [join $lines \n]\n
+    set devices [transistors $bench]
+    lassign [lindex $conditions 0] temp vdd
+    set header [spice::section [dict get $corner process] [dict get $corner res] [dict get $corner cap]]
+    lappend header ".temp $temp" ".param vdd=$vdd"
+    set control [list .control]
+    set index 0
+    foreach condition $conditions {
+        lassign $condition temp vdd vsp vsn
+        lappend control "alterparam vdd=$vdd" reset "option temp=$temp" "alter vsp dc=$vsp" "alter vsn dc=$vsn" op \
+            "echo condition $index" "echo applied \$&v(vdd) \$&v(src_p) \$&v(src_n)" "echo supply \$&i(vdd) \$&i(vddo)" "echo output \$&v(voutp) \$&v(voutn)"
+        foreach device $devices {
+            lassign $device name gate model
+            set vector "@m.x1.x$name.msky130_fd_pr__$model"
+            lappend control "echo device $name \$&$vector\[vds\] \$&$vector\[vdsat\] \$&$vector\[id\]"
+        }
+        incr index
+    }
+    lappend control .endc
+    set cards [lreplace $cards $start $end {*}$control]
+    return [join [linsert $cards 1 {*}$header] \n]\n
 }
 
-proc opcheck::run {netlist sizes process temp vdd folder} {
-    if {[catch {spice::run $folder op [deck $netlist $sizes $process $temp $vdd]} log]} {
+# the operating point of every condition, in their order
+proc opcheck::run {bench corner conditions folder} {
+    if {[catch {spice::run $folder op [deck $bench $corner $conditions]} log]} {
         error "opcheck: $log"
     }
-    return [parse $log [transistors $netlist]]
+    return [results $log $conditions [transistors $bench]]
+}
+
+# the ngspice output cut at its condition markers, each part parsed and held against its condition
+proc opcheck::results {log conditions devices} {
+    set results {}
+    set parts [regexp -all -inline -line -indices {^condition \d+\s*$} $log]
+    if {[llength $parts] != [llength $conditions]} {
+        error "opcheck: [llength $parts] of [llength $conditions] operating points in the ngspice output"
+    }
+
+    # each condition must have been applied, since a reset can silently undo an option or an alter
+    set temperatures [regexp -all -inline -line {^Doing analysis at TEMP = (\S+)} $log]
+    if {[llength $temperatures] != 2 * [llength $conditions]} {
+        error "opcheck: [expr {[llength $temperatures] / 2}] analyses in the ngspice output for [llength $conditions] conditions"
+    }
+    lappend parts [list [string length $log] [string length $log]]
+    for {set i 0} {$i < [llength $conditions]} {incr i} {
+        set from [lindex $parts $i 0]
+        set to [expr {[lindex $parts $i+1 0] - 1}]
+        set result [parse [string range $log $from $to] $devices]
+        lassign [lindex $conditions $i] temp vdd vsp vsn
+        set applied [list [lindex $temperatures [expr {2 * $i + 1}]] {*}[dict get $result applied]]
+        foreach wanted [list $temp $vdd $vsp $vsn] value $applied {
+            if {![number $value] || abs($value - $wanted) > 1e-6} {
+                error "opcheck: condition $i ran at [join $applied {, }], not at [join [list $temp $vdd $vsp $vsn] {, }]"
+            }
+        }
+        lappend results $result
+    }
+    return $results
 }
 
 proc opcheck::number {value} {
@@ -80,6 +123,20 @@ proc opcheck::parse {log devices} {
                 }
                 dict set result supply [expr {abs($idd) + abs($iddo)}]
             }
+            applied {
+                lassign $fields - vdd vsp vsn
+                if {[llength $fields] != 4 || ![number $vdd] || ![number $vsp] || ![number $vsn]} {
+                    error "opcheck: garbled applied line '$line'"
+                }
+                dict set result applied [list $vdd $vsp $vsn]
+            }
+            output {
+                lassign $fields - voutp voutn
+                if {[llength $fields] != 3 || ![number $voutp] || ![number $voutn]} {
+                    error "opcheck: garbled output line '$line'"
+                }
+                dict set result output [list $voutp $voutn]
+            }
             device {
                 if {[llength $fields] != 5} {
                     error "opcheck: garbled device line '$line'"
@@ -94,8 +151,10 @@ proc opcheck::parse {log devices} {
             }
         }
     }
-    if {![dict exists $result supply]} {
-        error "opcheck: no supply line in the ngspice output"
+    foreach key {applied supply output} {
+        if {![dict exists $result $key]} {
+            error "opcheck: no $key line in the ngspice output"
+        }
     }
     foreach device $devices {
         set name [lindex $device 0]
@@ -106,8 +165,9 @@ proc opcheck::parse {log devices} {
     return $result
 }
 
-# devices out of saturation, as {name vds vdsat}; the power-down switches are off by design and left out
-proc opcheck::unsaturated {result devices} {
+# devices whose vds is less than vdsat plus the margin, as {name vds vdsat}; the power-down switches are off by
+# design and left out
+proc opcheck::unsaturated {result devices margin} {
     set out {}
     foreach device $devices {
         lassign $device name gate
@@ -115,7 +175,7 @@ proc opcheck::unsaturated {result devices} {
             continue
         }
         set point [dict get $result devices $name]
-        if {[dict get $point vds] < [dict get $point vdsat]} {
+        if {[dict get $point vds] < [dict get $point vdsat] + $margin} {
             lappend out [list $name [dict get $point vds] [dict get $point vdsat]]
         }
     }

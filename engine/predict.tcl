@@ -1,10 +1,13 @@
-# predicted figures at one process corner, temperature and supply
-proc amplifier::predict {spec sizes process temp vdd} {
+# predicted figures at one point of sign-off
+proc amplifier::predict {spec sizes point} {
     variable pi
-    set label "$process, $temp C, [format %.1f $vdd] V"
+    foreach key {corner process temp vdd} {
+        set $key [dict get $point $key]
+    }
+    set label "$corner, $temp C, [format %.1f $vdd] V"
     set vocm [dict get $spec vocm]
     set op [operate $spec $sizes $process $temp $vdd $vocm]
-    set values [passive_values $sizes $process $temp]
+    set values [passive_values $sizes $point]
     set load [expr {[dict get $spec load_pf] * 1e-12}]
     set ops [dict get $op ops]
     set pair_load [expr {[dict get $ops pair cgg] * [width pair $sizes]}]

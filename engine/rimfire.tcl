@@ -1,11 +1,11 @@
 set engine [file dirname [file normalize [info script]]]
 set root [file dirname $engine]
-foreach library {gmid passives mna reduce amplifier operate loops distortion predict sizing writer compare} {
+foreach library {gmid passives mna reduce amplifier operate loops distortion predict sizing writer compare limits} {
     source [file join $engine $library.tcl]
 }
 
 proc usage {} {
-    puts stderr "usage: tclsh engine/rimfire.tcl size BLOCK ?--spec FILE? ?--out FOLDER?
+    puts stderr "usage: tclsh engine/rimfire.tcl size BLOCK ?--spec FILE? ?--limits FILE? ?--out FOLDER?
        tclsh engine/rimfire.tcl compare BLOCK ?--spec FILE? ?--predicted FILE? ?--values FILE? ?--pending FILE? ?--netlist schematic|extracted? ?--ac-log FILE?"
     exit 2
 }
@@ -32,6 +32,7 @@ set settings [dict create --spec [file join $root spec $block.tcl] --out [file j
     --predicted [file join $root build design $block.predicted.tcl] \
     --values [file join $root build signoff $block spec values.csv] \
     --pending [file join $root signoff pending] --netlist schematic \
+    --limits [file join $root signoff $block.limits.toml] \
     --ac-log [file join $root build signoff $block spec ac tt_temp_27_vdd_3.0 run.log]]
 foreach {option value} $options {
     if {![dict exists $settings $option]} {
@@ -52,7 +53,8 @@ if {[catch {
     }
     set spec [dict get $text $block]
     if {$command eq "size"} {
-        set design [amplifier::size $spec]
+        set locked [limits::read [dict get $settings --limits]]
+        set design [amplifier::size $spec [limits::corners [dict get $settings --limits]] [limits::combinations $locked]]
         set sizes [writer::final [dict get $design sizes]]
         writer::sizes [file join $out design $block.sizes.tcl] $block $sizes
         writer::predicted [file join $out design $block.predicted.tcl] $block $design
@@ -60,8 +62,8 @@ if {[catch {
         writer::input_pair [file join $out netlist input_pair.spice] $sizes
         writer::schematic [file join $out xschem $block.sch] $sizes
         writer::symbol [file join $out xschem $block.sym]
-        writer::bench_op [file join $out xschem op.sch] $sizes
-        writer::bench_ac [file join $out xschem ac.sch] $sizes
+        writer::bench_op [file join $out xschem op.sch] $spec $sizes
+        writer::bench_ac [file join $out xschem ac.sch] $spec $sizes
         puts [writer::table $spec $design]
         set status 0
     } else {

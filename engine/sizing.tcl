@@ -1,34 +1,34 @@
 # the smallest square capacitor of the choices whose loop meets the margin at every point
-proc amplifier::choose_capacitor {spec sizes name mode points vdd} {
+proc amplifier::choose_capacitor {spec sizes name mode points} {
     set target [choice pm_target]
     set load [expr {[dict get $spec load_pf] * 1e-12}]
     set needs [dict create]
     foreach point $points {
-        lassign $point process temp
-        set op [operate $spec $sizes $process $temp $vdd [dict get $spec vocm]]
+        set label [dict get $point label]
+        set op [operate $spec $sizes [dict get $point process] [dict get $point temp] [dict get $point vdd] [dict get $spec vocm]]
         set chosen ""
         foreach side [choice cap_sides] {
             dict set sizes passives $name [square $name $side]
-            set values [passive_values $sizes $process $temp]
+            set values [passive_values $sizes $point]
             set found [crossings [circuit $sizes $op $values $load $mode] $mode]
-            if {[llength $found] && [margin $found $mode [name $point]] >= $target} {
+            if {[llength $found] && [margin $found $mode $label] >= $target} {
                 set chosen $side
                 break
             }
         }
         if {$chosen eq ""} {
-            error "no $name of the choices gives the $mode loop a margin of $target deg at [name $point]"
+            error "no $name of the choices gives the $mode loop a margin of $target deg at $label"
         }
-        dict set needs [name $point] $name $chosen
+        dict set needs $label $name $chosen
     }
     return $needs
 }
 
-proc amplifier::size {spec} {
+proc amplifier::size {spec corners combinations} {
     variable nmos
     variable pmos
     variable pi
-    require $spec {load_pf gain vocm source_cm ibias_ua {supply min} {supply nominal} {supply max} temperatures swing
+    require $spec {load_pf gain rin_ohms vocm source_cm ibias_ua {supply min} {supply nominal} {supply max} temperatures swing
         step_vppd settle_band tone_khz output_vppd limits}
     foreach name {dc_gain unity_gain_freq phase_margin cm_phase_margin iq_phase_margin supply_current sfdr settling
             offset_sigma cm_error powerdown_current iq_error} {
@@ -36,8 +36,10 @@ proc amplifier::size {spec} {
             error "spec: missing key limits.$name"
         }
     }
-    set points [points $spec]
-    set labels [lmap point $points {name $point}]
+    set points [points $corners $combinations]
+    set sites [sites $points]
+    set labels [lmap site $sites {dict get $site label}]
+    set point_labels [lmap point $points {dict get $point label}]
     set vnominal [dict get $spec supply nominal]
     set vocm [dict get $spec vocm]
     set finger [choice finger]
@@ -59,10 +61,11 @@ proc amplifier::size {spec} {
     set bias_fingers_p [choice bias_fingers_p]
     set unit [expr {$ibias / $bias_fingers_p}]
     set needs [dict create]
-    foreach point $points {
-        lassign $point process temp
+    foreach site $sites {
+        set process [dict get $site process]
+        set temp [dict get $site temp]
         set n [gmid::size $nmos $process $temp $length(bias_n) 1.0 0 [choice bias_gm_id]]
-        dict set needs [name $point] bias_diode [expr {$ibias / [dict get $n current_density]}]
+        dict set needs [dict get $site label] bias_diode [expr {$ibias / [dict get $n current_density]}]
     }
     set bias_width [dict get [reduce::corners $labels $needs [blank $labels] {}] \
         widths bias_diode width]
@@ -83,23 +86,25 @@ proc amplifier::size {spec} {
     for {set pass 0} {$pass < 6} {incr pass} {
         set cc_side [passives::side nominal 27 $cc]
         set gm1 [dict create]
-        foreach point $points {
-            lassign $point process temp
-            set c [passives::capacitance [passive_state $process $temp cap] $temp $cc_side $cc_side]
-            dict set gm1 [name $point] [expr {2 * $pi * $ugf_target * $c}]
+        foreach site $sites {
+            set process [dict get $site process]
+            set temp [dict get $site temp]
+            set c [passives::capacitance [dict get $site cap] $temp $cc_side $cc_side]
+            dict set gm1 [dict get $site label] [expr {2 * $pi * $ugf_target * $c}]
         }
         set gm1_max [tcl::mathfunc::max {*}[dict values $gm1]]
         set ipair [expr {max($gm1_max / [choice pair_gm_id], $slew_target * $cc / 2.0)}]
         set tail_fingers [expr {int(ceil(2.0 * $ipair / $unit - 1e-9))}]
         set ipair [expr {$tail_fingers * $unit / 2.0}]
         set needs [dict create]
-        foreach point $points {
-            lassign $point process temp
-            set gm_id [expr {[dict get $gm1 [name $point]] / $ipair}]
+        foreach site $sites {
+            set process [dict get $site process]
+            set temp [dict get $site temp]
+            set gm_id [expr {[dict get $gm1 [dict get $site label]] / $ipair}]
             if {[catch {gmid::size $pmos $process $temp $length(pair) 1.4 1.0 $gm_id} p]} {
-                error "the input pair cannot reach gm1 [format %.3g [dict get $gm1 [name $point]]] S with [format %.1f [expr {$ipair * 1e6}]] uA at [name $point]: $p"
+                error "the input pair cannot reach gm1 [format %.3g [dict get $gm1 [dict get $site label]]] S with [format %.1f [expr {$ipair * 1e6}]] uA at [dict get $site label]: $p"
             }
-            dict set needs [name $point] pair [expr {max($pair_area_width, $ipair / [dict get $p current_density])}]
+            dict set needs [dict get $site label] pair [expr {max($pair_area_width, $ipair / [dict get $p current_density])}]
         }
         set reduced [reduce::corners $labels $needs [blank $labels] {}]
         set pair_fingers [round_up [fingers_for [dict get $reduced widths pair width]] 4]
@@ -111,23 +116,25 @@ proc amplifier::size {spec} {
         set ugf [dict create]
         set needs [dict create]
         set gmn_need [dict create]
-        foreach point $points {
-            lassign $point process temp
-            set c [passives::capacitance [passive_state $process $temp cap] $temp $cc_side $cc_side]
+        foreach site $sites {
+            set process [dict get $site process]
+            set temp [dict get $site temp]
+            set c [passives::capacitance [dict get $site cap] $temp $cc_side $cc_side]
             set p [device_point pair $pmos $process $temp $length(pair) 1.4 1.0 id [expr {$ipair / $pair_width}]]
             set u [expr {[dict get $p gm] * $pair_width / (2 * $pi * $c)}]
-            dict set ugf [name $point] $u
+            dict set ugf [dict get $site label] $u
             set ceff [expr {$c2 + $c1 * (1.0 + $c2 / $c)}]
             set gm2 [expr {[choice pole_ratio] * 2 * $pi * $u * $ceff}]
-            dict set gmn_need [name $point] [expr {$gm2 / (1.0 + double($mirror_ratio) / $sense_ratio)}]
+            dict set gmn_need [dict get $site label] [expr {$gm2 / (1.0 + double($mirror_ratio) / $sense_ratio)}]
         }
         set ugf_max [tcl::mathfunc::max {*}[dict values $ugf]]
         set iq_target [expr {[tcl::mathfunc::max {*}[dict values $gmn_need]] / [choice output_gm_id]}]
-        foreach point $points {
-            lassign $point process temp
-            set gm_id [expr {[dict get $gmn_need [name $point]] / $iq_target}]
+        foreach site $sites {
+            set process [dict get $site process]
+            set temp [dict get $site temp]
+            set gm_id [expr {[dict get $gmn_need [dict get $site label]] / $iq_target}]
             set n [gmid::size $nmos $process $temp $length(output) $vocm 0 $gm_id]
-            dict set needs [name $point] output_n [expr {$iq_target / [dict get $n current_density]}]
+            dict set needs [dict get $site label] output_n [expr {$iq_target / [dict get $n current_density]}]
         }
         set reduced [reduce::corners $labels $needs [blank $labels] {}]
         set output_fingers [round_up [fingers_for [dict get $reduced widths output_n width]] $sense_ratio]
@@ -140,16 +147,18 @@ proc amplifier::size {spec} {
         set chosen ""
         for {set gm_id [choice mirror_gm_id]} {$gm_id >= 3.0} {set gm_id [expr {$gm_id - 0.5}]} {
             set needs [dict create]
-            foreach point $points {
-                lassign $point process temp
+            foreach site $sites {
+                set process [dict get $site process]
+                set temp [dict get $site temp]
                 set d [gmid::size $pmos $process $temp $length(mirror) 1.2 0 $gm_id]
-                dict set needs [name $point] mirror_diode [expr {$imirror / [dict get $d current_density]}]
+                dict set needs [dict get $site label] mirror_diode [expr {$imirror / [dict get $d current_density]}]
             }
             set reduced [reduce::corners $labels $needs [blank $labels] {}]
             set md_fingers [fingers_for [dict get $reduced widths mirror_diode width]]
             set poles {}
-            foreach point $points {
-                lassign $point process temp
+            foreach site $sites {
+                set process [dict get $site process]
+                set temp [dict get $site temp]
                 set d [diode mirror_diode $pmos $process $temp $length(mirror) 0 [expr {$imirror / ($md_fingers * $finger)}]]
                 set cm [expr {[dict get $d cgg] * $md_fingers * $finger * (1 + $mirror_ratio) + [dict get $d cdb] * $md_fingers * $finger}]
                 lappend poles [expr {[dict get $d gm] * $md_fingers * $finger / (2 * $pi * $cm)}]
@@ -195,10 +204,11 @@ proc amplifier::size {spec} {
 
     # 5 sinks and the quiescent-current loop: the loop holds the sinks at the pair current
     set needs [dict create]
-    foreach point $points {
-        lassign $point process temp
+    foreach site $sites {
+        set process [dict get $site process]
+        set temp [dict get $site temp]
         set s [gmid::size $nmos $process $temp $length(sink) 0.8 0 [choice sink_gm_id]]
-        dict set needs [name $point] sink [expr {$ipair / [dict get $s current_density]}]
+        dict set needs [dict get $site label] sink [expr {$ipair / [dict get $s current_density]}]
     }
     set reduced [reduce::corners $labels $needs [blank $labels] {}]
     set sink_fingers [fingers_for [dict get $reduced widths sink width]]
@@ -246,8 +256,10 @@ proc amplifier::size {spec} {
     }
     dict set sizes passives cq [square cq [lindex [choice cap_sides] 0]]
     dict set sizes passives ccm [square ccm [lindex [choice cap_sides] 0]]
-    dict set sizes passives rf [dict create model res_high_po w 1.41 l [passives::length nominal 27 1.41 20e3]]
-    dict set sizes passives rin [dict create model res_high_po w 1.41 l [passives::length nominal 27 1.41 10e3]]
+    set w [choice feedback_width]
+    set rin [dict get $spec rin_ohms]
+    dict set sizes passives rf [dict create model res_high_po w $w l [passives::length nominal 27 $w [expr {[dict get $spec gain] * $rin}]]]
+    dict set sizes passives rin [dict create model res_high_po w $w l [passives::length nominal 27 $w $rin]]
 
     # power-down switches
     foreach role {switch_n switch_p} device [list $nmos $pmos] {
@@ -255,22 +267,23 @@ proc amplifier::size {spec} {
     }
 
     foreach {name mode} {ccm cm cq iq} {
-        set needs [choose_capacitor $spec $sizes $name $mode $points $vnominal]
-        set reduced [reduce::corners $labels $needs [blank $labels] {}]
+        set needs [choose_capacitor $spec $sizes $name $mode $points]
+        set reduced [reduce::corners $point_labels $needs [blank $point_labels] {}]
         dict set sizes passives $name [square $name [dict get $reduced widths $name width]]
     }
 
-    # 6 headroom at both supply ends with the output at both swing ends
-    foreach point $points {
-        lassign $point process temp
-        foreach vdd [list [dict get $spec supply min] [dict get $spec supply max]] {
-            foreach vout [dict get $spec swing] {
-                headroom $spec $sizes $process $temp $vdd $vout
+    # 6 headroom at every table corner, both supply ends and both swing ends
+    foreach process $gmid::corners {
+        foreach temp [dict get $spec temperatures] {
+            foreach vdd [list [dict get $spec supply min] [dict get $spec supply max]] {
+                foreach vout [dict get $spec swing] {
+                    headroom $spec $sizes $process $temp $vdd $vout
+                }
             }
         }
     }
 
-    # 7 and 8 predictions at every point and both supply ends, reduced to the worst corner
+    # 7 and 8 predictions at every point of sign-off, reduced to the worst
     set senses [dict create]
     dict for {name entry} [dict get $spec limits] {
         set bound [expr {[dict exists $entry min] ? "min" : "max"}]
@@ -279,22 +292,11 @@ proc amplifier::size {spec} {
     dict set senses slew_rate {sense min}
     dict set senses quiescent_current {sense min}
     set figures [dict create]
-    set corners {}
     foreach point $points {
-        lassign $point process temp
-        foreach vdd [list [dict get $spec supply min] [dict get $spec supply max]] {
-            set label [name [list $process $temp $vdd]]
-            lappend corners $label
-            dict set figures $label [predict $spec $sizes $process $temp $vdd]
-        }
+        dict set figures [dict get $point label] [predict $spec $sizes $point]
     }
-    # the nominal point, where the rows without combinations are held
-    set label [name [list tt 27 $vnominal]]
-    lappend corners $label
-    dict set figures $label [predict $spec $sizes tt 27 $vnominal]
-    set widths [blank $corners]
-    set reduced [reduce::corners $corners $widths $figures $senses]
-    set design [dict create sizes $sizes figures $figures worst [dict get $reduced worst] \
+    set reduced [reduce::corners $point_labels [blank $point_labels] $figures $senses]
+    set design [dict create sizes $sizes points [point_table $points] figures $figures worst [dict get $reduced worst] \
         targets [dict create ugf_hz $ugf_target slew_v_per_s $slew_target iq_a $iq_target ipair_a $ipair c1_f $c1 c2_f $c2]]
     return $design
 }

@@ -29,6 +29,7 @@ proc writer::sizes {path block sizes} {
 
 proc writer::predicted {path block design} {
     set text "written_by {engine/rimfire.tcl size $block}\n"
+    append text "points [list [dict get $design points]]\n"
     append text "figures [list [dict get $design figures]]\n"
     append text "worst [list [dict get $design worst]]\n"
     append text "targets [list [dict get $design targets]]\n"
@@ -323,43 +324,49 @@ proc writer::feedback_parts {passives} {
     return $parts
 }
 
-proc writer::supplies {} {
+proc writer::supplies {spec} {
+    set vocm [dict get $spec vocm]
+    set ibias [format %gu [dict get $spec ibias_ua]]
+    set load [format %gp [dict get $spec load_pf]]
     return [list \
         {vsource vdd {vdd 0} {value=\{vdd\}}} \
         {vsource vddo {vddo 0} {value=\{vdd\}}} \
         {vsource vss {vss 0} {value=0}} \
-        {vsource vocm {vocm 0} {value=0.9}} \
+        [list vsource vocm {vocm 0} value=$vocm] \
         {vsource vpd {pd 0} {value=0}} \
         {vsource vbias {bias_supply 0} {value=\{vdd\}}} \
-        {isource ibias {bias_supply ibias} {value=10u}} \
-        {capa cl1 {voutp 0} {value=2p}} \
-        {capa cl2 {voutn 0} {value=2p}}]
+        [list isource ibias {bias_supply ibias} value=$ibias] \
+        [list capa cl1 {voutp 0} value=$load] \
+        [list capa cl2 {voutn 0} value=$load]]
 }
 
 # op: gain-of-2 circuit at the source common mode, then pd asserted
-proc writer::bench_op {path sizes} {
+proc writer::bench_op {path spec sizes} {
     set iq [dict get $sizes currents iq]
-    set parts [concat [supplies] [list {vsource vsp {src_p 0} {value=0.9}} {vsource vsn {src_n 0} {value=0.9}}] \
+    set cm [dict get $spec source_cm]
+    set parts [concat [supplies $spec] [list [list vsource vsp {src_p 0} value=$cm] [list vsource vsn {src_n 0} value=$cm]] \
         [feedback_parts [dict get $sizes passives]]]
     set control [format {.control
 op
 let idd_ma = (-i(vdd) - i(vddo)) * 1e3
 let vocm_err_mv = abs((v(voutp) + v(voutn)) / 2 - v(vocm)) * 1e3
-let iq_err_pct = abs(-i(vddo) / 2 / %g - 1) * 100
-print idd_ma vocm_err_mv iq_err_pct
+let iq_ua = -i(vddo) / 2 * 1e6
+let iq_err_pct = abs(iq_ua / %g - 1) * 100
+print idd_ma vocm_err_mv iq_ua iq_err_pct
 let high = v(vdd)
 alter vpd $&high
 op
 let idd_pd_ua = (-i(vdd) - i(vddo)) * 1e6
 print idd_pd_ua
-.endc} $iq]
+.endc} [format %.6g [expr {$iq * 1e6}]]]
     bench $path "adc_driver op bench" $parts $control
 }
 
 # ac: open loop, the DC point held by 1 GH in each feedback path and the input coupled by 1 F
-proc writer::bench_ac {path sizes} {
-    set parts [concat [supplies] [list \
-        {vsource vsp {src_p 0} {value="dc 0.9 ac 0.5"}} {vsource vsn {src_n 0} {value="dc 0.9 ac -0.5"}} \
+proc writer::bench_ac {path spec sizes} {
+    set cm [dict get $spec source_cm]
+    set parts [concat [supplies $spec] [list \
+        [list vsource vsp {src_p 0} "value=\"dc $cm ac 0.5\""] [list vsource vsn {src_n 0} "value=\"dc $cm ac -0.5\""] \
         {capa cinp {src_p vinp} {value=1}} {capa cinn {src_n vinn} {value=1}} \
         {ind lfp {voutp vinn} {value=1G}} {ind lfn {voutn vinp} {value=1G}}]]
     set control {.control

@@ -1,6 +1,7 @@
 adc_driver {
     load_pf 2
     gain 2
+    rin_ohms 10e3
     vocm 0.9
     source_cm 0.9
     ibias_ua 10

@@ -22,6 +22,10 @@ set design_folder [file join $root build design]
 set sizes [dict get [read_dict [file join $design_folder adc_driver.sizes.tcl]] adc_driver]
 set predicted [read_dict [file join $design_folder adc_driver.predicted.tcl]]
 set netlist [file join $root build netlist adc_driver.spice]
+set bench [file join $root build netlist op.spice]
+set limits_file [file join $root signoff adc_driver.limits.toml]
+set corners [limits::corners $limits_file]
+set combinations [limits::combinations [limits::read $limits_file]]
 
 proc figure {corner name} {
     global predicted
@@ -110,6 +114,61 @@ tcltest::test spec-1.5 {a missing limits file fails} -body {
     limits::read [file join $cases no_such_limits.toml]
 } -returnCodes error -match glob -result {limits: no limits file at *}
 
+tcltest::test spec-1.6 {the specification's temperatures and supply ends are the combinations of the locked rows} -body {
+    list [expr {[dict get $spec temperatures] eq [dict get $combinations temp]}] \
+        [expr {[list [dict get $spec supply min] [dict get $spec supply max]] eq [dict get $combinations vdd]}]
+} -result {1 1}
+
+tcltest::test spec-1.7 {the corners of the locked file, in their order, with their passives} -body {
+    lmap corner $corners {list [dict get $corner name] [dict get $corner process] [dict get $corner res] [dict get $corner cap]}
+} -result {{tt tt nominal nominal} {ss_hot ss high high} {ss_cold ss low low} {ff_cold ff low low} {ff_hot ff high high} {sf_hot sf high low} {fs_cold fs low high}}
+
+tcltest::test spec-1.8 {a corner with res and no cap fails} -body {
+    limits::corners [file join $cases limits_res_alone.toml]
+} -returnCodes error -match glob -result {limits: corner ss_hot of *limits_res_alone.toml gives res alone}
+
+tcltest::test spec-1.9 {a corner without a process fails} -body {
+    limits::corners [file join $cases limits_no_process.toml]
+} -returnCodes error -match glob -result {limits: a \[\[corner\]\] of *limits_no_process.toml has no process}
+
+tcltest::test spec-1.10 {rows held at different combinations fail} -body {
+    limits::combinations {a {at {temp {-40 125} vdd {3.0 3.6}}} b {at {}} c {at {temp {-40 27 125} vdd {3.0 3.6}}}}
+} -returnCodes error -result {limits: rows a and c are held at different combinations}
+
+tcltest::test spec-1.11 {a garbled inline table fails} -body {
+    limits::inline {{temp = [-40, hot], vdd = [3.0]}} 7 locked.toml
+} -returnCodes error -result {limits: garbled inline table on line 7 of locked.toml: {temp = [-40, hot], vdd = [3.0]}}
+
+# the engine's points are sign-off's points
+
+tcltest::test points-1.1 {every corner at every combination and the tt corner's own point, 43 in all} -body {
+    set points [amplifier::points $corners $combinations]
+    set labels [lmap point $points {dict get $point label}]
+    list [llength $points] [llength [lsort -unique $labels]] [lindex $labels end] [lindex $labels 0]
+} -result {43 43 tt_27_3v3 tt_m40_3v0}
+
+tcltest::test points-1.2 {ss with low res and cap is evaluated at 125 C, where the corner pairs them} -body {
+    set found {}
+    foreach point [amplifier::points $corners $combinations] {
+        if {[dict get $point label] eq "ss_cold_125_3v6"} {
+            set found [list [dict get $point process] [dict get $point res] [dict get $point cap] [dict get $point temp] [dict get $point vdd]]
+        }
+    }
+    set found
+} -result {ss low low 125 3.6}
+
+tcltest::test points-1.3 {the predictions hold every point, and the worst is taken over all of them} -body {
+    set labels [lmap point [amplifier::points $corners $combinations] {dict get $point label}]
+    list [expr {[lsort [dict keys [dict get $predicted figures]]] eq [lsort $labels]}] \
+        [expr {[lsort [dict keys [dict get $predicted points]]] eq [lsort $labels]}] \
+        [expr {[dict get $predicted worst phase_margin corner] in $labels}]
+} -result {1 1 1}
+
+tcltest::test points-1.4 {the worst phase margin is the least of all predicted points} -body {
+    set least [tcl::mathfunc::min {*}[lmap {label figures} [dict get $predicted figures] {dict get $figures phase_margin}]]
+    expr {$least == [dict get $predicted worst phase_margin value]}
+} -result 1
+
 # predictions against a hand calculation on the table values, at tt, 27 C, 3.0 V
 
 tcltest::test hand-1.1 {unity-gain frequency against gm1 / (2 pi Cc), within a ratio of 1.25} -body {
@@ -145,9 +204,11 @@ tcltest::test hand-1.2 {DC gain against the product of the two stages' gm/gds, w
     expr {abs($difference) <= 3 ? "within" : "difference $difference dB, hand $hand dB"}
 } -result within
 
-tcltest::test hand-1.3 {ngspice operating point of the written netlist at tt: saturation and supply current} -body {
-    set result [opcheck::run $netlist $sizes tt 27 3.0 [file join $scratch op]]
-    set outside [opcheck::unsaturated $result [opcheck::transistors $netlist]]
+tcltest::test hand-1.3 {ngspice operating point of the op bench at tt: saturation and supply current} -body {
+    set cm [dict get $spec source_cm]
+    set result [lindex [opcheck::run $bench {process tt res nominal cap nominal} [list [list 27 3.0 $cm $cm]] \
+        [file join $scratch op]] 0]
+    set outside [opcheck::unsaturated $result [opcheck::transistors $bench] 0.0]
     set predicted_current [expr {[figure tt_27_3v0 supply_current] * 1e-3}]
     list $outside [opcheck::within [dict get $result supply] $predicted_current 0.3]
 } -result {{} 1}
@@ -156,12 +217,14 @@ tcltest::test hand-1.3 {ngspice operating point of the written netlist at tt: sa
 
 set devices {{ma g tt_model} {mb pd tt_model}}
 
-tcltest::test opcheck-1.1 {a device just below its vdsat is out of saturation, just above is in} -body {
-    set log "supply -1e-3 -1e-3\ndevice ma 0.199 0.2 1e-5\ndevice mb 0.01 0.2 1e-9\n"
-    set below [opcheck::unsaturated [opcheck::parse $log $devices] $devices]
-    set log "supply -1e-3 -1e-3\ndevice ma 0.201 0.2 1e-5\ndevice mb 0.01 0.2 1e-9\n"
-    list $below [opcheck::unsaturated [opcheck::parse $log $devices] $devices]
-} -result {{{ma 0.199 0.2}} {}}
+proc log_with {vds} {
+    return "applied 3.0 0.65 1.15\nsupply -1e-3 -1e-3\noutput 1.4 0.4\ndevice ma $vds 0.2 1e-5\ndevice mb 0.01 0.2 1e-9\n"
+}
+
+tcltest::test opcheck-1.1 {a device just inside the margin above its vdsat fails, just past it passes} -body {
+    list [opcheck::unsaturated [opcheck::parse [log_with 0.249] $devices] $devices 0.05] \
+        [opcheck::unsaturated [opcheck::parse [log_with 0.251] $devices] $devices 0.05]
+} -result {{{ma 0.249 0.2}} {}}
 
 tcltest::test opcheck-1.2 {supply current just past 30 % above and below the prediction} -body {
     list [opcheck::within 1.301 1.0 0.3] [opcheck::within 1.299 1.0 0.3] \
@@ -169,38 +232,103 @@ tcltest::test opcheck-1.2 {supply current just past 30 % above and below the pre
 } -result {0 1 0 1}
 
 tcltest::test opcheck-1.3 {a device missing from the ngspice output fails} -body {
-    opcheck::parse "supply -1e-3 -1e-3\ndevice ma 0.5 0.2 1e-5\n" $devices
+    opcheck::parse "applied 3.0 0.65 1.15\nsupply -1e-3 -1e-3\noutput 1.4 0.4\ndevice ma 0.5 0.2 1e-5\n" $devices
 } -returnCodes error -result {opcheck: no operating point of mb in the ngspice output}
 
 tcltest::test opcheck-1.4 {a garbled device line fails} -body {
-    opcheck::parse "supply -1e-3 -1e-3\ndevice ma 0.5 nan 1e-5\ndevice mb 0.5 0.2 1e-9\n" $devices
+    opcheck::parse "applied 3.0 0.65 1.15\nsupply -1e-3 -1e-3\noutput 1.4 0.4\ndevice ma 0.5 nan 1e-5\ndevice mb 0.5 0.2 1e-9\n" $devices
 } -returnCodes error -result {opcheck: garbled device line 'device ma 0.5 nan 1e-5'}
 
 tcltest::test opcheck-1.5 {output without a supply line fails} -body {
-    opcheck::parse "device ma 0.5 0.2 1e-5\ndevice mb 0.5 0.2 1e-9\n" $devices
+    opcheck::parse "applied 3.0 0.65 1.15\noutput 1.4 0.4\ndevice ma 0.5 0.2 1e-5\ndevice mb 0.5 0.2 1e-9\n" $devices
 } -returnCodes error -result {opcheck: no supply line in the ngspice output}
 
 tcltest::test opcheck-1.6 {a missing netlist fails} -body {
     opcheck::transistors [file join $cases no_such_netlist.spice]
 } -returnCodes error -match glob -result {opcheck: no netlist at *}
 
+proc condition_log {temp vsp} {
+    set text "Doing analysis at TEMP = -40.000000 and TNOM = 27.000000\n"
+    append text "condition 0\napplied 3.0 0.65 1.15\nsupply -1e-3 -1e-3\noutput 1.4 0.4\ndevice ma 0.5 0.2 1e-5\ndevice mb 0.01 0.2 1e-9\n"
+    append text "Doing analysis at TEMP = $temp and TNOM = 27.000000\n"
+    append text "condition 1\napplied 3.0 $vsp 0.65\nsupply -1e-3 -1e-3\noutput 0.4 1.4\ndevice ma 0.5 0.2 1e-5\ndevice mb 0.01 0.2 1e-9\n"
+    return $text
+}
+
+tcltest::test opcheck-1.11 {each part of the output is held against its own condition} -body {
+    set conditions {{-40 3.0 0.65 1.15} {125 3.0 1.15 0.65}}
+    set result [opcheck::results [condition_log 125.000000 1.15] $conditions $devices]
+    list [llength $result] [dict get [lindex $result 1] output]
+} -result {2 {0.4 1.4}}
+
+tcltest::test opcheck-1.12 {a condition whose temperature was not applied fails} -body {
+    opcheck::results [condition_log -40.000000 1.15] {{-40 3.0 0.65 1.15} {125 3.0 1.15 0.65}} $devices
+} -returnCodes error -result {opcheck: condition 1 ran at -40.000000, 3.0, 1.15, 0.65, not at 125, 3.0, 1.15, 0.65}
+
+tcltest::test opcheck-1.13 {a condition whose source was not applied fails} -body {
+    opcheck::results [condition_log 125.000000 0.9] {{-40 3.0 0.65 1.15} {125 3.0 1.15 0.65}} $devices
+} -returnCodes error -result {opcheck: condition 1 ran at 125.000000, 3.0, 0.9, 0.65, not at 125, 3.0, 1.15, 0.65}
+
+tcltest::test opcheck-1.14 {an output with an operating point missing fails} -body {
+    opcheck::results [condition_log 125.000000 1.15] {{-40 3.0 0.65 1.15} {125 3.0 1.15 0.65} {27 3.3 0.9 0.9}} $devices
+} -returnCodes error -result {opcheck: 2 of 3 operating points in the ngspice output}
+
+tcltest::test opcheck-1.7 {a missing bench deck fails} -body {
+    opcheck::deck [file join $cases no_such_bench.spice] {process tt res nominal cap nominal} {{27 3.0 0.9 0.9}}
+} -returnCodes error -match glob -result {opcheck: no bench deck at *}
+
+tcltest::test opcheck-1.8 {the kit has no section of a made-up process} -body {
+    spice::section nokit high high
+} -returnCodes error -match glob -result {spice: no section nokit in *}
+
+tcltest::test opcheck-1.9 {res high with typical cap is no section of the kit} -body {
+    spice::section ss high nominal
+} -returnCodes error -result {spice: the kit has no section of res high with cap nominal}
+
+tcltest::test opcheck-1.10 {a section takes the corner's passive parameters and the process's devices} -body {
+    set lines [spice::section sf high low]
+    list [llength [lsearch -all -glob $lines *parameters_fet_sf.spice]] [llength [lsearch -all -glob $lines *parameters_res_high.spice]] \
+        [llength [lsearch -all -glob $lines *parameters_cap_low.spice]] [llength [lsearch -all -glob $lines *res_high__cap_low.spice]] \
+        [llength [lsearch -all -glob $lines *_nom.spice]] [llength [lsearch -all -glob $lines *typical*]]
+} -result {1 1 1 1 0 0}
+
 # headroom
 
-tcltest::test headroom-1.1 {every device is in saturation at the ends of the supply and of the swing} -body {
-    set failed {}
-    foreach process {tt ss ff sf fs} {
-        foreach temp {-40 27 125} {
-            foreach vdd {3.0 3.6} {
-                foreach vout {0.4 1.4} {
-                    if {[catch {amplifier::headroom $spec $sizes $process $temp $vdd $vout} message]} {
-                        lappend failed $message
-                    }
-                }
+# ngspice's own operating point of the op bench at every corner of sign-off, at the ends of temperature and supply,
+# with the outputs driven to both ends of the swing by a DC input through the gain of 2
+tcltest::test headroom-1.1 {every device but the power-down switches has vds of vdsat plus 50 mV in simulation} -body {
+    set swing [dict get $spec swing]
+    set step [expr {([lindex $swing 1] - [lindex $swing 0]) / 2.0 / [dict get $spec gain]}]
+    set cm [dict get $spec source_cm]
+    set conditions {}
+    foreach temp [list [tcl::mathfunc::min {*}[dict get $combinations temp]] [tcl::mathfunc::max {*}[dict get $combinations temp]]] {
+        foreach vdd [list [tcl::mathfunc::min {*}[dict get $combinations vdd]] [tcl::mathfunc::max {*}[dict get $combinations vdd]]] {
+            foreach sign {1 -1} {
+                lappend conditions [list $temp $vdd [expr {$cm - $sign * $step}] [expr {$cm + $sign * $step}]]
             }
         }
     }
-    set failed
-} -result {}
+    set devices [opcheck::transistors $bench]
+    set failed {}
+    set runs 0
+    foreach corner $corners {
+        set results [opcheck::run $bench $corner $conditions [file join $scratch headroom [dict get $corner name]]]
+        foreach condition $conditions result $results {
+            lassign $condition temp vdd vsp
+            set where "[dict get $corner name] $temp C $vdd V, vsp $vsp V"
+            lassign [dict get $result output] voutp voutn
+            set wanted [expr {$vsp < $cm ? 1.0 : -1.0}]
+            if {abs(($voutp - $voutn) / $wanted - 1.0) > 0.02} {
+                lappend failed "$where: differential output [format %.3f [expr {$voutp - $voutn}]] V"
+            }
+            foreach device [opcheck::unsaturated $result $devices [amplifier::choice saturation_margin]] {
+                lappend failed "$where: $device"
+            }
+            incr runs
+        }
+    }
+    list $runs $failed
+} -result {56 {}}
 
 tcltest::test headroom-1.2 {a supply too low for the tail fails with the device and the corner} -body {
     amplifier::headroom $spec $sizes ss -40 2.2 0.4
@@ -218,7 +346,8 @@ proc size_with {changes} {
             dict set changed {*}$key $value
         }
     }
-    amplifier::size $changed
+    global corners combinations
+    amplifier::size $changed $corners $combinations
 }
 
 tcltest::test input-1.1 {a missing specification key stops the engine} -body {
@@ -230,7 +359,7 @@ tcltest::test input-1.2 {a missing limit stops the engine} -body {
 } -returnCodes error -result {spec: missing key limits.settling}
 
 tcltest::test input-1.3 {an unknown corner stops the engine} -body {
-    amplifier::predict $spec $sizes nokit 27 3.3
+    amplifier::predict $spec $sizes {corner nokit process nokit res nominal cap nominal temp 27 vdd 3.3 label nokit_27_3v3}
 } -returnCodes error -match glob -result {*corner nokit is not a table corner*}
 
 tcltest::test input-1.4 {a target that no size can meet stops the engine} -body {
@@ -297,10 +426,82 @@ tcltest::test writer-1.2 {finger widths are at most 5 um and the pair's fingers 
     lappend bad [expr {[dict get $sizes pair fingers] % 4}]
 } -result 0
 
-tcltest::test writer-1.3 {the input pair entry of the sizes file is the engine's pair} -body {
-    set pair [dict get [read_dict [file join $design_folder adc_driver.sizes.tcl]] input_pair]
-    list [dict get $pair fingers] [expr {[dict get $pair w] == [dict get $sizes pair w]}]
-} -result [list [dict get $sizes pair fingers] 1]
+# xschem's netlist is drawn from the schematic, so it is a second source for the sizes that the layout reads
+proc drawn_devices {path} {
+    set found [dict create]
+    foreach card [opcheck::cards $path] {
+        if {![regexp -nocase {^x(\S+)\s.*\msky130_fd_pr__(\S+)\s+(.*)$} $card -> name model parameters]} {
+            continue
+        }
+        set values [dict create model $model]
+        foreach word [regexp -all -inline {\S+} $parameters] {
+            if {[regexp {^(\w+)=(\S+)$} $word -> key value]} {
+                dict set values [string tolower $key] $value
+            }
+        }
+        dict set found [string tolower $name] $values
+    }
+    return $found
+}
+
+# every device and passive of a drawn netlist against the sizes, and the pair entry that the layout reads
+proc against_sizes {path sizes pair} {
+    set drawn [drawn_devices $path]
+    set bad {}
+    foreach {name d g s b role} [writer::devices] {
+        set entry [dict get $sizes $role]
+        if {![dict exists $drawn $name]} {
+            lappend bad "$name missing"
+            continue
+        }
+        set device [dict get $drawn $name]
+        if {[dict get $device model] ne [dict get $entry device] || [dict get $device mult] != [dict get $entry fingers]
+                || abs([dict get $device w] * [dict get $device mult] / [dict get $entry w] - 1) > 1e-6
+                || [dict get $device l] != [dict get $entry l]} {
+            lappend bad $name
+        }
+    }
+    foreach {name kind a b entry} [writer::passive_list [dict get $sizes passives]] {
+        if {![dict exists $drawn $name]} {
+            lappend bad "$name missing"
+            continue
+        }
+        set device [dict get $drawn $name]
+        if {[dict get $device w] != [dict get $entry w] || [dict get $device l] != [dict get $entry l]} {
+            lappend bad $name
+        }
+    }
+    set m1 [dict get $drawn m1]
+    if {[dict get $pair fingers] != [dict get $m1 mult] || [dict get $pair l] != [dict get $m1 l]
+            || abs([dict get $pair w] / ([dict get $m1 w] * [dict get $m1 mult]) - 1) > 1e-6} {
+        lappend bad input_pair
+    }
+    return [list [dict size $drawn] $bad]
+}
+
+set pair_entry [dict get [read_dict [file join $design_folder adc_driver.sizes.tcl]] input_pair]
+
+tcltest::test writer-1.3 {xschem's netlist holds every device and passive at the engine's sizes, and the pair entry} -body {
+    against_sizes $netlist $sizes $pair_entry
+} -result {46 {}}
+
+tcltest::test writer-1.5 {a drawn output NMOS one finger short and a pair entry of other fingers are found} -body {
+    set in [open $netlist]
+    set text [read $in]
+    close $in
+    set fingers [dict get $sizes output_n fingers]
+    set short [expr {$fingers - 1}]
+    set cards [lmap card [spice::cards $text] {
+        expr {[string match -nocase "xmn1 *" $card] ? [string map [list mult=$fingers mult=$short m=$fingers m=$short] $card] : $card}
+    }]
+    set path [file join $scratch short.spice]
+    set out [open $path w]
+    puts $out [join $cards \n]
+    close $out
+    dict set pair_entry fingers [expr {[dict get $pair_entry fingers] + 4}]
+    list [lindex [against_sizes $path $sizes [dict get [read_dict [file join $design_folder adc_driver.sizes.tcl]] input_pair]] 1] \
+        [lindex [against_sizes $netlist $sizes $pair_entry] 1]
+} -result {mn1 input_pair}
 
 tcltest::test margin-1.1 {the smallest margin among the crossings is reported, in both orders} -body {
     list [amplifier::margin {{1e6 70.0} {2e7 40.0}} common-mode tt_27] \

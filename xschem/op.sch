@@ -115,8 +115,9 @@ C {code_shown.sym} -400 450 0 0 {name=control only_toplevel=false value=".contro
 op
 let idd_ma = (-i(vdd) - i(vddo)) * 1e3
 let vocm_err_mv = abs((v(voutp) + v(voutn)) / 2 - v(vocm)) * 1e3
-let iq_err_pct = abs(-i(vddo) / 2 / 0.0003675 - 1) * 100
-print idd_ma vocm_err_mv iq_err_pct
+let iq_ua = -i(vddo) / 2 * 1e6
+let iq_err_pct = abs(iq_ua / 367.5 - 1) * 100
+print idd_ma vocm_err_mv iq_ua iq_err_pct
 let high = v(vdd)
 alter vpd $&high
 op
