@@ -1,12 +1,13 @@
 set engine [file dirname [file normalize [info script]]]
 set root [file dirname $engine]
-foreach library {gmid passives mna reduce amplifier operate loops distortion predict sizing writer compare limits} {
+foreach library {gmid passives mna reduce amplifier operate loops distortion predict sizing writer limits compare} {
     source [file join $engine $library.tcl]
 }
 
 proc usage {} {
     puts stderr "usage: tclsh engine/rimfire.tcl size BLOCK ?--spec FILE? ?--limits FILE? ?--out FOLDER?
-       tclsh engine/rimfire.tcl compare BLOCK ?--spec FILE? ?--predicted FILE? ?--values FILE? ?--pending FILE? ?--netlist schematic|extracted? ?--ac-log FILE?"
+       tclsh engine/rimfire.tcl compare BLOCK ?--spec FILE? ?--limits FILE? ?--predicted FILE? ?--runs FOLDER?
+           ?--values FILE? ?--pending FILE? ?--netlist schematic|extracted? ?--ac-log FILE?"
     exit 2
 }
 
@@ -30,9 +31,10 @@ if {$command ni {size compare} || $block eq "" || [llength $options] % 2} {
 }
 set settings [dict create --spec [file join $root spec $block.tcl] --out [file join $root build] \
     --predicted [file join $root build design $block.predicted.tcl] \
+    --limits [file join $root signoff $block.limits.toml] \
+    --runs [file join $root build signoff $block spec] \
     --values [file join $root build signoff $block spec values.csv] \
     --pending [file join $root signoff pending] --netlist schematic \
-    --limits [file join $root signoff $block.limits.toml] \
     --ac-log [file join $root build signoff $block spec ac tt_temp_27_vdd_3.0 run.log]]
 foreach {option value} $options {
     if {![dict exists $settings $option]} {
@@ -67,16 +69,24 @@ if {[catch {
         puts [writer::table $spec $design]
         set status 0
     } else {
-        set predicted [read_dict [dict get $settings --predicted] prediction]
+        set netlist [dict get $settings --netlist]
+        set pending [dict get $settings --pending]
+        set limits [limits::read [dict get $settings --limits]]
+        set corners [limits::corners [dict get $settings --limits]]
+        set predicted [compare::prediction [dict get $settings --predicted]]
         set rows [compare::values [dict get $settings --values]]
-        set listed [compare::listed [dict get $settings --pending]]
-        lassign [compare::table $spec $predicted $rows [dict get $settings --netlist] $listed] lines misses unsimulated
-        puts "predicted beside simulated, [dict get $settings --netlist] netlist"
-        puts [join $lines \n]
+        lappend rows {*}[compare::runs [dict get $settings --runs] $corners $netlist]
+        set listed [compare::listed $pending]
+        set result [compare::table $limits $corners $predicted $rows $netlist $listed]
+        set misses [dict get $result misses]
+        set open [dict get $result open]
+        puts "predicted beside simulated, $netlist netlist"
+        puts [join [compare::lines [dict get $result entries]] \n]
+
         # the probe's crossover against the open-loop ac bench at tt, 27 C, 3.0 V
         set probe [lmap row $rows {
             lassign $row name where value unit kind
-            expr {$name eq "unity_gain_freq" && $where eq "tt temp=27 vdd=3.0" && $kind eq [dict get $settings --netlist] ? $value : [continue]}
+            expr {$name eq "unity_gain_freq" && $where eq "tt temp=27 vdd=3.0" && $kind eq $netlist ? $value : [continue]}
         }]
         if {[llength $probe] != 1} {
             error "[llength $probe] values of unity_gain_freq at tt temp=27 vdd=3.0 in [dict get $settings --values], one expected"
@@ -86,18 +96,26 @@ if {[catch {
         if {$verdict eq "disagree"} {
             if {"ugf_probe_against_ac" in $listed} {
                 set verdict "disagree, listed"
+                lappend open ugf_probe_against_ac
             } else {
                 lappend misses "unity_gain_freq probe against ac"
             }
         }
         puts [format "unity-gain frequency at tt, 27 C, 3.0 V: probe %.4g MHz, open-loop ac %.4g MHz, %s" [lindex $probe 0] $ac $verdict]
+
+        # failures
+        set unsimulated [dict get $result unsimulated]
+        set stale [compare::stale $listed $open]
         if {[llength $unsimulated]} {
-            puts "not simulated yet: [join $unsimulated {, }]"
+            puts "compare: not simulated and not listed in $pending: [join $unsimulated {, }]"
+        }
+        if {[llength $stale]} {
+            puts "compare: listed in $pending, but nothing fails under it: [join [lmap name $stale {string cat rimfire:compare: $name}] {, }]"
         }
         if {[llength $misses]} {
             puts "compare: predicted and simulated disagree: [join $misses {, }]"
         }
-        set status [expr {[llength $misses] > 0}]
+        set status [expr {[llength $misses] + [llength $unsimulated] + [llength $stale] > 0}]
     }
 } message]} {
     puts stderr "rimfire: $message"

@@ -1,0 +1,2 @@
+written_by {engine/rimfire.tcl size adc_driver}
+points
