@@ -1,8 +1,31 @@
-foreach library {spice mna} {
+foreach library {spice loopgain} {
     source [file join [file dirname [file dirname [file normalize [info script]]]] engine $library.tcl]
 }
 
-namespace eval loop {}
+namespace eval loop {
+    variable specification [file join [file dirname [file dirname [file normalize [info script]]]] spec adc_driver.tcl]
+}
+
+# the bench values of the adc_driver specification: vocm in V, ibias_ua and load_pf
+proc loop::bench {path} {
+    if {![file readable $path]} {
+        error "loop: no specification at $path"
+    }
+    set in [open $path]
+    set text [read $in]
+    close $in
+    if {[catch {dict get $text adc_driver} spec]} {
+        error "loop: garbled specification $path, no adc_driver dict"
+    }
+    set values [dict create]
+    foreach key {vocm ibias_ua load_pf} {
+        if {[catch {dict get $spec $key} value] || ![string is double -strict $value] || $value <= 0} {
+            error "loop: garbled specification $path, adc_driver $key is not a positive number"
+        }
+        dict set values $key $value
+    }
+    return $values
+}
 
 # the adc_driver subcircuit: its cards between .subckt and .ends, and the cards around it
 proc loop::subcircuit {cards} {
@@ -84,15 +107,16 @@ proc loop::broken {text} {
     return [join $cards \n]\n
 }
 
-# unity-gain feedback with 2 pF per side, antiphase probes in both feedback paths, then six ac runs
-proc loop::deck {header netlist} {
+# unity-gain feedback with the specified load per side, antiphase probes in both feedback paths, then six ac runs
+proc loop::deck {header netlist bench} {
+    dict with bench {}
     set lines [list "loop gain of adc_driver" ".include $header" ".include $netlist" \
         ".param adm=0 idm=0 acm=0 icm=0 aiq=0 iiq=0" \
-        "vdd vdd 0 {vdd}" "vddo vddo 0 {vdd}" "vss vss 0 0" "vocm vocm 0 0.9" "vpd pd 0 0" \
-        "vbias bias_supply 0 {vdd}" "ibias bias_supply ibias 10u" \
+        "vdd vdd 0 {vdd}" "vddo vddo 0 {vdd}" "vss vss 0 0" "vocm vocm 0 $vocm" "vpd pd 0 0" \
+        "vbias bias_supply 0 {vdd}" "ibias bias_supply ibias ${ibias_ua}u" \
         "vdp voutp fbp dc 0 ac {adm}" "vdn voutn fbn dc 0 ac {-adm}" \
         "idp 0 voutp dc 0 ac {idm}" "idn 0 voutn dc 0 ac {-idm}" \
-        "cl1 voutp 0 2p" "cl2 voutn 0 2p" \
+        "cl1 voutp 0 ${load_pf}p" "cl2 voutn 0 ${load_pf}p" \
         "x1 fbn fbp voutp voutn vocm ibias pd vdd vddo vss adc_driver" \
         ".control" "set wr_singlescale"]
     foreach {loop voltage current driver branch} {
@@ -151,68 +175,33 @@ proc loop::tian {a b} {
         if {abs($frequency - $other) > 1e-6 * $frequency} {
             error "loop: the two probe runs differ in frequency at $frequency Hz"
         }
-        set cross [list [expr {$iar * $vbr - $iai * $vbi - ($var * $ibr - $vai * $ibi)}] \
-            [expr {$iar * $vbi + $iai * $vbr - ($var * $ibi + $vai * $ibr)}]]
-        set denominator [list [expr {2 * [lindex $cross 0] + $var + $ibr}] [expr {2 * [lindex $cross 1] + $vai + $ibi}]]
-        set inner [mna::cdiv {1.0 0.0} $denominator]
-        set inner [list [expr {1.0 - [lindex $inner 0]}] [expr {-[lindex $inner 1]}]]
-        lassign [mna::cdiv {-1.0 0.0} $inner] re im
-        lappend result [list $frequency $re $im]
+        set gain [loopgain::tian [list $var $vai] [list $iar $iai] [list $vbr $vbi] [list $ibr $ibi]]
+        lappend result [list $frequency {*}$gain]
     }
     return $result
 }
 
-# every unity crossing as {frequency margin}, with the phase unwrapped from the lowest frequency
-proc loop::crossings {gain} {
-    set found {}
-    set previous ""
-    set offset 0.0
-    foreach point $gain {
-        lassign $point frequency re im
-        set magnitude [expr {hypot($re, $im)}]
-        set phase [expr {atan2($im, $re) * 180.0 / acos(-1)}]
-        if {$previous ne ""} {
-            lassign $previous f0 m0 p0
-            while {$phase + $offset - $p0 > 180} { set offset [expr {$offset - 360}] }
-            while {$phase + $offset - $p0 < -180} { set offset [expr {$offset + 360}] }
-            set phase [expr {$phase + $offset}]
-            if {($m0 - 1.0) * ($magnitude - 1.0) < 0 || ($magnitude == 1.0 && $m0 != 1.0)} {
-                # interpolation in log frequency and log magnitude
-                set t [expr {-log($m0) / (log($magnitude) - log($m0))}]
-                set crossing [expr {exp(log($f0) + $t * (log($frequency) - log($f0)))}]
-                lappend found [list $crossing [expr {180.0 + $p0 + $t * ($phase - $p0)}]]
-            }
-        } else {
-            set phase [expr {$phase + $offset}]
-        }
-        set previous [list $frequency $magnitude $phase]
-    }
-    return $found
-}
-
-# the lowest crossover and the smallest margin of all crossings
+# the lowest crossover and the least margin of all crossings
 proc loop::figures {found name} {
-    if {![llength $found]} {
-        error "loop: the $name loop has no unity crossing from 1 kHz to 1 GHz"
-    }
+    set margin [loopgain::margin $found "loop: the $name loop has no unity crossing from 1 kHz to 1 GHz"]
     set lowest [lindex $found 0 0]
-    set margin [lindex $found 0 1]
     foreach crossing $found {
         set lowest [expr {min($lowest, [lindex $crossing 0])}]
-        set margin [expr {min($margin, [lindex $crossing 1])}]
     }
     return [list $lowest $margin]
 }
 
 # runs the three loops on a netlist in folder; returns figures and the messages of loops that failed
 proc loop::measure {folder header text} {
+    variable specification
+    set values [bench $specification]
     file mkdir $folder
     set copy [broken $text]
     set out [open [file join $folder broken.spice] w]
     puts -nonewline $out $copy
     close $out
     set out [open [file join $folder loop.spice] w]
-    puts -nonewline $out [deck $header [file join $folder broken.spice]]
+    puts -nonewline $out [deck $header [file join $folder broken.spice] $values]
     close $out
     set out [open [file join $folder .spiceinit] w]
     puts $out "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
@@ -237,7 +226,7 @@ proc loop::measure {folder header text} {
     foreach loop {main cm iq} name {main common-mode quiescent-current} figure {pm_deg cm_pm_deg iq_pm_deg} {
         if {[catch {
             set gain [tian [read_data [file join $folder ${loop}_a.txt]] [read_data [file join $folder ${loop}_b.txt]]]
-            lassign [figures [crossings $gain] $name] lowest margin
+            lassign [figures [loopgain::crossings $gain] $name] lowest margin
             if {$loop eq "main"} {
                 dict set figures ugf_mhz [expr {$lowest / 1e6}]
             }

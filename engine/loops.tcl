@@ -105,58 +105,14 @@ proc amplifier::loop_gain {circuit mode frequency} {
 
 # every unity crossing from 1 kHz to 1 GHz with its phase margin
 proc amplifier::crossings {circuit mode} {
-    set frequencies {}
+    set samples {}
     for {set k 0} {$k <= 30} {incr k} {
-        lappend frequencies [expr {1e3 * 10 ** ($k / 5.0)}]
+        set frequency [expr {1e3 * 10 ** ($k / 5.0)}]
+        lappend samples [list $frequency {*}[loop_gain $circuit $mode $frequency]]
     }
-    set previous ""
-    set phase_offset 0.0
-    set found {}
-    foreach frequency $frequencies {
-        set gain [loop_gain $circuit $mode $frequency]
-        set magnitude [mna::magnitude $gain]
-        set phase [mna::phase $gain]
-        if {$previous ne ""} {
-            lassign $previous f0 m0 p0
-            # unwrap against the previous point
-            while {$phase + $phase_offset - $p0 > 180} { set phase_offset [expr {$phase_offset - 360}] }
-            while {$phase + $phase_offset - $p0 < -180} { set phase_offset [expr {$phase_offset + 360}] }
-            set phase [expr {$phase + $phase_offset}]
-            if {($m0 - 1.0) * ($magnitude - 1.0) < 0} {
-                set low $f0
-                set high $frequency
-                set low_magnitude $m0
-                for {set i 0} {$i < 12} {incr i} {
-                    set middle [expr {sqrt($low * $high)}]
-                    set m [mna::magnitude [loop_gain $circuit $mode $middle]]
-                    if {($low_magnitude - 1.0) * ($m - 1.0) > 0} {
-                        set low $middle
-                        set low_magnitude $m
-                    } else {
-                        set high $middle
-                    }
-                }
-                set crossing [expr {sqrt($low * $high)}]
-                set p [mna::phase [loop_gain $circuit $mode $crossing]]
-                while {$p - $p0 > 180} { set p [expr {$p - 360}] }
-                while {$p - $p0 < -180} { set p [expr {$p + 360}] }
-                lappend found [list $crossing [expr {180.0 + $p}]]
-            }
-        } else {
-            set phase [expr {$phase + $phase_offset}]
-        }
-        set previous [list $frequency $magnitude $phase]
-    }
-    return $found
+    return [loopgain::crossings $samples [list [namespace which loop_gain] $circuit $mode]]
 }
 
 proc amplifier::margin {found loop label} {
-    if {![llength $found]} {
-        error "the $loop loop has no unity crossing from 1 kHz to 1 GHz at $label"
-    }
-    set worst [lindex $found 0 1]
-    foreach crossing $found {
-        set worst [expr {min($worst, [lindex $crossing 1])}]
-    }
-    return $worst
+    return [loopgain::margin $found "the $loop loop has no unity crossing from 1 kHz to 1 GHz at $label"]
 }

@@ -262,21 +262,11 @@ proc mna::solve {circuit omega} {
 }
 
 # complex helpers on {re im} pairs
-proc mna::cmul {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    return [list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]]
-}
-
 proc mna::cdiv {a b} {
     lassign $a ar ai
     lassign $b br bi
     set norm [expr {$br * $br + $bi * $bi}]
     return [list [expr {($ar * $br + $ai * $bi) / $norm}] [expr {($ai * $br - $ar * $bi) / $norm}]]
-}
-
-proc mna::cadd {a b} {
-    return [list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}]]
 }
 
 proc mna::csub {a b} {
@@ -301,12 +291,6 @@ proc mna::tian {circuit omega driver} {
     dict set b currents iprobe [list $driver 1.0]
     set ra [solve $a $omega]
     set rb [solve $b $omega]
-    set vxa [dict get $ra $driver]
-    set vxb [dict get $rb $driver]
-    set ixa [dict get $ra i(vprobe)]
-    set ixb [dict get $rb i(vprobe)]
-    set cross [csub [cmul $ixa $vxb] [cmul $vxa $ixb]]
-    set denominator [cadd [cadd [cmul {2.0 0.0} $cross] $vxa] $ixb]
-    set inner [csub {1.0 0.0} [cdiv {1.0 0.0} $denominator]]
-    return [cdiv {-1.0 0.0} $inner]
+    return [loopgain::tian [dict get $ra $driver] [dict get $ra i(vprobe)] \
+        [dict get $rb $driver] [dict get $rb i(vprobe)]]
 }

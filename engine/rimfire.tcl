@@ -1,6 +1,6 @@
 set engine [file dirname [file normalize [info script]]]
 set root [file dirname $engine]
-foreach library {gmid passives mna reduce amplifier operate loops distortion predict sizing writer limits compare} {
+foreach library {gmid passives loopgain mna reduce amplifier operate loops distortion predict sizing writer limits compare} {
     source [file join $engine $library.tcl]
 }
 

@@ -4,7 +4,7 @@ tcltest::configure {*}$argv
 set root [file normalize [file join [file dirname [info script]] ..]]
 set cases [file join $root tests cases]
 set scratch [file join $root build tests engine]
-foreach library {gmid passives mna reduce amplifier operate loops distortion predict sizing writer spice opcheck limits} {
+foreach library {gmid passives loopgain mna reduce amplifier operate loops distortion predict sizing writer spice opcheck limits} {
     source [file join $root engine $library.tcl]
 }
 file delete -force $scratch

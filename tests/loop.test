@@ -21,6 +21,10 @@ set out [open $header w]
 puts $out ".lib [spice::library] tt\n.temp 27\n.param vdd=3.3"
 close $out
 
+set in [open [file join $root spec adc_driver.tcl]]
+set spec [dict get [read $in] adc_driver]
+close $in
+
 proc case_text {name} {
     global cases
     set in [open [file join $cases $name.spice]]
@@ -55,20 +59,34 @@ proc cmul {a b} {
     return [list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]]
 }
 
+proc cadd {a b} {
+    return [list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}]]
+}
+
 # r / (1 + j w r c)
 proc parallel {r c w} {
     return [cdiv [list $r 0.0] [list 1.0 [expr {$w * $r * $c}]]]
 }
 
-# the loop gains of a case by hand, at angular frequency w; the load is the bench's 2 pF, and the two
+# the loop gains of a case by hand, at angular frequency w; the load is the specified one, and the two
 # res_high_po of 2 um (from the passives table at 27 C) load each output in the differential mode alone.
 # The sensing resistors are short because a long res_high_po adds its own capacitance to the loop
 proc hand {case loop w} {
+    global spec
     dict with case {}
-    foreach name {gm1 r1 c1 gm2 r2 ga ra ca gb rb cb rh ch go} {
+    foreach name {gm1 r1 c1 gm2 r2 ga ra ca gb rb cb rh ch go gq rqq cqq cs} {
         set $name [value [set $name]]
     }
-    set load 2e-12
+    set load [expr {[dict get $spec load_pf] * 1e-12}]
+
+    # return ratio of gq: rqq and cqq at iq_ctrl, then Rq to sink_gate and cs
+    if {$loop eq "iq"} {
+        set g [expr {1.0 / [passives::resistance nominal 27 $rq_width $rq_length]}]
+        set control [list [expr {1.0 / $rqq}] [expr {$w * $cqq}]]
+        set sink [list 0.0 [expr {$w * $cs}]]
+        set denominator [cadd [cmul $control $sink] [cmul [list $g 0.0] [cadd $control $sink]]]
+        return [cdiv [list [expr {$gq * $g}] 0.0] $denominator]
+    }
     if {$loop eq "dm"} {
         set rout [expr {1.0 / (1.0 / $r2 + 1.0 / [passives::resistance nominal 27 0.69 2])}]
         set t [cmul [parallel $r1 $c1 $w] [parallel $rout $load $w]]
@@ -161,6 +179,13 @@ tcltest::test loop-1.4 {two crossings, the least margin at the last} -body {
         [near_margin [dict get $figures cm_pm_deg] [lindex $margins 1]]
 } -result {2 1 within}
 
+tcltest::test loop-1.5 {the quiescent-current loop, broken at Rq's sink_gate end, is measured within 1 deg} -body {
+    set case [dict merge [defaults] [dict get [cases] iq_loop]]
+    set expected [hand_crossings $case iq]
+    lassign [run iq_loop] figures
+    list [llength $expected] [near_margin [dict get $figures iq_pm_deg] [lindex $expected 0 1]]
+} -result {1 within}
+
 tcltest::test loop-2.1 {Rq missing fails} -body {
     run no_rq
 } -returnCodes error -result {loop: 0 res_high_po on sink_gate, Rq must be one}
@@ -185,6 +210,33 @@ tcltest::test loop-2.5 {a garbled ngspice output fails} -body {
     loop::read_data $path
 } -returnCodes error -match glob -result {loop: garbled line in *}
 
+tcltest::test loop-2.6 {the least margin and the lowest crossover, in both orders} -body {
+    list [loop::figures {{1e6 70.0} {2e7 40.0}} main] [loop::figures {{2e7 40.0} {1e6 70.0}} main]
+} -result {{1000000.0 40.0} {1000000.0 40.0}}
+
+# one pole of gain 100 at 100 kHz crosses at 100 kHz sqrt(100^2 - 1) with a margin of 180 - atan(sqrt(100^2 - 1))
+proc one_pole {frequency} {
+    return [cdiv {100.0 0.0} [list 1.0 [expr {$frequency / 1e5}]]]
+}
+
+tcltest::test loopgain-1.1 {a one-pole loop crosses where the closed form says, bisected and interpolated} -body {
+    set samples {}
+    for {set k 0} {$k <= 30} {incr k} {
+        set frequency [expr {1e3 * 10 ** ($k / 5.0)}]
+        lappend samples [list $frequency {*}[one_pole $frequency]]
+    }
+    set expected [expr {1e5 * sqrt(9999.0)}]
+    set margin [expr {180.0 - atan(sqrt(9999.0)) * 180 / acos(-1)}]
+    lmap found [list [loopgain::crossings $samples one_pole] [loopgain::crossings $samples]] {
+        list [llength $found] [expr {abs([lindex $found 0 0] / $expected - 1) < 1e-4}] \
+            [expr {abs([lindex $found 0 1] - $margin) < 0.01}]
+    }
+} -result {{1 1 1} {1 1 1}}
+
+tcltest::test loopgain-1.2 {samples out of frequency order fail} -body {
+    loopgain::crossings {{1e6 2.0 0.0} {1e5 0.5 0.0}}
+} -returnCodes error -result {loopgain: frequencies must rise, 1e5 Hz follows 1e6 Hz}
+
 # the copy with the probes at rest against the unbroken amplifier, at every node of the subcircuit
 tcltest::test loop-3.1 {the probes at rest keep the DC point of the amplifier within 1 mV at every node} -body {
     set path [file join $root build netlist adc_driver.spice]
@@ -200,9 +252,10 @@ tcltest::test loop-3.1 {the probes at rest keep the DC point of the amplifier wi
         puts -nonewline $out [string map {"{acm}" 0 "{icm}" 0 "{aiq}" 0 "{iiq}" 0} $netlist]
         close $out
         set deck "probes at rest\n.include $header\n.include [file join $folder cell.spice]\n"
-        append deck "vdd vdd 0 3.3\nvddo vddo 0 3.3\nvss vss 0 0\nvocm vocm 0 0.9\nvpd pd 0 0\n"
-        append deck "vbias bias_supply 0 3.3\nibias bias_supply ibias 10u\n"
-        append deck "vdp voutp fbp 0\nvdn voutn fbn 0\ncl1 voutp 0 2p\ncl2 voutn 0 2p\n"
+        set load [dict get $spec load_pf]p
+        append deck "vdd vdd 0 {vdd}\nvddo vddo 0 {vdd}\nvss vss 0 0\nvocm vocm 0 [dict get $spec vocm]\nvpd pd 0 0\n"
+        append deck "vbias bias_supply 0 {vdd}\nibias bias_supply ibias [dict get $spec ibias_ua]u\n"
+        append deck "vdp voutp fbp 0\nvdn voutn fbn 0\ncl1 voutp 0 $load\ncl2 voutn 0 $load\n"
         append deck "x1 fbn fbp voutp voutn vocm ibias pd vdd vddo vss adc_driver\n.control\nop\n"
         foreach node $nodes {
             set vector [expr {$node in {voutp voutn} ? "v($node)" : "v(x1.$node)"}]
@@ -227,5 +280,43 @@ tcltest::test loop-3.1 {the probes at rest keep the DC point of the amplifier wi
     }
     list [dict size $whole] $off
 } -result {15 {}}
+
+tcltest::test loop-4.1 {the deck takes vocm, ibias and the load from the specification} -body {
+    set bench [loop::bench $loop::specification]
+    set lines [split [loop::deck header.spice broken.spice {vocm 1.1 ibias_ua 20 load_pf 3}] \n]
+    list [lmap key {vocm ibias_ua load_pf} {expr {[dict get $bench $key] == [dict get $spec $key]}}] \
+        [lsearch -all -inline -regexp $lines {^(vocm|ibias|cl1|cl2) }]
+} -result {{1 1 1} {{vocm vocm 0 1.1} {ibias bias_supply ibias 20u} {cl1 voutp 0 3p} {cl2 voutn 0 3p}}}
+
+tcltest::test loop-4.2 {a missing specification stops the bench} -body {
+    set tree [file join $scratch no_spec]
+    file mkdir [file join $tree benches] [file join $tree engine]
+    file copy -force [file join $root benches loop.tcl] [file join $tree benches]
+    foreach library {spice loopgain} {
+        file copy -force [file join $root engine $library.tcl] [file join $tree engine]
+    }
+    set env(SIGNOFF_NETLIST) [file join $cases two_pole.spice]
+    set env(SIGNOFF_HEADER) $header
+    set env(SIGNOFF_DIR) [file join $tree run]
+    set status [catch {exec tclsh [file join $tree benches loop.tcl]} message]
+    unset env(SIGNOFF_NETLIST) env(SIGNOFF_HEADER) env(SIGNOFF_DIR)
+    list $status $message [file exists [file join $tree run]]
+} -result [list 1 "loop: no specification at [file join $scratch no_spec spec adc_driver.tcl]" 0]
+
+tcltest::test loop-4.3 {a garbled specification fails} -body {
+    set result {}
+    set texts {"adc_driver \{vocm 0.9" "adc_driver {vocm 0.9 ibias_ua ten load_pf 2}" "adc_driver {vocm 0.9 ibias_ua 10}"}
+    foreach text $texts {
+        set path [file join $scratch garbled_spec.tcl]
+        set out [open $path w]
+        puts $out $text
+        close $out
+        catch {loop::bench $path} message
+        lappend result [string map [list $path SPEC] $message]
+    }
+    set result
+} -result [list "loop: garbled specification SPEC, no adc_driver dict" \
+    "loop: garbled specification SPEC, adc_driver ibias_ua is not a positive number" \
+    "loop: garbled specification SPEC, adc_driver load_pf is not a positive number"]
 
 tcltest::cleanupTests

@@ -4,6 +4,7 @@ proc defaults {} {
         about "two-pole differential loop" sense cm_sense rs 1 rq 1 ends 1
         gm1 0.1m r1 100k c1 15.9155p gm2 10m r2 1k
         ga 1m ra 10k ca 0 gb 0 rh 1k ch 0 rb 1k cb 0 go 1m
+        gq 1m rqq 10k cqq 1p cs 1p rq_width 0.69 rq_length 20
     }
 }
 
@@ -21,6 +22,10 @@ proc cases {} {
         two_crossings_last {
             about "common mode crosses up, then down, the least margin at the last"
             ga 0 gb 3m rb 1k cb 15.9155p rh 1k ch 159.155p
+        }
+        iq_loop {
+            about "quiescent-current loop of one crossing, broken at the sink_gate end of Rq"
+            gq 2m rqq 20k cqq 47p cs 1.5p rq_length 40
         }
         no_rq { about "Rq missing" rq 0 }
         no_cm_sense { about "no net cm_sense" sense cm_node }

@@ -32,9 +32,9 @@ proc netlist {case} {
             "xrs2 voutn $sense vss sky130_fd_pr__res_high_po w=0.69 l=2"
     }
     # quiescent-current path through Rq
-    lappend lines "gq vocm iq_ctrl vocm sink_gate 1m" "rqq iq_ctrl vocm 10k" "cqq iq_ctrl vocm 1p" "cs sink_gate vocm 1p"
+    lappend lines "gq vocm iq_ctrl vocm sink_gate $gq" "rqq iq_ctrl vocm $rqq" "cqq iq_ctrl vocm $cqq" "cs sink_gate vocm $cs"
     if {$rq} {
-        lappend lines "xrq iq_ctrl sink_gate vss sky130_fd_pr__res_high_po w=0.69 l=20"
+        lappend lines "xrq iq_ctrl sink_gate vss sky130_fd_pr__res_high_po w=$rq_width l=$rq_length"
     }
     if {$ends} {
         lappend lines ".ends adc_driver"
