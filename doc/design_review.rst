@@ -40,8 +40,10 @@ test belongs to a part that is not built yet names that part and stays open ther
        the Md diode nodes directly has its drain above its source at tt and at ff, -40 C, 3.6 V, so the loop opens.
      - The CMFB pair is PMOS and folded through an NMOS mirror that sinks a common-mode current from Md1 and Md2. The
        mirror pole enters the predicted CM phase margin.
-     - The engine's headroom check at every table corner, both supply ends and both swing ends (tests/engine.test,
-       headroom-1.1, and headroom-1.2 for a supply too low). op.vocm_err_mv and loop.cm_pm_deg on the schematic at
+     - The engine's headroom check at every table corner, both supply ends and both swing ends (make size, and
+       headroom-1.2 of tests/engine.test for a supply too low), and ngspice's operating point of the op bench at every
+       sign-off corner, -40 and 125 C, 3.0 and 3.6 V, outputs at 0.4 and 1.4 V (headroom-1.1, least margin above vdsat
+       187 mV). op.vocm_err_mv and loop.cm_pm_deg on the schematic at
        all 42 combinations in the whole sign-off run: the loop holds (63.1 deg at worst) and the common-mode error
        misses its stretch row (62.0 mV at worst).
    * - R4
@@ -95,7 +97,7 @@ test belongs to a part that is not built yet names that part and stays open ther
      - make writes only under build/, make update-views copies views onto their committed paths outside CI, and the
        rebuilt check compares the committed view with the built one.
      - The [[rebuilt]] entries of the schematics, symbol and benches, and the stale_schematic fault, which leaves the
-       committed schematic with 20 fingers of mn1 and must fail the rebuilt check.
+       committed schematic with 24 fingers of mn1, four fewer than the engine writes, and must fail the rebuilt check.
    * - S1
      - high
      - Phase margin is read at the first unity crossing. With N = 4 the CMFB pair's gain rises five times between its
@@ -135,14 +137,16 @@ test belongs to a part that is not built yet names that part and stays open ther
        drains on a common PMOS diode), so it still senses only the output NMOS current. The sensed current is mirrored
        into the NMOS diode at iq_ctrl, which drives the first-stage sinks through Rq, and the loop settles where the
        sinks carry the pair current, which ibias sets. The quiescent current follows from the finger ratios.
-     - The engine's predicted quiescent current at every table corner (make size); open: op.iq_err_pct and
-       loop.iq_pm_deg.
+     - op.iq_err_pct and loop.iq_pm_deg at all 42 combinations of the whole sign-off run (iq_error met on the
+       schematic, 10.4 % at worst; iq_phase_margin met, 62.1 deg at worst), and make compare of quiescent_current
+       against the op bench's iq_ua.
    * - E2
      - medium
      - With the Md diodes on vddo, half the current of vddo is the quiescent current plus the Md current of one side,
        so iq_err_pct reads about 50 % with a correct quiescent current.
      - The Md diodes sit on vdd, and vddo feeds the two output PMOS devices and their well alone.
-     - The written netlist (build/netlist/adc_driver.spice); open: op.iq_err_pct.
+     - The written netlist (build/netlist/adc_driver.spice) and op.iq_err_pct at all 42 combinations of the whole
+       sign-off run.
    * - E3
      - medium
      - The model's cgg, cgs and cgd that ngspice reports are intrinsic and leave out the overlap capacitances cgso and
@@ -153,3 +157,14 @@ test belongs to a part that is not built yet names that part and stays open ther
        the pair grow with it.
      - tests/gmid.test, the table points against a direct operating point with the overlaps added; make compare,
        phase_margin at tt and at the worst corner.
+   * - E4
+     - high
+     - The engine paired the passives with temperature (high above 27 C, low below), while sign-off pairs them with the
+       corner at every temperature of its combinations. It never evaluated ss with low res and cap at 125 C, where the
+       loop bench finds the least main-loop margin (65.9 deg), and reported 75.4 deg at sf, 125 C, 3.6 V as its worst.
+     - The engine reads the corners (process, res and cap) and the combinations from the locked limits file and
+       predicts at every corner at every combination and at the tt corner's own point, 43 points. make compare holds
+       each figure at tt, at the simulation's worst point and at the engine's worst point. After the change the engine's
+       worst main-loop margin is 70.2 deg at ss_cold, 125 C, 3.6 V, the point where the loop bench of the same sign-off
+       run gives 65.9 deg. The sizes did not change.
+     - tests/engine.test, points-1.1 to points-1.4; make compare of the whole sign-off run in CI.

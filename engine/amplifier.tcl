@@ -107,7 +107,8 @@ proc amplifier::choice {key} {
     return [dict get $choices {*}$key]
 }
 
-# a device of the tables at its current density, or at a vgs; a refusal names the device and corner
+# a device of the tables at its current density or vgs
+# A refusal names the device and the corner.
 proc amplifier::device_point {role device process temp l vds vsb by value} {
     if {[catch {gmid::lookup $device $process $temp $l $vds $vsb $by $value} point]} {
         error "$role leaves the tables at $process, $temp C: $point"

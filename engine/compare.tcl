@@ -115,7 +115,8 @@ proc compare::label {points corner temp vdd} {
     return ""
 }
 
-# a place of the values file as {corner temp vdd}; a corner alone stands at its own temperature and supply
+# a place of the values file as {corner temp vdd}
+# A corner named alone stands at its own temperature and supply.
 proc compare::place {where corners} {
     if {[regexp {^(\S+) temp=(\S+) vdd=(\S+)$} $where -> corner temp vdd]} {
         if {[string is double -strict $temp] && [string is double -strict $vdd]} {
@@ -163,7 +164,7 @@ proc compare::logged {path name bench} {
     return $value
 }
 
-# the bench figures of every run as rows of the values file; a bench without runs gives none
+# bench figures of every run, as rows of the values file
 proc compare::runs {folder corners netlist} {
     variable benches
     if {![file isdirectory $folder]} {

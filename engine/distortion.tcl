@@ -106,7 +106,7 @@ proc amplifier::residuals {sizes process temp vdd vocm amplitude rf rs pair samp
     return $result
 }
 
-# three linear equations by Cramer's rule; columns are given as lists
+# three linear equations by Cramer's rule, by columns
 proc amplifier::solve3 {columns rhs} {
     set det {{m} {
         lassign $m c0 c1 c2

@@ -1,7 +1,7 @@
 namespace eval limits {}
 
-# the [[table]] entries of a locked limits file as a list of {table fields}; a line that reads as nothing
-# known fails, so a changed format cannot pass unread
+# the [[table]] entries of a locked limits file as {table fields}
+# A line that reads as nothing known fails, so a changed format cannot pass unread.
 proc limits::tables {path} {
     if {![file readable $path]} {
         error "limits: no limits file at $path"
@@ -110,8 +110,8 @@ proc limits::store {rows row path} {
     return $rows
 }
 
-# the [[corner]] entries in their order as {name process res cap temp vdd}; res and cap are nominal where
-# the corner leaves both out
+# the [[corner]] entries in their order
+# res and cap are nominal where the corner leaves both out.
 proc limits::corners {path} {
     set corners {}
     foreach entry [tables $path] {
@@ -152,7 +152,7 @@ proc limits::corners {path} {
     return $corners
 }
 
-# the temperatures and supplies at which rows with combinations are held; every such row must name the same
+# temperatures and supplies of the rows held at combinations
 proc limits::combinations {rows} {
     set found ""
     dict for {name row} $rows {

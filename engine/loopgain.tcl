@@ -25,9 +25,9 @@ proc loopgain::degrees {re im} {
     return [expr {atan2($im, $re) * 180.0 / acos(-1)}]
 }
 
-# every unity crossing of samples {frequency re im} as {frequency margin}, with the phase unwrapped from the
-# lowest frequency; a refine command, called with a frequency and returning {re im}, bisects each bracket,
-# else the crossing is interpolated in log frequency and log magnitude
+# every unity crossing of samples {frequency re im} as {frequency margin}
+# The phase is unwrapped from the lowest frequency. A refine command, called with a frequency and returning
+# {re im}, bisects each bracket. Without one the crossing is interpolated in log frequency and log magnitude.
 proc loopgain::crossings {samples {refine ""}} {
     set found {}
     set previous ""
@@ -79,7 +79,7 @@ proc loopgain::bisect {refine low low_magnitude low_phase high} {
     return [list $crossing [expr {180.0 + $p}]]
 }
 
-# the least margin of a list of crossings; none fails with the caller's message, which names the loop
+# least margin of a list of crossings, none failing with the caller's message
 proc loopgain::margin {found none} {
     if {![llength $found]} {
         error $none

@@ -16,8 +16,9 @@ proc amplifier::passive_values {sizes point} {
     return $values
 }
 
-# small-signal circuit at an operating point; mode dm drives the inputs, cm and iq close unity feedback
-# and place a probe at cm_sense or at the sink_gate end of Rq
+# small-signal circuit at an operating point
+# Mode dm drives the inputs. Modes cm and iq close unity feedback and place a probe at cm_sense or at the
+# sink_gate end of Rq.
 proc amplifier::circuit {sizes op values load mode} {
     set ops [dict get $op ops]
     set c [mna::circuit]

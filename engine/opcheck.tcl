@@ -11,7 +11,7 @@ proc opcheck::cards {path} {
     return [spice::cards $text]
 }
 
-# kit transistors of a netlist as {name gate model}; devices gated by pd or pdb are the power-down switches
+# kit transistors of a netlist as {name gate model}
 proc opcheck::transistors {path} {
     if {![file readable $path]} {
         error "opcheck: no netlist at $path"
@@ -29,9 +29,8 @@ proc opcheck::transistors {path} {
     return $devices
 }
 
-# the op bench's deck at one corner, with its control block replaced by an operating point at each condition
-# {temp vdd vsp vsn}; the temperature and the sources are set after the reset that alterparam needs, which
-# would undo them
+# the op bench at one corner, an operating point at each condition {temp vdd vsp vsn}
+# The temperature and the sources are set after the reset that alterparam needs, because the reset undoes them.
 proc opcheck::deck {bench corner conditions} {
     if {![file readable $bench]} {
         error "opcheck: no bench deck at $bench"
@@ -165,8 +164,8 @@ proc opcheck::parse {log devices} {
     return $result
 }
 
-# devices whose vds is less than vdsat plus the margin, as {name vds vdsat}; the power-down switches are off by
-# design and left out
+# devices whose vds is less than vdsat plus the margin, as {name vds vdsat}
+# The power-down switches (gated by pd or pdb) are off by design and left out.
 proc opcheck::unsaturated {result devices margin} {
     set out {}
     foreach device $devices {

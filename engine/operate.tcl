@@ -79,7 +79,7 @@ proc amplifier::operate {spec sizes process temp vdd vout} {
     dict set nodes sink_gate $vsink
     dict set nodes iq_sense $vsense
 
-    # output PMOS carries the NMOS current; its gate sets the mirror node
+    # output PMOS at the NMOS current, its gate on the mirror node
     set p [device_point output_p $pmos $process $temp $l(output_p) [expr {$vdd - $vout}] 0 id [expr {$iq / $w(output_p)}]]
     set vsg [dict get $p vgs]
     set d [device_point mirror_diode $pmos $process $temp $l(mirror_diode) $vsg 0 vgs $vsg]
@@ -125,14 +125,14 @@ proc amplifier::operate {spec sizes process temp vdd vout} {
     dict set nodes cm_fold $vfold
     dict set nodes cm_sense $vsense_cm
 
-    # supply currents of the vdd and vddo pins; vddo feeds the output PMOS alone
+    # supply currents of vdd and vddo, which feeds the output PMOS alone
     set idd [expr {$ib + $itail + $icmtail + 2 * $imirror + $isense_total + $iref}]
     set iddo [expr {2 * $iq}]
     return [dict create ops $ops nodes $nodes idd $idd iddo $iddo iq $iq ipair $ipair itail $itail \
         ifold $ifold vocm_error [expr {$vsense_cm - $vocm}]]
 }
 
-# every device in saturation, with its margin; the power-down switches are off by design
+# every device in saturation with its margin, power-down switches aside
 proc amplifier::headroom {spec sizes process temp vdd vout} {
     set label "$process, $temp C, [format %.1f $vdd] V, output [format %.1f $vout] V"
     if {[catch {operate $spec $sizes $process $temp $vdd $vout} op]} {

@@ -1,8 +1,8 @@
 namespace eval reduce {}
 
-# Corner reduction. needs: corner -> device -> width asked for at that corner.
-# figures: corner -> figure -> predicted value. senses: figure -> {sense min|max ?limit value?},
-# where sense min means that the smallest value is the worst. Every corner listed must be present.
+# widest device and worst figure over the corners
+# needs and figures are dicts by corner, senses gives min or max and an optional limit for each figure.
+# A figure of sense min is worst at its least value.
 proc reduce::corners {corners needs figures senses} {
     if {![llength $corners]} {
         error "corner reduction: no corners given"

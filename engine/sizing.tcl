@@ -74,7 +74,8 @@ proc amplifier::size {spec corners combinations} {
     dict set sizes bias_mirror [dict get $sizes bias_diode]
     dict set sizes bias_p [device $pmos $length(bias_p) $bias_fingers_p]
 
-    # 2 Cc, gm1 and the pair; Cc is raised until it is well above the first-stage node capacitance
+    # 2 Cc, gm1 and the pair
+    # Cc is raised until it is well above the first-stage node capacitance.
     set cc [choice cc_min]
     set c1 0.25e-12
     set c2 [expr {$load + 0.2e-12}]

@@ -7,9 +7,9 @@ builds with ngspice, and every schematic, bench and layout is made from them by 
 
 This release holds the gm/ID tables, the sizing engine of the amplifier with its predicted figures, the generated
 xschem schematic, symbol and op, ac and loop benches, which sign-off runs on the schematic at every corner and
-combination, the comparison of predicted with simulated figures, and the first central cell, the amplifier's matched
-PMOS input pair, sized by the engine and carried through a Magic layout, the project's own layout rules and sign-off. The list of what is not built
-or not met yet is signoff/pending, which CI prints.
+combination, the comparison of predicted with simulated figures at the same points, and the first central cell, the
+amplifier's matched PMOS input pair, sized by the engine and carried through a Magic layout, the project's own layout
+rules and sign-off. The list of what is not built or not met yet is signoff/pending, which CI prints.
 
 ## Set-up
 
@@ -27,7 +27,7 @@ when a tool is missing.
 | xschem | schematics and their SPICE netlists, with the kit's xschemrc |
 | Magic | layout scripts with the kit's device generators |
 | KLayout Python ($PYTHON_EXE with the klayout module) | the project's layout rules |
-| ngspice | the gm/ID tables, the Pelgrom fit, the passives table, the engine's operating-point check and, later, the benches |
+| ngspice | the gm/ID tables, the Pelgrom fit, the passives table, the operating-point checks and the benches |
 | tclsh 8.6 with tcltest | the engine and the tests |
 
 $PDK_ROOT must hold sky130A (default /opt/pdk).
@@ -93,8 +93,7 @@ extrapolated. From the repository's root:
 The arguments are device, corner, temp (C), l (um), vds and vsb (V), then gm/ID (1/V) for gmid::size, or vgs or gmid
 and its value for gmid::lookup. gmid::size returns current_density, gm_gds, cgg_per_um, vgs, vdsat and ft, and
 gmid::lookup returns every column with gm_id, gm_gds and ft. Units are SI (A per um, F per um, Hz). With the tables of
-make tables, the size example (the input pair's point at tt, 27 C) gives 0.517 uA per um at a VGS of 1.406 V, so the
-first cut's 40 uA needs 77 um.
+make tables, the size example (the input pair's point at tt, 27 C) gives 0.517 uA per um at a VGS of 1.406 V.
 
 ## Layout rules
 
@@ -114,14 +113,17 @@ tests/cases/make_layout_cases.py, and hold a missing and a garbled file, which m
 ## Sizing engine
 
 `tclsh engine/rimfire.tcl size adc_driver` (make size) sizes the amplifier from the tables, checks the headroom of every
-device at every table corner, predicts its figures at every table corner at 3.0 and 3.6 V and writes the sizes, the
-predictions and the netlist. doc/sizing_engine.rst describes the circuit, the steps, the predictions and their checks.
-The engine took about 30 s in make size on the 8-core machine of this project.
+device at every table corner and writes the sizes, the predictions and the netlist. It predicts at the points that
+sign-off holds: every corner of signoff/adc_driver.limits.toml, with its process and its res and cap states, at -40, 27
+and 125 C and at 3.0 and 3.6 V, and the tt corner's own point (27 C, 3.3 V), 43 points in all. The corners and
+combinations are read from that file, never typed into the engine. doc/sizing_engine.rst describes the circuit, the
+steps, the predictions and their checks. make size took 50 s of one core on this project's 8-core machine (the engine
+run of this release).
 
 | file | contents |
 |---|---|
 | build/design/adc_driver.sizes.tcl | W, L and fingers of every device, the passives, currents and ratios, and the input_pair entry |
-| build/design/adc_driver.predicted.tcl | the predicted figures at every corner and the worst corner of each |
+| build/design/adc_driver.predicted.tcl | the points (corner, temperature, supply), the predicted figures at each and the worst point of each |
 | build/design/adc_driver.spice | the engine's own netlist of the amplifier, each kit device with mult beside an equal m |
 | build/xschem/ | the amplifier's schematic and symbol, and the op and ac benches |
 | build/netlist/input_pair.spice | the matched pair, the schematic of its LVS |
@@ -139,12 +141,14 @@ comments out the top level of a netlist unless it writes the LVS format, which d
 
 | bench | circuit | prints |
 |---|---|---|
-| loop | unity-gain feedback, 2 pF per side, Tian probes in the feedback paths and at cm_sense and Rq | ugf_mhz, pm_deg, cm_pm_deg, iq_pm_deg |
-| op | gain of 2 with res_high_po (10 and 20 kOhm), sources at 0.9 V, 2 pF per side, then pd at vdd | idd_ma (vdd and vddo pins), vocm_err_mv, iq_err_pct (half of the vddo current against the engine's quiescent current), idd_pd_ua |
-| ac | open loop, 1 GH in each feedback path, inputs through 1 F, 2 pF per side | gain_db at 1 Hz, ugf_mhz |
+| loop | unity-gain feedback, the load on each side, Tian probes in the feedback paths and at cm_sense and Rq | ugf_mhz, pm_deg, cm_pm_deg, iq_pm_deg |
+| op | gain of 2 with res_high_po (rin and gain times rin), sources at the source common mode, the load on each side, then pd at vdd | idd_ma (vdd and vddo pins), vocm_err_mv, iq_ua (half of the vddo current), iq_err_pct (iq_ua against the engine's quiescent current), idd_pd_ua |
+| ac | open loop, 1 GH in each feedback path, inputs through 1 F, the load on each side | gain_db at 1 Hz, ugf_mhz |
 
-ibias is fed by an ideal 10 uA source from a supply of its own, so idd_ma and idd_pd_ua count the amplifier's pins
-alone. Both benches take {vdd} from signoff and hold no model. tests/check_mult.tcl fails where a simulated netlist
+The load, gain, rin, vocm, source common mode and ibias of every bench are those of spec/adc_driver.tcl (2 pF, 2,
+10 kOhm, 0.9 V, 0.9 V and 10 uA), which the writer and benches/loop.tcl read. ibias is fed by an ideal source from a
+supply of its own, so idd_ma and idd_pd_ua count the amplifier's pins alone. The benches take {vdd} from signoff and
+hold no model. tests/check_mult.tcl fails where a simulated netlist
 gives a kit device m= without an equal mult= (MF= for cap_mim_m3_1), since ngspice does not hand m to the kit's
 mismatch scaling. While the amplifier has no layout, signoff holds its rows
 on the schematic (`signoff sim signoff/adc_driver.toml op --schematic`, and the ROW/schematic items of the whole run).
@@ -152,18 +156,31 @@ on the schematic (`signoff sim signoff/adc_driver.toml op --schematic`, and the 
 The loop bench (benches/loop.tcl) is a command bench. It copies the netlist that signoff gives it, moves the cm_sense
 ends of the two res_high_po on cm_sense (Rs1, Rs2) and the sink_gate end of the res_high_po on sink_gate (Rq) onto new
 nodes, found by their nets and model since extraction renumbers devices, and places a Tian probe at each break. The
-main loop is measured in unity-gain feedback with 2 pF per side by two probes in the feedback paths, excited in
+main loop is measured in unity-gain feedback with the load on each side by two probes in the feedback paths, excited in
 antiphase. Every unity crossing from 1 kHz to 1 GHz is found, and the bench prints the lowest crossover as ugf_mhz and
 the least margin of each loop as pm_deg, cm_pm_deg and iq_pm_deg. A loop with no crossing leaves its figure out with a
-message that names the loop. Its tests (tests/loop.test) run small netlists of ideal loops written by
-tests/cases/make_loop_cases.tcl against hand calculations of the same loops.
+message that names the loop. The engine and the bench share one Tian formula and one crossing search
+(engine/loopgain.tcl). The bench's tests (tests/loop.test) run small netlists of ideal loops written by
+tests/cases/make_loop_cases.tcl against hand calculations of the same loops, the main, common-mode and
+quiescent-current loops each within 1 deg.
 
-make compare (`tclsh engine/rimfire.tcl compare adc_driver`) reads build/signoff/adc_driver/spec/values.csv and prints
-each predicted figure beside the simulated one, at tt, 27 C, 3.0 V (tt alone for rows without combinations) and at the
-worst of all points. Linear figures must agree within a ratio of 1.4, gains and SFDR within 4 dB and phase margins
-within 12 deg. A figure with no simulation is printed as not simulated. A disagreement fails, unless the pending list
-holds it as a rimfire:compare:FIGURE row, which is then printed as a listed miss. It also holds the loop bench's
-crossover at tt, 27 C, 3.0 V against ugf_mhz of the open-loop ac bench in the same run, within a ratio of 1.25.
+make compare (`tclsh engine/rimfire.tcl compare adc_driver`) prints every figure that the engine predicts beside the
+simulated one of the last whole sign-off run (build/signoff/adc_driver/spec/values.csv, and the op runs' logs for
+iq_ua), at the same point three times:
+
+| point | row held at every combination | row held at the seven corners alone |
+|---|---|---|
+| tt | tt, 27 C, 3.0 V | the tt corner's own point, 27 C, 3.3 V |
+| worst simulated | the simulation's worst combination, with the engine's value there | the simulation's worst corner |
+| worst predicted | the engine's worst combination, with the simulation's value there | the engine's worst among the seven corners' own points |
+
+A row held at the corners alone (sfdr, settling, offset_sigma, and slew_rate beside settling) also prints the engine's
+worst of all 43 points, which no bench simulates. The quiescent output current is compared with the op bench's iq_ua.
+Linear figures must agree within a ratio of 1.4, gains and SFDR within 4 dB and phase margins within 12 deg. A
+disagreement, and a predicted figure with no simulated value, fails, unless the pending list holds it as a
+rimfire:compare:FIGURE row with its reason. A listed figure under which nothing fails fails as well. make compare also
+holds the loop bench's crossover at tt, 27 C, 3.0 V against ugf_mhz of the open-loop ac bench of the same run, within
+10 %.
 
 ## Planted faults
 
