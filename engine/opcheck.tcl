@@ -35,9 +35,7 @@ proc opcheck::deck {bench corner conditions} {
     if {![file readable $bench]} {
         error "opcheck: no bench deck at $bench"
     }
-    set in [open $bench]
-    set cards [spice::cards [read $in]]
-    close $in
+    set cards [cards $bench]
     set start [lsearch -exact -nocase $cards .control]
     set end [lsearch -exact -nocase $cards .endc]
     if {$start < 1 || $end < $start} {
