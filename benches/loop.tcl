@@ -108,6 +108,8 @@ proc loop::broken {text} {
 }
 
 # unity-gain feedback with the specified load per side, antiphase probes in both feedback paths, then six ac runs
+# In unity-gain feedback the amplifier also rests with every current off (outputs near vdd, the pmos pair cut off),
+# so the DC solution starts from the outputs and inputs at vocm.
 proc loop::deck {header netlist bench} {
     dict with bench {}
     set lines [list "loop gain of adc_driver" ".include $header" ".include $netlist" \
@@ -118,6 +120,7 @@ proc loop::deck {header netlist bench} {
         "idp 0 voutp dc 0 ac {idm}" "idn 0 voutn dc 0 ac {-idm}" \
         "cl1 voutp 0 ${load_pf}p" "cl2 voutn 0 ${load_pf}p" \
         "x1 fbn fbp voutp voutn vocm ibias pd vdd vddo vss adc_driver" \
+        ".nodeset v(voutp)=$vocm v(voutn)=$vocm" \
         ".control" "set wr_singlescale"]
     foreach {loop voltage current driver branch} {
         main adm idm {(v(voutp) - v(voutn)) / 2} {(i(vdp) - i(vdn)) / 2}

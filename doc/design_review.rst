@@ -22,7 +22,7 @@ test belongs to a part that is not built yet names that part and stays open ther
      - The loop is broken at cm_sense inside the cell. The loop bench is a command bench that moves the cm_sense
        terminals of Rs1 and Rs2 onto a new node in a copy of the netlist and places the probe there.
      - benches/loop.tcl, the loop bench, on the schematic at all 42 combinations in the whole sign-off run
-       (cm_phase_margin/schematic met, 63.1 deg at worst). tests/loop.test: loop-3.1 holds the DC point of the
+       (cm_phase_margin/schematic met, 63.5 deg at worst). tests/loop.test: loop-3.1 holds the DC point of the
        amplifier within 1 mV at every node with the probes at rest, and loop-1.1 measures a two-pole loop within 1 deg
        of its hand calculation.
    * - R2
@@ -31,7 +31,7 @@ test belongs to a part that is not built yet names that part and stays open ther
        probe can be inserted there, and a probe drawn into the cell is an ideal element that fails LVS.
      - The filter resistor Rq (res_high_po, iq_ctrl to sink_gate) is the break point. The loop bench finds it by its
        nets and model and moves its sink_gate terminal onto the probe.
-     - The loop bench at all 42 combinations of the whole sign-off run (iq_phase_margin/schematic met, 62.1 deg at
+     - The loop bench at all 42 combinations of the whole sign-off run (iq_phase_margin/schematic met, 64.6 deg at
        worst), and tests/loop.test,
        loop-2.1 (Rq missing), loop-2.2 (cm_sense missing) and loop-2.3 (a garbled netlist), each of which must fail.
    * - R3
@@ -43,9 +43,9 @@ test belongs to a part that is not built yet names that part and stays open ther
      - The engine's headroom check at every table corner, both supply ends and both swing ends (make size, and
        headroom-1.2 of tests/engine.test for a supply too low), and ngspice's operating point of the op bench at every
        sign-off corner, -40 and 125 C, 3.0 and 3.6 V, outputs at 0.4 and 1.4 V (headroom-1.1, least margin above vdsat
-       187 mV). op.vocm_err_mv and loop.cm_pm_deg on the schematic at
-       all 42 combinations in the whole sign-off run: the loop holds (63.1 deg at worst) and the common-mode error
-       misses its stretch row (62.0 mV at worst).
+       87 mV, the common-mode tail's cascode). op.vocm_err_mv and loop.cm_pm_deg on the schematic at
+       all 42 combinations in the whole sign-off run: the loop holds (63.5 deg at worst) and the common-mode error
+       meets its stretch row (12.2 mV at worst, finding C1).
    * - R4
      - high
      - A Cc halved in the engine before gm1 is derived halves gm1 too, so the margin moves by about 2 deg and
@@ -54,7 +54,7 @@ test belongs to a part that is not built yet names that part and stays open ther
      - Size faults patch the final value in the engine's writer, and their build remakes the schematics and the layout.
      - The engine's writer applies the final Cc and Mn in one procedure (writer::final), after the predictions. The
        cc_halved fault patches it and remakes the schematics. The whole sign-off run catches it by
-       phase_margin/schematic (38.8 deg at ss_cold, 125 C, 3.6 V, 22 of 42 combinations under 50 deg).
+       phase_margin/schematic (36.1 deg at ss_cold, 125 C, 3.6 V, 24 of 42 combinations under 50 deg).
    * - R5
      - medium
      - The quiescent-current loop restores the Ms current, so a halved Mn can only lower the supply current, and a fault
@@ -115,8 +115,8 @@ test belongs to a part that is not built yet names that part and stays open ther
        tables gives 18.0 mV um for the pair difference of pfet_g5v0d10v5, so 20 um2 gives a pair offset sigma of
        4.0 mV.
      - The engine sizes the pair's area from the Pelgrom fit of make tables (18.0 mV um for the pair difference of
-       pfet_g5v0d10v5), for 0.75 of the offset target, so 144 um2 at least. make size gives 320 um2 per device, set
-       by gm1, and a predicted offset sigma of 1.19 mV at the worst corner.
+       pfet_g5v0d10v5), for 0.75 of the offset target, so 144 um2 at least. make size gives 380 um2 per device, set
+       by gm1, and a predicted offset sigma of 1.10 mV at the worst corner.
      - make size; open: the offset bench.
    * - P2
      - high
@@ -138,7 +138,7 @@ test belongs to a part that is not built yet names that part and stays open ther
        into the NMOS diode at iq_ctrl, which drives the first-stage sinks through Rq, and the loop settles where the
        sinks carry the pair current, which ibias sets. The quiescent current follows from the finger ratios.
      - op.iq_err_pct and loop.iq_pm_deg at all 42 combinations of the whole sign-off run (iq_error met on the
-       schematic, 10.4 % at worst; iq_phase_margin met, 62.1 deg at worst), and make compare of quiescent_current
+       schematic, 6.4 % at worst; iq_phase_margin met, 64.6 deg at worst), and make compare of quiescent_current
        against the op bench's iq_ua.
    * - E2
      - medium
@@ -168,3 +168,61 @@ test belongs to a part that is not built yet names that part and stays open ther
        worst main-loop margin is 70.2 deg at ss_cold, 125 C, 3.6 V, the point where the loop bench of the same sign-off
        run gives 65.9 deg. The sizes did not change.
      - tests/engine.test, points-1.1 to points-1.4; make compare of the whole sign-off run in CI.
+   * - C1
+     - medium
+     - The output common-mode error missed its stretch row at 24 of 42 combinations (62.0 mV at ff_hot, 125 C, 3.6 V).
+       The error is the imbalance of the fold current that the CMFB pair must take up, over the pair's transconductance
+       (about 4 mV for each 1 %), and four pairs of devices with their drains at different voltages moved it with the
+       supply and temperature: the common-mode tail against its diode (94.7 to 102.9 uA between tt, 27 C, 3.0 V and
+       ff, 125 C, 3.6 V), Mp against Md (2.10 to 2.19), Ms and Mf on the mirror node against Mn and the fold diode,
+       and the quiescent-current loop's PMOS mirror, which moves Iq. The engine disagreed with the simulation (11.6
+       against 2.2 mV at tt, 27 C, 3.0 V), mostly through its tables (finding E5).
+     - The common-mode tail is L = 4 um on a reference of its own (an NMOS copy of ibias into a PMOS diode of 4 um)
+       with a cascode; NMOS cascodes put the drains of Ms and Mf near Mn's drain voltage; the quiescent-current loop's
+       PMOS mirror is L = 4 um. Mp and Md stay at different drain voltages, since Md is a diode and a cascode in the
+       output path would take the swing; the engine models that drift and centres the error by the ratio of the tail to
+       its reference. N stays 4: a probe with N = 2 met the row by a larger transconductance and lost about 12 deg of
+       common-mode and quiescent-current margin. doc/sizing_engine.rst, "The output common mode", gives the reasons.
+     - op.vocm_err_mv at all 42 combinations of the whole sign-off run: 12.2 mV at worst (sf_hot, 125 C, 3.0 V), with
+       cm_phase_margin 63.5 deg and iq_phase_margin 64.6 deg at worst and the supply current 1.39 mA at worst (1.32
+       before). make compare of cm_error at every combination, within 5 mV: 1.6 mV apart at most. Thirty fixed-seed
+       samples at tt, 27 C, 3.3 V give 0.3 mV mean and 21 mV sigma (finding C3). tests/engine.test, cm-1.1 to cm-1.5.
+   * - E5
+     - high
+     - The gm/ID tables were swept on a finger of 10 um, while every device of the design is drawn in fingers of
+       5 um, and the kit bins its models by width. At L = 1 um, VGS = 0.988 V, the 5 um NMOS finger carries 4 % less
+       current per um than the 10 um one, and its current rises 1.8 % from VDS = 0.9 to 1.68 V against 3.1 %, so the
+       engine read the output NMOS at its drain voltage 1.5 % low against its replica and the fold current 3 % low.
+       With the tables at 5 um, Cc, which the passes raised at rounded widths, ran away: a wider pair adds drain
+       capacitance to the first-stage node, and each pass added a group of fingers (six passes, then the limit, with
+       no error).
+     - The tables are swept at the engine's own finger of 5 um, and vds is interpolated by a Hermite curve with the
+       rows' gds. The passes take the node capacitance at widths before rounding and stop the engine when they have
+       not settled in 20 passes. Cc is 3.5 times the first-stage capacitance (it was 4, which the main loop's 66 deg
+       of margin did not need), the output NMOS takes a gm/ID of 11 (10 before), and the sink and reference fingers
+       are searched for the quiescent current nearest its target, so that the design keeps its current near where the
+       signed-off design ran it (the supply current rises by 0.07 mA to 1.39 mA at worst).
+     - tests/gmid.test: the table points against a direct operating point of a 5 um finger, and interpolation-vds,
+       interpolation-vds-by-id and interpolation-vds-direct (midway between rows, within 0.05 % of ngspice where the
+       straight line is not); tests/engine.test: size-1.1, size-1.2 and iq-1.1; make compare of the whole sign-off run.
+   * - C2
+     - high
+     - In unity-gain feedback the amplifier also rests with every current off: with the outputs near vdd the PMOS pair
+       is cut off, the first stage, Ms and the fold carry nothing, and nothing drives the outputs down. A transient
+       from the outputs at 2.8 V stays there for 10 us at tt, 27 C, 3.3 V and at ss, 125 C, 3.0 V, and at ss, 125 C
+       it did so with the sizes before finding C1 as well. The DC solution of the ac and loop benches fell into that
+       state at ss_hot and ss_cold, 125 C (gain_db -45 dB, no crossing of any loop).
+     - The ac and loop benches start their DC solution with the outputs and inputs at vocm. A start-up circuit is not
+       built; the gain-of-2 circuit of the specification pulls the inputs toward the source common mode and finds the
+       working state at all 42 combinations.
+     - tests/engine.test: start-1.1 (from vocm the outputs settle within 20 mV of vocm) and start-1.2, the listed miss
+       rimfire:unity_gain_start, which fails once a start-up brings the outputs back.
+   * - C3
+     - medium
+     - The common-mode error is judged without mismatch. Thirty fixed-seed samples of the op bench at tt, 27 C, 3.3 V
+       (signoff sim of the op bench with 30 samples, its sample decks run again to print the error with its sign) give
+       0.3 mV mean and 21 mV sigma, against 0.1 mV predicted without mismatch: the CMFB pair's offset and the mismatch
+       of the current ratios that set the fold current, over the pair's transconductance.
+     - None yet. The split of that sigma among the devices, and the area it would take, are the next study of the
+       common-mode loop.
+     - The 30-sample run above; it is not a gate.

@@ -54,6 +54,15 @@ quiescent-current loop and a folded reduced-current common-mode loop. Names are 
    * - mb0, mb1, mb2
      - bias: NMOS diode on ibias, its mirror, the PMOS diode bias_p
      - ibias/ibias, bias_p/ibias, bias_p/bias_p
+   * - mb3, mb4
+     - the common-mode tail's own reference: an NMOS copy of ibias into a PMOS diode of L = 4 um
+     - bias_cm/ibias, bias_cm/bias_cm
+   * - mb5, mb6
+     - the common-mode tail's cascode bias: an NMOS copy of ibias into a PMOS diode of one finger, L = 4 um
+     - bias_cmc/ibias, bias_cmc/bias_cmc
+   * - mb7, mb8, mb9
+     - the mirror cascodes' bias: a PMOS copy of bias_p into an NMOS diode stacked on an NMOS diode (the foot)
+     - bias_nc/bias_p, bias_nc/bias_nc on cascode_foot, cascode_foot/cascode_foot
    * - mt, m1, m2
      - tail and input pair, wells on vdd
      - tail/bias_p, first_p/vinp, first_n/vinn
@@ -65,16 +74,21 @@ quiescent-current loop and a folded reduced-current common-mode loop. Names are 
      - voutp/first_p, voutn/first_n
    * - ms1, ms2
      - sense devices at 1:ks of Mn
-     - mirror_n/first_p, mirror_p/first_n
+     - cascode_n/first_p, cascode_p/first_n
+   * - mc1, mc2
+     - NMOS cascodes between the mirror nodes and the drains of Ms and Mf
+     - mirror_n/bias_nc/cascode_n, mirror_p/bias_nc/cascode_p
    * - md1, md2, mp1, mp2
      - mirror diodes on vdd, output PMOS on vddo at M times Md
      - mirror_p, mirror_n; voutp/mirror_p, voutn/mirror_n
    * - mq1, mq2, mqd, mqm, mqx
      - quiescent-current loop: replica sense devices, PMOS mirror, NMOS diode at iq_ctrl
      - iq_sense/first_p, iq_sense/first_n, iq_sense, iq_ctrl/iq_sense, iq_ctrl
-   * - mct, mcw, mcn, mf0, mf1, mf2
-     - common-mode loop: tail, wide device (N times) on cm_sense, narrow device on vocm, fold mirror into the Md nodes
-     - cm_tail, cm_fold/cm_sense, vss/vocm, cm_fold, mirror_p/cm_fold, mirror_n/cm_fold
+   * - mct, mcc, mcw, mcn, mf0, mf1, mf2
+     - common-mode loop: tail (L = 4 um) and its cascode, wide device (N times) on cm_sense, narrow device on vocm, fold
+       mirror into the Md nodes through the cascodes
+     - cm_mid/bias_cm, cm_tail/bias_cmc/cm_mid, cm_fold/cm_sense, vss/vocm, cm_fold, cascode_p/cm_fold,
+       cascode_n/cm_fold
    * - cc1, cc2, rz1, rz2
      - Miller capacitors (cap_mim_m3_1) and nulling resistors (res_high_po), output to Mn gate
      - voutp-czp-first_p, voutn-czn-first_n
@@ -84,9 +98,10 @@ quiescent-current loop and a folded reduced-current common-mode loop. Names are 
    * - rs1, rs2, ccm
      - common-mode sensing and the capacitor C of the CMFB pair
      - voutp and voutn to cm_sense, cm_tail to vdd
-   * - mx0 to mx7, mxi, mxj
+   * - mx0 to mx10, mxi, mxj
      - power-down switches and the pd inverter (W = 1 um, L = 0.5 um)
-     - pd pulls ibias, first_p, first_n, cm_fold and sink_gate low, pdb pulls bias_p, mirror_p and mirror_n high
+     - pd pulls ibias, first_p, first_n, cm_fold, sink_gate and bias_nc low, pdb pulls bias_p, bias_cm, bias_cmc,
+       mirror_p and mirror_n high
 
 The quiescent-current loop holds the sinks at the pair current. The sinks are mirrored from the NMOS diode mqx, which
 carries the current of the two replica devices mq1 and mq2, so the quiescent current of each side is
@@ -105,20 +120,31 @@ ff_hot, sf_hot and fs_cold, each a process with its res and cap states) at every
 points. Steps 2 to 5 take each device at each corner and temperature, because their device points do not depend on the
 supply, and the loop capacitors of step 5 are chosen at all 43 points.
 
+The tables are swept on one finger of 5 um, the engine's own finger (finding E5).
+
 1. The unity-gain frequency target is the settling time of the specification at a feedback factor of 1/3 less a
    slewing share of 15 %, times a margin of 1.4 (45.3 MHz), and the slew target is half the differential step over
    the slewing share.
-2. Cc starts at 1 pF and is raised to four times the first-stage node capacitance. gm1 = 2 pi UGF Cc at every corner
+2. Cc starts at 1 pF and is raised to 3.5 times the first-stage node capacitance. The passes take the node capacitance
+   at the widths before they are rounded to whole fingers: a wider pair adds drain capacitance to that node, so Cc and
+   the pair grow together, and rounded widths can step up a group of fingers at each pass and run away. The step
+   shrinks from pass to pass, and a pass limit of 20 reached stops the engine. gm1 = 2 pi UGF Cc at every corner
    and temperature with the corner's cap state, the pair current is gm1 over a gm/ID of 14 (at least the slew
    current), and the pair width is the larger of the one that reaches gm1 at each point and the one whose area holds
    0.75 of the offset target.
 3. The output NMOS takes the gm that puts the second pole at 2.5 times each point's unity-gain frequency, at a
-   gm/ID of 10 at its worst point, which sets Iq. Ms is Mn over ks = 4, and Md is the largest of the gm/ID choices
+   gm/ID of 11 at its worst point, which sets Iq. Ms is Mn over ks = 4, and Md is the largest of the gm/ID choices
    (from 8 down) whose mirror pole clears 3 times the fastest unity-gain frequency. Mp is M = 2 times Md.
-4. Rz = (1 + C2 / Cc) / Gm2 at tt places the Miller zero on the second pole.
-5. The sinks, the quiescent-current loop and the fold mirror are sized for their currents. The common-mode tail is
-   (N + 1) / N times the fold current in whole bias units of 2.5 uA. The capacitor C and the loop filter capacitor are
-   each the smallest square of the choices that gives its loop a margin of 60 deg at every point.
+4. Rz = (1 + C2 / Cc) / Gm2 at tt places the Miller zero on the second pole. Rz is a res_high_po of 2.85 um width,
+   since at 1.41 um even the shortest resistor of 0.5 um is above the 385 ohm that it takes.
+5. The sinks, the quiescent-current loop and the fold mirror are sized for their currents. Of the sink counts from the
+   least that the sinks' gm/ID allows to six more, the sink and reference (Mqx) fingers whose ratio puts the quiescent
+   current nearest its target are taken. The PMOS mirror of the quiescent-current loop (Mqd, Mqm) has L = 4 um. The
+   mirror cascodes carry the Md current at a gm/ID of 10, and their bias stacks an NMOS diode on a foot of one finger
+   each at 5 uA. The common-mode tail (L = 4 um) and its reference diode are whole fingers whose ratio centres the
+   output common-mode error over the 43 points, and its cascode (L = 1 um) carries it at a gm/ID of 12 (see "The
+   output common mode" below). Rq is 5 kohm. The capacitor C and the loop filter capacitor are each the smallest
+   square of the choices that gives its loop a margin of 60 deg at every point.
 6. The headroom check runs every device at every table corner (tt, ss, ff, sf and fs at -40, 27 and 125 C), at 3.0
    and 3.6 V, with the output at 0.4 and 1.4 V. A device whose vds is less than its vdsat plus 50 mV stops the engine
    with its name and the corner. The passives do not enter the operating point, so the table corners cover the
@@ -129,8 +155,50 @@ supply, and the loop capacitors of step 5 are chosen at all 43 points.
    the passives with temperature instead (high above 27 C, low below), so it never evaluated ss with low res and cap at
    125 C, where the loop bench finds the least main-loop margin.
 
-Widths come from the tables of W = 10 um fingers, and the kit bins its models by width, so the 5 um fingers of the
-design carry a few percent more or less current than the tables give.
+The output common mode
+----------------------
+
+The common-mode loop settles where the CMFB pair's wide device carries the fold current that balances each Md diode,
+If = Iq / M - Ims. Its error is the difference between the current that the pair delivers with its gates equal and
+that fold current, divided by the pair's transconductance: with N = 4 each 1 % of the fold current is about 4 mV.
+The fold current is the difference of two currents twice its size, so a drift of the ratios that set it counts twice.
+Before this change the error drifted by about 70 mV over the 42 combinations, from four imbalances, each a pair of
+devices whose drains sit at different voltages:
+
+- the common-mode tail, at a source-drain voltage of vdd - vocm - Vsg against its diode's Vsg, carried more current
+  at 3.6 V and at 125 C (94.7 to 102.9 uA between tt, 27 C, 3.0 V and ff, 125 C, 3.6 V);
+- Mp, at vdd - vout, against its diode Md, at Vsg (Mp to Md from 2.10 to 2.19);
+- Ms and Mf, with their drains on the mirror node at vdd - Vsg, against Mn and the fold diode at about 0.9 V;
+- the PMOS mirror of the quiescent-current loop, Mqm at vdd - 0.95 V against Mqd at Vsg, which moves Iq.
+
+The engine removes three at their source and models the fourth:
+
+- The common-mode tail has a reference of its own, an NMOS copy of ibias into a PMOS diode of the tail's length,
+  L = 4 um, where the channel-length modulation is a quarter of that at 1 um, and a cascode that holds the tail's drain
+  a little past its saturation voltage, so the tail's current follows neither the supply nor the main tail's bias
+  line. The cascode fits into the 0.6 V that the tail has at ss and sf, -40 C, 3.0 V because its bias is a diode of
+  one long, narrow finger.
+- Cascodes put the drains of Ms and Mf at the source of an NMOS device whose gate is a diode stacked on a foot, about
+  one Vgs above ground, close to Mn's drain at vocm, so Ms to Mn and Mf to its diode no longer follow the supply.
+- The quiescent-current loop's PMOS mirror has L = 4 um.
+- Mp and Md cannot be put at equal source-drain voltages: Md is a diode at Vsg, while Mp sits at vdd - vout, which is
+  more than Vsg at every output and supply. A PMOS cascode in the output path would take the 1.4 V swing at 3.0 V,
+  ss, -40 C, and a regulated diode would put a pole at the mirror node below the unity-gain frequency. Longer Mp and
+  Md (the 5 V PMOS only halves its output conductance from 1 to 4 um) would lower the mirror pole by more than ten
+  times. The drift stays, and the engine takes it from the tables at each device's own drain voltage.
+
+The engine then centres the error: it settles the error at every point (each pass puts the outputs at vocm plus the
+previous pass's error, since Mn and Mp see the output voltage), moves the tail's current on a secant through the last
+two evaluations until the least worst error is found, and takes the whole finger counts of tail and reference nearest
+that ratio. A tail outside 60 % of its first estimate stops the engine. The pair keeps N = 4: a pair of N = 2 divides
+the same imbalance by a larger transconductance, and a probe of it lost about 12 deg of common-mode and
+quiescent-current margin.
+
+The tables are swept on one finger of 5 um, the design's own finger. A table of 10 um fingers (finding E5) read the
+5 um finger's current 4 % high and its channel-length modulation about twice too strong at L = 1 um, which was most of
+the engine's disagreement with the simulation of the common-mode error. Along vds the current (or, at a given current,
+vgs) between two rows of the table follows a cubic Hermite curve with the rows' own gds as slopes, since a straight
+line reads the concave current low.
 
 Predictions
 -----------
@@ -143,7 +211,7 @@ load on each output, and a Tian probe at cm_sense and at the sink_gate end of Rq
 at the closed-loop bandwidth. The SFDR is the third harmonic that the output stage needs at the gates of Mn to hold a
 2 Vppd sine, solved with both loops holding their sums, divided by the loop gain at three times 200 kHz. The offset
 sigma adds the pair and the sinks referred to the input. The common-mode error is the cm_sense voltage at which the
-CMFB pair carries the fold current that balances the mirror.
+CMFB pair carries the fold current that balances the mirror, settled with the outputs where the loop leaves them.
 
 At tt and 27 C, make size predicts (the supply current counts the vdd and vddo pins, not the bias source; the figures
 come from make size in the fresh-clone .ci/run of this release, and the loop bench's from its sign-off run):
@@ -157,71 +225,71 @@ come from make size in the fresh-clone .ci/run of this release, and the loop ben
      - Worst (point)
      - Limit
    * - DC gain (dB)
-     - 84.2
-     - 85.2
-     - 79.2 (fs_cold, 125 C, 3.0 V)
+     - 86.8
+     - 87.9
+     - 81.9 (fs_cold, 125 C, 3.0 V)
      - 66 or more
    * - unity-gain frequency (MHz)
-     - 60.5
-     - 64.3
-     - 44.4 (ss_hot, 125 C, 3.0 V)
+     - 61.3
+     - 65.0
+     - 45.1 (ss_hot, 125 C, 3.0 V)
      - 30 or more
    * - phase margin (deg)
-     - 80.6
-     - 80.6
-     - 70.2 (ss_cold, 125 C, 3.6 V)
+     - 79.1
+     - 79.4
+     - 69.3 (ss_cold, 125 C, 3.6 V)
      - 50 or more
    * - CM phase margin (deg)
-     - 74.0
-     - 69.9
-     - 63.0 (sf_hot, -40 C, 3.6 V)
+     - 74.1
+     - 72.6
+     - 66.5 (sf_hot, -40 C, 3.6 V)
      - 50 or more
    * - IQ phase margin (deg)
-     - 72.0
-     - 67.9
-     - 62.2 (sf_hot, -40 C, 3.6 V)
+     - 73.8
+     - 72.3
+     - 67.4 (sf_hot, -40 C, 3.6 V)
      - 50 or more
    * - supply current of vdd and vddo (mA)
-     - 1.256
-     - 1.269
-     - 1.289 (fs_cold, 125 C, 3.6 V)
+     - 1.313
+     - 1.344
+     - 1.385 (fs_cold, 125 C, 3.6 V)
      - 2 or less
    * - settling (ns)
-     - 55.0
-     - 51.8
-     - 74.3 (ss_hot, 125 C, 3.0 V)
+     - 54.3
+     - 51.3
+     - 73.2 (ss_hot, 125 C, 3.0 V)
      - 120 or less
    * - SFDR (dB)
-     - 100.1
-     - 100.7
-     - 93.8 (fs_cold, 125 C, 3.0 V)
+     - 104.3
+     - 104.9
+     - 97.8 (fs_cold, 125 C, 3.0 V)
      - 66 or more
    * - offset sigma (mV)
-     - 1.17
-     - 1.16
-     - 1.19 (sf_hot, -40 C, 3.0 V)
+     - 1.08
+     - 1.07
+     - 1.10 (ss_hot, -40 C, 3.0 V)
      - 2 or less (stretch)
    * - output common-mode error (mV)
-     - 11.6
-     - 51.5
-     - 84.8 (fs_cold, 125 C, 3.6 V)
-     - 20 or less (stretch), missed
+     - 5.4
+     - 5.9
+     - 12.1 (sf_hot, 125 C, 3.0 V)
+     - 20 or less (stretch)
    * - quiescent current (uA)
-     - 333.3
-     - 336.1
-     - 323.9 (sf_hot, -40 C, 3.0 V), design value 367.5
+     - 345.7
+     - 356.1
+     - 332.9 (sf_hot, -40 C, 3.0 V), design value 355.3
      - within 30 % (stretch)
 
 make compare holds these against the simulation at the same points. At the worst points of the three loops, the loop
-bench of the same run gives 65.9 deg (main, ss_cold, 125 C, 3.6 V), 63.1 deg (common mode, sf_hot, -40 C, 3.6 V) and
-62.1 deg (quiescent current, the same point).
+bench of the same run gives 65.8 deg (main, ss_cold, 125 C, 3.6 V), 63.5 deg (common mode, sf_hot, -40 C, 3.6 V) and
+64.6 deg (quiescent current, the same point). The op bench gives the output common-mode error at 12.2 mV at worst
+(sf_hot, 125 C, 3.0 V), and make compare holds the engine's error against it at every one of the 42 combinations
+within 5 mV: the two differ by 1.6 mV at most (sf_hot, -40 C, 3.0 V).
 
-The common-mode error grows with the supply because the output PMOS carries more current at a larger source-drain
-voltage, which the fold current must take back through a CMFB pair of low transconductance. It is a stretch row, and
-the op bench of the whole sign-off run finds it missed on the schematic too (62.0 mV at worst, ff_hot, 125 C,
-3.6 V), so it is on the pending list. The engine leaves out the CMFB tail's channel-length modulation and the drift of
-the Mp to Md ratio with their drain voltages (finding C1), so its value at tt and at its worst point disagrees with the
-simulation, and both disagreements are listed.
+Mismatch is not in these figures. Thirty fixed-seed samples of the op bench at tt, 27 C, 3.3 V (signoff sim of the op
+bench with 30 samples, whose sample decks were run again to print the error with its sign) give the output common mode
+0.3 mV above vocm on average with a sigma of 21 mV, so the stretch row holds for the nominal design and not for every
+sample.
 
 Checks
 ------
@@ -251,11 +319,23 @@ tests/engine.test holds the engine's own checks:
      - ngspice on the op bench's netlist at every sign-off corner, at -40 and 125 C and 3.0 and 3.6 V, with a DC input
        that drives the outputs to 0.4 and 1.4 V through the gain of 2 (both polarities, 56 operating points), finds
        the differential output within 2 % of 1 V and every device but the power-down switches with vds at least vdsat
-       plus 50 mV; the least margin is 187 mV (mn1 and mn2 at 0.4 V, ss_cold, 125 C, 3.0 V). The check holds each
+       plus 50 mV; the least margin is 87 mV (mcc, the common-mode tail's cascode, sf_hot, 125 C, 3.0 V). The check holds each
        operating point against its own temperature, supply and input, because an alter that a reset undoes would
        otherwise go unseen
    * - engine headroom
-     - a supply of 2.2 V stops the engine's own headroom check with the device and the corner
+     - a supply of 2.6 V stops the engine's own headroom check with the device (a mirror cascode) and the corner
+   * - output common mode
+     - the tail and reference counts are the fewest reference fingers within 0.3 % of the ratio, with cases just inside
+       and just past 0.3 %; the centred design's settled errors over the 43 points are within 1.5 mV of symmetric; a
+       third settling pass moves the error by less than 0.1 mV; a tail 10 % too large is centred within a range of
+       20 % and stops the engine with its message within 5 %
+   * - sizing passes
+     - Cc that has not settled in its pass limit stops the engine; a loop capacitor that no choice can give its margin
+       names the best margin found; the sink and reference fingers put the quiescent current within 3 % of its target
+   * - start in unity-gain feedback
+     - from the outputs at vocm a transient settles within 20 mV of vocm; from the outputs at 2.8 V it stays there (the
+       outputs above 2.5 V at tt, 27 C, 3.3 V and at ss, 125 C, 3.0 V), which is the listed miss
+       rimfire:unity_gain_start
    * - corner reduction
      - unequal widths and figures in both orders, values just past each limit, a missing corner and a garbled value
    * - bad input

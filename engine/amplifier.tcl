@@ -6,14 +6,15 @@ namespace eval amplifier {
     # design choices of the engine, none of them a limit
     variable choices {
         finger 5.0
-        length {pair 1 sink 2 output 1 mirror 1 bias_n 2 bias_p 1 tail 1 iq 1 iq_ref 2 cmfb 1 fold 2 switch 0.5}
+        length {pair 1 sink 2 output 1 mirror 1 bias_n 2 bias_p 1 tail 1 iq 4 iq_ref 2 cmfb 1 fold 2 cm_tail 4 switch 0.5}
         ugf_margin 1.4
         slew_fraction 0.15
         cc_min 1.0e-12
-        cc_over_c1 4.0
+        cc_over_c1 3.5
+        cc_passes 20
         pair_gm_id 14.0
         offset_share 0.75
-        output_gm_id 10.0
+        output_gm_id 11.0
         pole_ratio 2.5
         mirror_pole_ratio 3.0
         mirror_gm_id 8.0
@@ -22,13 +23,21 @@ namespace eval amplifier {
         cmfb_ratio 4
         bias_gm_id 8.0
         sink_gm_id 8.0
+        sink_range 6
         fold_gm_id 8.0
         cmfb_gm_id 12.0
+        cm_tail_gm_id 6.0
+        cm_reference_range 3
+        cm_centre_range 0.6
+        cm_cascode_gm_id 12.0
+        cm_cascode_diode_fingers 1
+        cascode_gm_id 10.0
+        cascode_bias_fingers 2
         bias_fingers_p 4
-        rz_width 1.41
+        rz_width 2.85
         rs_ohms 100e3
         rs_width 0.69
-        rq_ohms 10e3
+        rq_ohms 5e3
         rq_width 0.69
         feedback_width 1.41
         cap_sides {5 6 7 8 10 12 14 17 20 24 28}

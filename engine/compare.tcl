@@ -6,6 +6,10 @@ namespace eval compare {
 
     variable probe_ratio 1.1
 
+    # figures held by their difference in their own unit rather than by a ratio, and at every point where sign-off
+    # simulates them: the output common-mode error sits near zero, where a ratio means nothing
+    variable absolute {cm_error 5.0}
+
     # where tt is compared for a row held at combinations
     variable nominal {corner tt temp 27 vdd 3.0}
 
@@ -242,8 +246,8 @@ proc compare::kind {unit} {
     }
 }
 
-# whether predicted and simulated agree within the tolerance of their kind
-proc compare::agree {kind predicted simulated} {
+# whether predicted and simulated agree within the tolerance of their kind; the kind absolute takes its tolerance
+proc compare::agree {kind predicted simulated {tolerance ""}} {
     variable ratio
     variable decibels
     variable degrees
@@ -253,6 +257,12 @@ proc compare::agree {kind predicted simulated} {
         }
     }
     switch -- $kind {
+        absolute {
+            if {![string is double -strict $tolerance] || $tolerance <= 0} {
+                error "compare: an absolute tolerance of '$tolerance'"
+            }
+            return [expr {abs($predicted - $simulated) <= $tolerance}]
+        }
         decibels { return [expr {abs($predicted - $simulated) <= $decibels}] }
         degrees { return [expr {abs($predicted - $simulated) <= $degrees}] }
         ratio {
@@ -265,11 +275,26 @@ proc compare::agree {kind predicted simulated} {
     error "compare: no tolerance of kind $kind"
 }
 
+# the label among labels where predicted and simulated differ most; of equal differences the first
+proc compare::farthest {labels engine simulated} {
+    set found ""
+    foreach label $labels {
+        set difference [expr {abs([dict get $engine $label] - [dict get $simulated $label])}]
+        if {$found eq "" || $difference > $most} {
+            set found $label
+            set most $difference
+        }
+    }
+    return $found
+}
+
 # every predicted figure beside the simulated one at tt, at the simulation's worst and at the engine's worst;
+# a figure held by its difference is also shown at the point of every simulated one where the two differ most;
 # returns a dict of entries, misses (disagreements not listed), unsimulated (figures neither simulated nor
 # listed) and open (listed figures under which something fails)
 proc compare::table {limits corners predicted rows netlist listed} {
     variable nominal
+    variable absolute
     set points [dict get $predicted points]
     set figures [dict get $predicted figures]
     set entries {}
@@ -338,6 +363,15 @@ proc compare::table {limits corners predicted rows netlist listed} {
         if {[dict get $rule held] eq "corners"} {
             lappend shown "worst of all points" [worst [dict keys $points] $engine $sense]
         }
+        set kind [kind [dict get $rule unit]]
+        set tolerance ""
+        if {[dict exists $absolute $figure]} {
+            set kind absolute
+            set tolerance [dict get $absolute $figure]
+            if {[dict size $simulated]} {
+                lappend shown "every point" [farthest [dict keys $simulated] $engine $simulated]
+            }
+        }
 
         # verdicts
         set listed_miss 0
@@ -358,7 +392,7 @@ proc compare::table {limits corners predicted rows netlist listed} {
                 set verdict "not simulated, not held"
             } else {
                 dict set entry simulated [dict get $simulated $label]
-                if {[agree [kind [dict get $rule unit]] [dict get $engine $label] [dict get $simulated $label]]} {
+                if {[agree $kind [dict get $engine $label] [dict get $simulated $label] $tolerance]} {
                     set verdict agree
                 } elseif {$figure in $listed} {
                     set verdict "disagree, listed"

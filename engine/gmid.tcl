@@ -219,35 +219,73 @@ proc gmid::lookup {device corner temp l vds vsb by value} {
         lappend brackets [bracket $device $corner $name [dict get $grid $axis] $coordinate $unit]
     }
 
-    # multilinear blend over the neighbouring sweeps
-    set result {}
-    foreach corner_point {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {
-        set weight 1.0
-        set values {}
-        foreach axis {temp l vds vsb} bracket $brackets bit {0 1 2 3} {
-            lassign $bracket index fraction
-            set upper [expr {($corner_point >> $bit) & 1}]
-            if {$upper} {
-                if {$fraction == 0.0} {
-                    set weight 0.0
-                    break
+    # multilinear blend over temp, l and vsb at each of the two neighbouring vds rows, then along vds a straight
+    # line for every column but the one that the lookup solves for: id by vgs, or vgs by id, follows the cubic
+    # Hermite curve through both rows with the rows' own slopes (gds, or -gds/gm at a fixed current). The current
+    # is concave in vds, so a straight line between rows 0.4 V apart reads it low by up to a few percent.
+    lassign [lindex $brackets 2] vds_index vds_fraction
+    set sides {}
+    foreach level [expr {$vds_fraction == 0.0 ? {0} : {0 1}}] {
+        set result {}
+        foreach corner_point {0 1 2 3 4 5 6 7} {
+            set weight 1.0
+            set values {}
+            foreach axis {temp l vsb} bracket [lreplace $brackets 2 2] bit {0 1 2} {
+                lassign $bracket index fraction
+                set upper [expr {($corner_point >> $bit) & 1}]
+                if {$upper} {
+                    if {$fraction == 0.0} {
+                        set weight 0.0
+                        break
+                    }
+                    set weight [expr {$weight * $fraction}]
+                    incr index
+                } else {
+                    set weight [expr {$weight * (1.0 - $fraction)}]
                 }
-                set weight [expr {$weight * $fraction}]
-                incr index
-            } else {
-                set weight [expr {$weight * (1.0 - $fraction)}]
+                lappend values [lindex [dict get $grid $axis] $index]
             }
-            lappend values [lindex [dict get $grid $axis] $index]
+            if {$weight == 0.0} {
+                continue
+            }
+            set values [linsert $values 2 [lindex [dict get $grid vds] [expr {$vds_index + $level}]]]
+            set point [point $device $corner [key $values] $by $value]
+            dict for {name number} $point {
+                dict set result $name [expr {([dict exists $result $name] ? [dict get $result $name] : 0.0) + $weight * $number}]
+            }
         }
-        if {$weight == 0.0} {
-            continue
+        lappend sides $result
+    }
+    if {[llength $sides] == 1} {
+        return [lindex $sides 0]
+    }
+    lassign $sides low high
+    set t $vds_fraction
+    set result {}
+    dict for {name number} $low {
+        dict set result $name [expr {$number + $t * ([dict get $high $name] - $number)}]
+    }
+    if {$by in {vgs id}} {
+        set column [expr {$by eq "vgs" ? "id" : "vgs"}]
+        set vds_list [dict get $grid vds]
+        set h [expr {[lindex $vds_list $vds_index+1] - [lindex $vds_list $vds_index]}]
+        set slopes {}
+        foreach side [list $low $high] {
+            lappend slopes [expr {$by eq "vgs" ? [dict get $side gds] : -[dict get $side gds] / [dict get $side gm]}]
         }
-        set point [point $device $corner [key $values] $by $value]
-        dict for {name number} $point {
-            dict set result $name [expr {([dict exists $result $name] ? [dict get $result $name] : 0.0) + $weight * $number}]
-        }
+        lassign $slopes d0 d1
+        dict set result $column [hermite [dict get $low $column] [dict get $high $column] [expr {$h * $d0}] \
+            [expr {$h * $d1}] $t]
+        set id [dict get $result id]
+        dict set result gm_id [expr {$by eq "gmid" ? double($value) : ($id > 0 ? [dict get $result gm] / $id : 0.0)}]
     }
     return $result
+}
+
+# cubic Hermite curve from f0 to f1 with slopes m0 and m1 per unit of t, at t from 0 to 1
+proc gmid::hermite {f0 f1 m0 m1 t} {
+    return [expr {(2 * $t ** 3 - 3 * $t ** 2 + 1) * $f0 + ($t ** 3 - 2 * $t ** 2 + $t) * $m0
+        + (3 * $t ** 2 - 2 * $t ** 3) * $f1 + ($t ** 3 - $t ** 2) * $m1}]
 }
 
 # the gm/ID lookups an engine needs most, as named figures

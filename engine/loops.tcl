@@ -22,7 +22,7 @@ proc amplifier::passive_values {sizes point} {
 proc amplifier::circuit {sizes op values load mode} {
     set ops [dict get $op ops]
     set c [mna::circuit]
-    foreach node {vdd vddo vss bias_p vocm} {
+    foreach node {vdd vddo vss bias_p bias_cm bias_cmc bias_nc vocm} {
         mna::fix c $node 0.0
     }
     if {$mode eq "dm"} {
@@ -51,8 +51,10 @@ proc amplifier::circuit {sizes op values load mode} {
     apply $mos sink first_n sink_gate vss vss
     apply $mos output_n voutp first_p vss vss
     apply $mos output_n voutn first_n vss vss
-    apply $mos sense mirror_n first_p vss vss
-    apply $mos sense mirror_p first_n vss vss
+    apply $mos sense cascode_n first_p vss vss
+    apply $mos sense cascode_p first_n vss vss
+    apply $mos mirror_cascode mirror_n bias_nc cascode_n vss
+    apply $mos mirror_cascode mirror_p bias_nc cascode_p vss
     apply $mos mirror_diode mirror_p mirror_p vdd vdd
     apply $mos mirror_diode mirror_n mirror_n vdd vdd
     apply $mos output_p voutp mirror_p vddo vddo
@@ -62,12 +64,13 @@ proc amplifier::circuit {sizes op values load mode} {
     apply $mos iq_diode iq_sense iq_sense vdd vdd
     apply $mos iq_mirror iq_ctrl iq_sense vdd vdd
     apply $mos iq_ref iq_ctrl iq_ctrl vss vss
-    apply $mos cm_tail cm_tail bias_p vdd vdd
+    apply $mos cm_tail cm_mid bias_cm vdd vdd
+    apply $mos cm_cascode cm_tail bias_cmc cm_mid vdd
     apply $mos cm_wide cm_fold cm_sense cm_tail vdd
     apply $mos cm_narrow vss vocm cm_tail vdd
     apply $mos fold_diode cm_fold cm_fold vss vss
-    apply $mos fold mirror_p cm_fold vss vss
-    apply $mos fold mirror_n cm_fold vss vss
+    apply $mos fold cascode_p cm_fold vss vss
+    apply $mos fold cascode_n cm_fold vss vss
 
     # compensation, loop filters and sensing
     mna::capacitance c voutp czp [dict get $values cc]

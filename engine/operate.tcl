@@ -18,15 +18,37 @@ proc amplifier::operate {spec sizes process temp vdd vout} {
     set p [diode bias_diode $nmos $process $temp $l(bias_diode) 0 [expr {$ibias / $w(bias_diode)}]]
     dict set ops bias_diode [dict merge $p [dict create current $ibias vds [dict get $p vgs]]]
     set vbn [dict get $p vgs]
-    set vbp 1.2
-    for {set i 0} {$i < 3} {incr i} {
-        set p [device_point bias_mirror $nmos $process $temp $l(bias_mirror) [expr {$vdd - $vbp}] 0 vgs $vbn]
-        set ib [expr {[dict get $p id] * $w(bias_mirror)}]
-        set q [diode bias_p $pmos $process $temp $l(bias_p) 0 [expr {$ib / $w(bias_p)}]]
-        set vbp [dict get $q vgs]
-    }
+    lassign [copy_into_diode bias_mirror bias_p $process $temp $vdd $vbn 1.2] ib vbp p q
     dict set ops bias_mirror [dict merge $p [dict create current $ib vds [expr {$vdd - $vbp}]]]
     dict set ops bias_p [dict merge $q [dict create current $ib vds $vbp]]
+
+    # the common-mode tail's own reference: an nmos copy of ibias into a long pmos diode of the tail's length
+    lassign [copy_into_diode cm_bias cm_reference $process $temp $vdd $vbn 1.2] icmref vbc p q
+    dict set ops cm_bias [dict merge $p [dict create current $icmref vds [expr {$vdd - $vbc}]]]
+    dict set ops cm_reference [dict merge $q [dict create current $icmref vds $vbc]]
+
+    # the common-mode tail's cascode bias: an nmos copy of ibias into a long, narrow pmos diode, whose gate voltage
+    # leaves the tail a drain-source voltage a little past its saturation voltage
+    lassign [copy_into_diode cm_cascode_bias cm_cascode_diode $process $temp $vdd $vbn 1.5] icc vbcc p q
+    dict set ops cm_cascode_bias [dict merge $p [dict create current $icc vds [expr {$vdd - $vbcc}]]]
+    dict set ops cm_cascode_diode [dict merge $q [dict create current $icc vds $vbcc]]
+
+    # the mirror cascodes' bias: a pmos copy of the bias line into an nmos diode stacked on an nmos foot, so that
+    # the cascodes' sources, the drains of Ms and Mf, sit near the foot's gate voltage, not near the mirror node
+    set vnc 1.8
+    for {set i 0} {$i < 3} {incr i} {
+        set p [device_point cascode_source $pmos $process $temp $l(cascode_source) [expr {$vdd - $vnc}] 0 vgs $vbp]
+        set inc [expr {[dict get $p id] * $w(cascode_source)}]
+        set foot [diode cascode_foot $nmos $process $temp $l(cascode_foot) 0 [expr {$inc / $w(cascode_foot)}]]
+        set vnf [dict get $foot vgs]
+        set cd [diode cascode_diode $nmos $process $temp $l(cascode_diode) $vnf [expr {$inc / $w(cascode_diode)}]]
+        set vnc [expr {$vnf + [dict get $cd vgs]}]
+    }
+    dict set ops cascode_source [dict merge $p [dict create current $inc vds [expr {$vdd - $vnc}]]]
+    dict set ops cascode_foot [dict merge $foot [dict create current $inc vds $vnf]]
+    dict set ops cascode_diode [dict merge $cd [dict create current $inc vds [dict get $cd vgs]]]
+    dict set nodes bias_cmc [expr {$vdd - $vbcc}]
+    dict set nodes bias_nc $vnc
 
     # tail and pair, the well on vdd
     # the first-stage outputs start at the output NMOS gate of the design current
@@ -85,29 +107,46 @@ proc amplifier::operate {spec sizes process temp vdd vout} {
     set d [device_point mirror_diode $pmos $process $temp $l(mirror_diode) $vsg 0 vgs $vsg]
     set imirror [expr {[dict get $d id] * $w(mirror_diode)}]
     set vmirror [expr {$vdd - $vsg}]
-    set s [device_point sense $nmos $process $temp $l(sense) $vmirror 0 vgs $vfirst]
+    # the mirror cascode carries the diode's current down to the drains of Ms and Mf at its source
+    set vx [expr {$vnc - 1.0}]
+    for {set i 0} {$i < 3} {incr i} {
+        set c [device_point mirror_cascode $nmos $process $temp $l(mirror_cascode) [expr {$vmirror - $vx}] $vx \
+            id [expr {$imirror / $w(mirror_cascode)}]]
+        set vx [expr {$vnc - [dict get $c vgs]}]
+    }
+    set s [device_point sense $nmos $process $temp $l(sense) $vx 0 vgs $vfirst]
     set isense [expr {[dict get $s id] * $w(sense)}]
     set ifold [expr {$imirror - $isense}]
     dict set ops output_p [dict merge $p [dict create current $iq vds [expr {$vdd - $vout}]]]
     dict set ops mirror_diode [dict merge $d [dict create current $imirror vds $vsg]]
-    dict set ops sense [dict merge $s [dict create current $isense vds $vmirror]]
+    dict set ops mirror_cascode [dict merge $c [dict create current $imirror vds [expr {$vmirror - $vx}]]]
+    dict set ops sense [dict merge $s [dict create current $isense vds $vx]]
     dict set nodes mirror $vmirror
+    dict set nodes cascode $vx
     if {$ifold <= 0} {
         error "the sense current exceeds the mirror current at $process, $temp C, [format %.1f $vdd] V: no fold current is left for the common-mode loop"
     }
 
     # fold mirror and cmfb pair
-    set f [device_point fold $nmos $process $temp $l(fold) $vmirror 0 id [expr {$ifold / $w(fold)}]]
+    set f [device_point fold $nmos $process $temp $l(fold) $vx 0 id [expr {$ifold / $w(fold)}]]
     set vfold [dict get $f vgs]
     set f0 [device_point fold_diode $nmos $process $temp $l(fold_diode) $vfold 0 vgs $vfold]
     set iwide [expr {[dict get $f0 id] * $w(fold_diode)}]
+    # the tail's drain is its cascode's source, a source-gate voltage above the cascode bias
     set vcmtail [expr {$vocm + 1.3}]
+    set vsdt 0.4
     for {set i 0} {$i < 4} {incr i} {
-        set t [device_point cm_tail $pmos $process $temp $l(cm_tail) [expr {$vdd - $vcmtail}] 0 vgs $vbp]
-        set icmtail [expr {[dict get $t id] * $w(cm_tail)}]
+        for {set k 0} {$k < 3} {incr k} {
+            set t [device_point cm_tail $pmos $process $temp $l(cm_tail) $vsdt 0 vgs $vbc]
+            set icmtail [expr {[dict get $t id] * $w(cm_tail)}]
+            set cc [device_point cm_cascode $pmos $process $temp $l(cm_cascode) [expr {$vdd - $vsdt - $vcmtail}] $vsdt \
+                id [expr {$icmtail / $w(cm_cascode)}]]
+            set vsdt [expr {$vbcc - [dict get $cc vgs]}]
+        }
         set inarrow [expr {$icmtail - $iwide}]
         if {$inarrow <= 0} {
-            error "the common-mode tail cannot carry the fold current at $process, $temp C, [format %.1f $vdd] V"
+            error [format "the common-mode tail cannot carry the fold current at %s, %s C, %.1f V (%.1f uA against %.1f uA)" \
+                $process $temp $vdd [expr {$icmtail * 1e6}] [expr {$iwide * 1e6}]]
         }
         set cn [device_point cm_narrow $pmos $process $temp $l(cm_narrow) $vcmtail [expr {$vdd - $vcmtail}] \
             id [expr {$inarrow / $w(cm_narrow)}]]
@@ -118,18 +157,49 @@ proc amplifier::operate {spec sizes process temp vdd vout} {
     set vsense_cm [expr {$vcmtail - [dict get $cw vgs]}]
     dict set ops fold [dict merge $f [dict create current $ifold vds $vmirror]]
     dict set ops fold_diode [dict merge $f0 [dict create current $iwide vds $vfold]]
-    dict set ops cm_tail [dict merge $t [dict create current $icmtail vds [expr {$vdd - $vcmtail}]]]
+    dict set ops cm_tail [dict merge $t [dict create current $icmtail vds $vsdt]]
+    dict set ops cm_cascode [dict merge $cc [dict create current $icmtail vds [expr {$vdd - $vsdt - $vcmtail}]]]
     dict set ops cm_narrow [dict merge $cn [dict create current $inarrow vds $vcmtail]]
     dict set ops cm_wide [dict merge $cw [dict create current $iwide vds [expr {$vcmtail - $vfold}]]]
     dict set nodes cm_tail $vcmtail
     dict set nodes cm_fold $vfold
     dict set nodes cm_sense $vsense_cm
+    dict set nodes bias_cm [expr {$vdd - $vbc}]
+    dict set nodes cm_mid [expr {$vdd - $vsdt}]
 
     # supply currents of vdd and vddo, which feeds the output PMOS alone
-    set idd [expr {$ib + $itail + $icmtail + 2 * $imirror + $isense_total + $iref}]
+    set idd [expr {$ib + $icmref + $icc + $inc + $itail + $icmtail + 2 * $imirror + $isense_total + $iref}]
     set iddo [expr {2 * $iq}]
     return [dict create ops $ops nodes $nodes idd $idd iddo $iddo iq $iq ipair $ipair itail $itail \
         ifold $ifold vocm_error [expr {$vsense_cm - $vocm}]]
+}
+
+# an nmos device at the bias diode's vgs copying its current into a pmos diode on vdd, whose vsg sets the copy's drain;
+# the two are solved together from a first vsg. Returns {current vsg copy diode}, the last two operating points. The
+# caller's w and l arrays hold the widths and lengths of the roles.
+proc amplifier::copy_into_diode {copy diode process temp vdd vbn vsg} {
+    variable nmos
+    variable pmos
+    upvar 1 w w l l
+    for {set i 0} {$i < 3} {incr i} {
+        set p [device_point $copy $nmos $process $temp $l($copy) [expr {$vdd - $vsg}] 0 vgs $vbn]
+        set current [expr {[dict get $p id] * $w($copy)}]
+        set q [diode $diode $pmos $process $temp $l($diode) 0 [expr {$current / $w($diode)}]]
+        set vsg [dict get $q vgs]
+    }
+    return [list $current $vsg $p $q]
+}
+
+# the operating point with the outputs at the common mode that the loop settles to: the currents that the loop
+# balances depend on the output voltage through Mn's and Mp's drains, so each pass moves the outputs to vocm plus the
+# previous pass's error
+proc amplifier::settled {spec sizes process temp vdd {passes 3}} {
+    set vout [dict get $spec vocm]
+    for {set pass 0} {$pass < $passes} {incr pass} {
+        set op [operate $spec $sizes $process $temp $vdd $vout]
+        set vout [expr {[dict get $spec vocm] + [dict get $op vocm_error]}]
+    }
+    return $op
 }
 
 # every device in saturation with its margin, power-down switches aside

@@ -55,7 +55,9 @@ proc amplifier::predict {spec sizes point} {
     set ratio [expr {[dict get $ops sink gm] * [width sink $sizes] / ([dict get $ops pair gm] * [width pair $sizes])}]
     dict set figures offset_sigma [expr {hypot($pair_sigma, $ratio * $sink_sigma)}]
 
-    dict set figures cm_error [expr {abs([dict get $op vocm_error]) * 1e3}]
+    # the loop's currents are balanced with the outputs where the loop leaves them, not at vocm
+    set settled [settled $spec $sizes $process $temp $vdd]
+    dict set figures cm_error [expr {abs([dict get $settled vocm_error]) * 1e3}]
     dict set figures quiescent_current [expr {[dict get $op iq] * 1e6}]
     dict set figures iq_error [expr {abs([dict get $op iq] / [dict get $sizes currents iq] - 1.0) * 100.0}]
     return $figures

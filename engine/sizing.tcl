@@ -7,21 +7,118 @@ proc amplifier::choose_capacitor {spec sizes name mode points} {
         set label [dict get $point label]
         set op [operate $spec $sizes [dict get $point process] [dict get $point temp] [dict get $point vdd] [dict get $spec vocm]]
         set chosen ""
+        set best ""
         foreach side [choice cap_sides] {
             dict set sizes passives $name [square $name $side]
             set values [passive_values $sizes $point]
             set found [crossings [circuit $sizes $op $values $load $mode] $mode]
-            if {[llength $found] && [margin $found $mode $label] >= $target} {
+            if {![llength $found]} {
+                continue
+            }
+            set value [margin $found $mode $label]
+            if {$best eq "" || $value > [lindex $best 0]} {
+                set best [list $value $side]
+            }
+            if {$value >= $target} {
                 set chosen $side
                 break
             }
         }
         if {$chosen eq ""} {
-            error "no $name of the choices gives the $mode loop a margin of $target deg at $label"
+            set most [expr {$best eq "" ? "no unity crossing" : [format "at most %.1f deg, with %g um" {*}$best]}]
+            error "no $name of the choices gives the $mode loop a margin of $target deg at $label ($most)"
         }
         dict set needs $label $name $chosen
     }
     return $needs
+}
+
+# the common-mode tail's ratio to its reference that centres the output common-mode error over every point. The
+# tail's current is scaled by 1 + x, x within cm_centre_range. Each step takes the error at every point on the straight line through its last
+# two evaluations, finds the x whose worst error is least (the worst is convex in x on those lines), and evaluates
+# there, until x moves by less than 0.2 % of the current; the error is not linear in x, because the narrow device
+# carries only what the fold leaves of the tail. Then the whole finger counts nearest to that ratio are taken, the
+# reference from one finger up to cm_reference_range more than its present count, the first within 0.3 % of it.
+proc amplifier::centre_common_mode {spec sizes points} {
+    set tail [dict get $sizes cm_tail fingers]
+    set evaluations {}
+    set xs {0.0 0.05}
+    foreach x $xs {
+        lappend evaluations [common_mode_errors $spec $sizes $points $x]
+    }
+    set converged 0
+    for {set step 0} {$step < 8} {incr step} {
+        lassign [lrange $xs end-1 end] xa xb
+        lassign [lrange $evaluations end-1 end] ea eb
+        set slopes [lmap a $ea b $eb {expr {($b - $a) / ($xb - $xa)}}]
+        set worst {{x} {
+            upvar 1 eb eb slopes slopes xb xb
+            tcl::mathfunc::max {*}[lmap e $eb s $slopes {expr {abs($e + ($x - $xb) * $s)}}]
+        }}
+        set range [choice cm_centre_range]
+        set low [expr {-$range}]
+        set high $range
+        set golden [expr {(sqrt(5.0) - 1) / 2}]
+        for {set i 0} {$i < 60} {incr i} {
+            set a [expr {$high - $golden * ($high - $low)}]
+            set b [expr {$low + $golden * ($high - $low)}]
+            if {[apply $worst $a] <= [apply $worst $b]} {
+                set high $b
+            } else {
+                set low $a
+            }
+        }
+        set x [expr {($low + $high) / 2}]
+        if {abs($x) > 0.98 * $range} {
+            error "the common-mode tail cannot centre the output common-mode error: it would need [format %+.0f [expr {$x * 100}]] % of its current"
+        }
+        if {abs($x - $xb) < 0.002} {
+            set converged 1
+            break
+        }
+        lappend xs $x
+        lappend evaluations [common_mode_errors $spec $sizes $points $x]
+    }
+    if {!$converged} {
+        error "the common-mode tail's current has not settled in 8 steps of its centring"
+    }
+    set reference [dict get $sizes cm_reference fingers]
+    lassign [tail_ratio [expr {(1.0 + $x) * $tail / double($reference)}] [expr {$reference + [choice cm_reference_range]}]] r k
+    set kind [kind cm_tail $sizes]
+    set l [length_of cm_tail $sizes]
+    dict set sizes cm_reference [device $kind $l $r]
+    dict set sizes cm_tail [device $kind $l $k]
+    return $sizes
+}
+
+# whole finger counts of reference and tail, {r k}, whose ratio is within 0.3 % of the target, with the fewest
+# reference fingers up to most; past that, the nearest
+proc amplifier::tail_ratio {target most} {
+    set best ""
+    for {set r 1} {$r <= $most} {incr r} {
+        set k [expr {max(1, int(round($target * $r)))}]
+        set miss [expr {abs($k / double($r) / $target - 1.0)}]
+        if {$best eq "" || $miss < [lindex $best 0] - 1e-12} {
+            set best [list $miss $r $k]
+        }
+        if {$miss <= 0.003} {
+            break
+        }
+    }
+    return [lrange $best 1 2]
+}
+
+# the settled output common-mode error at every point, in V, with the common-mode tail's current scaled by 1 + x
+proc amplifier::common_mode_errors {spec sizes points x} {
+    set fingers [expr {[dict get $sizes cm_tail fingers] * (1.0 + $x)}]
+    dict set sizes cm_tail fingers $fingers
+    dict set sizes cm_tail w [expr {$fingers * [choice finger]}]
+    set errors {}
+    foreach point $points {
+        set op [settled $spec $sizes [dict get $point process] [dict get $point temp] [dict get $point vdd] 2]
+        lappend errors [dict get $op vocm_error]
+    }
+    return $errors
 }
 
 proc amplifier::size {spec corners combinations} {
@@ -45,7 +142,7 @@ proc amplifier::size {spec corners combinations} {
     set finger [choice finger]
     set load [expr {[dict get $spec load_pf] * 1e-12}]
     set ibias [expr {[dict get $spec ibias_ua] * 1e-6}]
-    foreach role {pair sink output mirror bias_n bias_p tail iq iq_ref cmfb fold switch} {
+    foreach role {pair sink output mirror bias_n bias_p tail iq iq_ref cmfb fold cm_tail switch} {
         set length($role) [choice [list length $role]]
     }
 
@@ -84,7 +181,11 @@ proc amplifier::size {spec corners combinations} {
     set avt_pmos [gmid::pelgrom $pmos]
     set offset_target [expr {[choice offset_share] * [limit $spec offset_sigma max]}]
     set pair_area_width [expr {($avt_pmos / $offset_target) ** 2 / $length(pair)}]
-    for {set pass 0} {$pass < 6} {incr pass} {
+    # Cc and the first-stage capacitance grow together (a larger Cc asks for a wider pair, whose drain adds to C1),
+    # so the passes use the widths before rounding to whole fingers, where the step of one pass shrinks from pass to
+    # pass; rounded widths can jump a finger group each pass and run away. A pass limit reached is an error.
+    set converged 0
+    for {set pass 0} {$pass < [choice cc_passes]} {incr pass} {
         set cc_side [passives::side nominal 27 $cc]
         set gm1 [dict create]
         foreach site $sites {
@@ -108,7 +209,8 @@ proc amplifier::size {spec corners combinations} {
             dict set needs [dict get $site label] pair [expr {max($pair_area_width, $ipair / [dict get $p current_density])}]
         }
         set reduced [reduce::corners $labels $needs [blank $labels] {}]
-        set pair_fingers [round_up [fingers_for [dict get $reduced widths pair width]] 4]
+        set pair_need [dict get $reduced widths pair width]
+        set pair_fingers [round_up [fingers_for $pair_need] 4]
         dict set sizes tail [device $pmos $length(tail) $tail_fingers]
         dict set sizes pair [device $pmos $length(pair) $pair_fingers]
         set pair_width [width pair $sizes]
@@ -138,7 +240,8 @@ proc amplifier::size {spec corners combinations} {
             dict set needs [dict get $site label] output_n [expr {$iq_target / [dict get $n current_density]}]
         }
         set reduced [reduce::corners $labels $needs [blank $labels] {}]
-        set output_fingers [round_up [fingers_for [dict get $reduced widths output_n width]] $sense_ratio]
+        set output_width [dict get $reduced widths output_n width]
+        set output_fingers [round_up [fingers_for $output_width] $sense_ratio]
         dict set sizes output_n [device $nmos $length(output) $output_fingers]
         dict set sizes sense [device $nmos $length(output) [expr {$output_fingers / $sense_ratio}]]
         dict set sizes iq_sense [device $nmos $length(output) 1]
@@ -182,16 +285,22 @@ proc amplifier::size {spec corners combinations} {
                 current [list $iq_target [expr {$iq_target / $sense_ratio}] [expr {$iq_target / $output_fingers}] $ipair $iq_target] {
             dict set ops $role [device_point $role $device tt 27 [length_of $role $sizes] $vds 0 id [expr {$current / [width $role $sizes]}]]
         }
-        set c1 [expr {[dict get $ops output_n cgg] * [width output_n $sizes] + [dict get $ops sense cgg] * [width sense $sizes]
-            + [dict get $ops iq_sense cgg] * [width iq_sense $sizes] + [dict get $ops pair cdb] * $pair_width
-            + [dict get $ops pair cgd] * $pair_width}]
-        set c2 [expr {$load + [dict get $ops output_n cdb] * [width output_n $sizes]
-            + [dict get $ops output_p cdb] * [width output_p $sizes] + [dict get $ops pair cgg] * $pair_width}]
+        set wn $output_width
+        set wp [expr {max($pair_need, 4 * [choice finger])}]
+        set c1 [expr {[dict get $ops output_n cgg] * $wn + [dict get $ops sense cgg] * $wn / $sense_ratio
+            + [dict get $ops iq_sense cgg] * [width iq_sense $sizes] + [dict get $ops pair cdb] * $wp
+            + [dict get $ops pair cgd] * $wp}]
+        set c2 [expr {$load + [dict get $ops output_n cdb] * $wn
+            + [dict get $ops output_p cdb] * [width output_p $sizes] + [dict get $ops pair cgg] * $wp}]
         set cc_need [expr {[choice cc_over_c1] * $c1}]
         if {$cc_need <= $cc * 1.001} {
+            set converged 1
             break
         }
         set cc $cc_need
+    }
+    if {!$converged} {
+        error "Cc has not settled in [choice cc_passes] passes: [format %.3g $cc] F asks for [format %.3g $cc_need] F"
     }
     set cc_side [passives::side nominal 27 $cc]
     dict set sizes passives cc [square cc $cc_side]
@@ -212,17 +321,37 @@ proc amplifier::size {spec corners combinations} {
         dict set needs [dict get $site label] sink [expr {$ipair / [dict get $s current_density]}]
     }
     set reduced [reduce::corners $labels $needs [blank $labels] {}]
-    set sink_fingers [fingers_for [dict get $reduced widths sink width]]
+    # the quiescent current is ipair times output over 2 sink fingers times reference fingers: of the sink counts
+    # from the least that its gm/ID allows to sink_range more, the pair of whole counts nearest the target is taken
+    set sink_least [fingers_for [dict get $reduced widths sink width]]
+    set best ""
+    for {set count $sink_least} {$count <= $sink_least + [choice sink_range]} {incr count} {
+        set reference [expr {max(1, int(round(2.0 * $count * $iq_target / ($ipair * $output_fingers))))}]
+        set miss [expr {abs($ipair * $output_fingers * $reference / (2.0 * $count) / $iq_target - 1.0)}]
+        if {$best eq "" || $miss < [lindex $best 0] - 1e-12} {
+            set best [list $miss $count $reference]
+        }
+    }
+    lassign $best - sink_fingers ref_fingers
     dict set sizes sink [device $nmos $length(sink) $sink_fingers]
-    set iq_diode_fingers 2
+    set iq_diode_fingers 1
     dict set sizes iq_diode [device $pmos $length(iq) $iq_diode_fingers]
     dict set sizes iq_mirror [device $pmos $length(iq) $iq_diode_fingers]
-    set ref_fingers [expr {max(1, int(ceil(2.0 * $sink_fingers * $iq_target / ($ipair * $output_fingers) - 1e-9)))}]
     dict set sizes iq_ref [device $nmos $length(sink) $ref_fingers]
     set iq [expr {$ipair * $output_fingers * $ref_fingers / (2.0 * $sink_fingers)}]
     dict set sizes currents [dict create iq $iq ipair $ipair itail [expr {2 * $ipair}]]
     dict set sizes ratios [dict create ks $sense_ratio mirror $mirror_ratio iq_sense $output_fingers \
         iq_reference [expr {double($sink_fingers) / $ref_fingers}] bias_unit_ua [expr {$unit * 1e6}]]
+
+    # cascodes of the mirror nodes: Ms and Mf drain at the cascodes' sources, which a diode stacked on a foot holds
+    # near the output NMOS's drain voltage, so that the ratios of Ms to Mn and of Mf to its diode do not move with the
+    # mirror node, which follows the supply
+    set c [gmid::size $nmos tt 27 $length(output) 1.0 $vocm [choice cascode_gm_id]]
+    dict set sizes mirror_cascode [device $nmos $length(output) \
+        [fingers_for [expr {$iq / $mirror_ratio / [dict get $c current_density]}]]]
+    dict set sizes cascode_source [device $pmos $length(bias_p) [choice cascode_bias_fingers]]
+    dict set sizes cascode_foot [device $nmos $length(output) 1]
+    dict set sizes cascode_diode [device $nmos $length(output) 1]
 
     # common-mode loop: the fold current balances the mirror against the sense current at tt
     set p [device_point output_p $pmos tt 27 $length(mirror) [expr {$vnominal - $vocm}] 0 id [expr {$iq / [width output_p $sizes]}]]
@@ -230,23 +359,39 @@ proc amplifier::size {spec corners combinations} {
     set d [device_point mirror_diode $pmos tt 27 $length(mirror) $vsg 0 vgs $vsg]
     set imirror [expr {[dict get $d id] * [width mirror_diode $sizes]}]
     set n [device_point output_n $nmos tt 27 $length(output) $vocm 0 id [expr {$iq / [width output_n $sizes]}]]
-    set s [device_point sense $nmos tt 27 $length(output) [expr {$vnominal - $vsg}] 0 vgs [dict get $n vgs]]
+    set s [device_point sense $nmos tt 27 $length(output) $vocm 0 vgs [dict get $n vgs]]
     set ifold [expr {$imirror - [dict get $s id] * [width sense $sizes]}]
     if {$ifold <= 0} {
         error "the sense ratio leaves no fold current for the common-mode loop"
     }
-    set f [gmid::size $nmos tt 27 $length(fold) [expr {$vnominal - $vsg}] 0 [choice fold_gm_id]]
+    set f [gmid::size $nmos tt 27 $length(fold) $vocm 0 [choice fold_gm_id]]
     set fold_fingers [fingers_for [expr {$ifold / [dict get $f current_density]}]]
     dict set sizes fold [device $nmos $length(fold) $fold_fingers]
     dict set sizes fold_diode [device $nmos $length(fold) $fold_fingers]
+    # the common-mode tail is a long pmos on a long diode of its own, fed by an nmos copy of ibias, so that its
+    # current follows neither the supply nor the main tail's bias line
     set cmfb_ratio [choice cmfb_ratio]
-    set cm_tail_fingers [expr {max(1, int(round($ifold * ($cmfb_ratio + 1.0) / $cmfb_ratio / $unit)))}]
-    dict set sizes cm_tail [device $pmos $length(tail) $cm_tail_fingers]
-    set inarrow [expr {$cm_tail_fingers * $unit / ($cmfb_ratio + 1.0)}]
+    set bias_fingers [dict get $sizes bias_diode fingers]
+    dict set sizes cm_bias [device $nmos $length(bias_n) 1]
+    set icmref [expr {$ibias / $bias_fingers}]
+    set icmtail [expr {$ifold * ($cmfb_ratio + 1.0) / $cmfb_ratio}]
+    set t [gmid::size $pmos tt 27 $length(cm_tail) 0.4 0 [choice cm_tail_gm_id]]
+    set most [expr {max(1, int(round([fingers_for [expr {$icmtail / [dict get $t current_density]}]] * $icmref / $icmtail)))
+        + [choice cm_reference_range]}]
+    lassign [tail_ratio [expr {$icmtail / $icmref}] $most] reference_fingers cm_tail_fingers
+    dict set sizes cm_reference [device $pmos $length(cm_tail) $reference_fingers]
+    dict set sizes cm_tail [device $pmos $length(cm_tail) $cm_tail_fingers]
+    # the tail's cascode, biased by a long pmos diode of one finger on a copy of ibias
+    dict set sizes cm_cascode_bias [device $nmos $length(bias_n) $bias_fingers]
+    dict set sizes cm_cascode_diode [device $pmos $length(cm_tail) [choice cm_cascode_diode_fingers]]
+    set k [gmid::size $pmos tt 27 $length(cmfb) 0.4 0.4 [choice cm_cascode_gm_id]]
+    dict set sizes cm_cascode [device $pmos $length(cmfb) [fingers_for [expr {$icmtail / [dict get $k current_density]}]]]
+    set inarrow [expr {$icmtail / ($cmfb_ratio + 1.0)}]
     set cn [gmid::size $pmos tt 27 $length(cmfb) 1.3 1.0 [choice cmfb_gm_id]]
     set narrow_fingers [fingers_for [expr {$inarrow / [dict get $cn current_density]}]]
     dict set sizes cm_narrow [device $pmos $length(cmfb) $narrow_fingers]
     dict set sizes cm_wide [device $pmos $length(cmfb) [expr {$narrow_fingers * $cmfb_ratio}]]
+    set sizes [centre_common_mode $spec $sizes $points]
     dict set sizes ratios cmfb $cmfb_ratio
     dict set sizes ratios fold 1
 

@@ -66,6 +66,13 @@ proc writer::devices {} {
         mb0 ibias ibias vss vss bias_diode
         mb1 bias_p ibias vss vss bias_mirror
         mb2 bias_p bias_p vdd vdd bias_p
+        mb3 bias_cm ibias vss vss cm_bias
+        mb4 bias_cm bias_cm vdd vdd cm_reference
+        mb5 bias_cmc ibias vss vss cm_cascode_bias
+        mb6 bias_cmc bias_cmc vdd vdd cm_cascode_diode
+        mb7 bias_nc bias_p vdd vdd cascode_source
+        mb8 bias_nc bias_nc cascode_foot vss cascode_diode
+        mb9 cascode_foot cascode_foot vss vss cascode_foot
         mt tail bias_p vdd vdd tail
         m1 first_p vinp tail vdd pair
         m2 first_n vinn tail vdd pair
@@ -73,8 +80,10 @@ proc writer::devices {} {
         msk2 first_n sink_gate vss vss sink
         mn1 voutp first_p vss vss output_n
         mn2 voutn first_n vss vss output_n
-        ms1 mirror_n first_p vss vss sense
-        ms2 mirror_p first_n vss vss sense
+        ms1 cascode_n first_p vss vss sense
+        ms2 cascode_p first_n vss vss sense
+        mc1 mirror_n bias_nc cascode_n vss mirror_cascode
+        mc2 mirror_p bias_nc cascode_p vss mirror_cascode
         md1 mirror_p mirror_p vdd vdd mirror_diode
         md2 mirror_n mirror_n vdd vdd mirror_diode
         mp1 voutp mirror_p vddo vddo output_p
@@ -84,16 +93,20 @@ proc writer::devices {} {
         mqd iq_sense iq_sense vdd vdd iq_diode
         mqm iq_ctrl iq_sense vdd vdd iq_mirror
         mqx iq_ctrl iq_ctrl vss vss iq_ref
-        mct cm_tail bias_p vdd vdd cm_tail
+        mct cm_mid bias_cm vdd vdd cm_tail
+        mcc cm_tail bias_cmc cm_mid vdd cm_cascode
         mcw cm_fold cm_sense cm_tail vdd cm_wide
         mcn vss vocm cm_tail vdd cm_narrow
         mf0 cm_fold cm_fold vss vss fold_diode
-        mf1 mirror_p cm_fold vss vss fold
-        mf2 mirror_n cm_fold vss vss fold
+        mf1 cascode_p cm_fold vss vss fold
+        mf2 cascode_n cm_fold vss vss fold
         mxi pdb pd vdd vdd switch_p
         mxj pdb pd vss vss switch_n
         mx0 ibias pd vss vss switch_n
         mx1 bias_p pdb vdd vdd switch_p
+        mx8 bias_cm pdb vdd vdd switch_p
+        mx9 bias_cmc pdb vdd vdd switch_p
+        mx10 bias_nc pd vss vss switch_n
         mx2 first_p pd vss vss switch_n
         mx3 first_n pd vss vss switch_n
         mx4 mirror_p pdb vdd vdd switch_p
@@ -369,13 +382,17 @@ proc writer::bench_ac {path spec sizes} {
         [list vsource vsp {src_p 0} "value=\"dc $cm ac 0.5\""] [list vsource vsn {src_n 0} "value=\"dc $cm ac -0.5\""] \
         {capa cinp {src_p vinp} {value=1}} {capa cinn {src_n vinn} {value=1}} \
         {ind lfp {voutp vinn} {value=1G}} {ind lfn {voutn vinp} {value=1G}}]]
-    set control {.control
+    # in unity-gain feedback the amplifier also rests with every current off (outputs near vdd, the pmos pair cut
+    # off), so the DC solution starts from the outputs and inputs at vocm
+    set vocm [dict get $spec vocm]
+    set control [format {.nodeset v(voutp)=%1$g v(voutn)=%1$g v(vinp)=%1$g v(vinn)=%1$g
+.control
 ac dec 20 1 1g
 let gain = v(voutp) - v(voutn)
 meas ac gain_db find vdb(gain) at=1
 meas ac ugf_hz when vdb(gain)=0 fall=1
 let ugf_mhz = ugf_hz / 1e6
 print ugf_mhz
-.endc}
+.endc} $vocm]
     bench $path "adc_driver ac bench" $parts $control
 }

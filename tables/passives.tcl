@@ -15,7 +15,7 @@ set folder [file normalize $folder]
 # the kit's sections with tt devices: typical, both high, both low
 set sections {nominal tt high hh low ll}
 set temperatures {-40 27 125}
-set resistors {{0.69 20} {0.69 200} {1.41 5} {1.41 50}}
+set resistors {{0.69 20} {0.69 200} {1.41 5} {1.41 50} {2.85 2} {2.85 20}}
 set capacitors {{5 5} {30 30}}
 
 set rows {}

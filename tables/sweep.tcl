@@ -3,7 +3,9 @@ set corners {tt ss ff sf fs}
 set temperatures {-40 27 125}
 set vsb_values {0 0.4 0.8 1.2 1.6 2.0}
 set vgs_step 0.025
-set width 10
+# one finger of the engine's own width (its choice finger), since the kit bins its models by width and a
+# 10 um finger reads the 5 um finger's current 4 % high and its channel-length modulation twice too strong
+set width 5
 set parameters {id gm gds gmbs cgg cgs cgd capbd vth vdsat}
 set columns {temp l vds vsb vgs id gm gds gmb cgg cgs cgd cdb vth vdsat}
 
@@ -65,7 +67,7 @@ dict for {family settings} $families {
         append deck "e${node}_$family ${node}_${family}_p 0 ${node}_$family 0 -1\n"
     }
 
-    # each point is one finger of 10 um with the symbol's diffusion geometry
+    # each point is one finger of the width above with the symbol's diffusion geometry
     set geometry [format "w=%g nf=1 ad=%g as=%g pd=%g ps=%g nrd=%g nrs=%g sa=0 sb=0 sd=0" \
         $width [expr {$width * 0.29}] [expr {$width * 0.29}] \
         [expr {2 * ($width + 0.29)}] [expr {2 * ($width + 0.29)}] \

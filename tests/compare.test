@@ -102,6 +102,43 @@ tcltest::test compare-1.4 {tolerance kinds follow the unit} -body {
     list [compare::kind dB] [compare::kind deg] [compare::kind mA] [compare::kind %] [compare::kind uA]
 } -result {decibels degrees ratio ratio ratio}
 
+tcltest::test compare-1.5 {an absolute tolerance of 5: just past disagrees, just inside agrees, predicted above and below} -body {
+    list [compare::agree absolute 15.01 10 5.0] [compare::agree absolute 14.99 10 5.0] \
+        [compare::agree absolute 4.99 10 5.0] [compare::agree absolute 5.01 10 5.0]
+} -result {0 1 0 1}
+
+tcltest::test compare-1.6 {an absolute tolerance that is missing or no positive number fails} -body {
+    list [catch {compare::agree absolute 1 2} one] $one [catch {compare::agree absolute 1 2 x} two] $two
+} -result {1 {compare: an absolute tolerance of ''} 1 {compare: an absolute tolerance of 'x'}}
+
+# the output common-mode error, by its difference at every point
+
+tcltest::test compare-9.1 {the common-mode error agrees by difference where a ratio would not (2.0 against 0.8 mV)} -body {
+    list [shown [compared $predicted $rows] cm_error tt] [compare::agree ratio 2.0 0.8]
+} -result {{2 0.8 {tt temp=27 vdd=3.0} agree} 0}
+
+tcltest::test compare-9.2 {a point 5 mV off is found at every point: just past disagrees, just inside agrees, both ways} -body {
+    set result {}
+    # predicted 5 mV there
+    foreach value {10.01 9.99 -0.01 0.01} {
+        set one [compared $predicted [simulating $rows cm_error {tt temp=27 vdd=3.6} $value]]
+        lappend result [lrange [shown $one cm_error {every point}] 2 3] [dict get $one misses]
+    }
+    set result
+} -result {{{tt temp=27 vdd=3.6} disagree} {{cm_error every point}} {{tt temp=27 vdd=3.6} agree} {} {{tt temp=27 vdd=3.6} disagree} {{cm_error every point}} {{tt temp=27 vdd=3.6} agree} {}}
+
+tcltest::test compare-9.3 {the every-point line is the point of the greatest difference, in both orders} -body {
+    set one [simulating $rows cm_error {tt temp=125 vdd=3.0} 11 cm_error {ss_hot temp=27 vdd=3.0} 6]
+    set two [simulating $rows cm_error {tt temp=125 vdd=3.0} 10 cm_error {ss_hot temp=27 vdd=3.0} 7]
+    list [lindex [shown [compared $predicted $one] cm_error {every point}] 2] \
+        [lindex [shown [compared $predicted $two] cm_error {every point}] 2]
+} -result {{tt temp=125 vdd=3.0} {ss_hot temp=27 vdd=3.0}}
+
+tcltest::test compare-9.4 {a common-mode error missing at one simulated point fails} -body {
+    set index [lsearch -exact $rows {cm_error {tt temp=27 vdd=3.6} 6 mV schematic}]
+    compared $predicted [lreplace $rows $index $index]
+} -returnCodes error -result {compare: cm_error has no simulated value at tt temp=27 vdd=3.6, where sign-off holds it}
+
 # inputs
 
 tcltest::test compare-2.1 {a missing values file fails} -body {
@@ -219,6 +256,10 @@ quiescent_current | worst predicted | ss_hot temp=125 vdd=3.0 | agree
 slew_rate | tt | tt | not simulated
 slew_rate | worst predicted | ss_hot | not simulated
 slew_rate | worst of all points | ss_hot | not simulated
+cm_error | tt | tt temp=27 vdd=3.0 | agree
+cm_error | worst simulated | ss_hot temp=125 vdd=3.6 | agree
+cm_error | worst predicted | ss_hot temp=125 vdd=3.6 | agree
+cm_error | every point | ss_hot temp=125 vdd=3.6 | agree
 misses: 
 unsimulated: slew_rate
 open: }

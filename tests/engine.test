@@ -213,6 +213,39 @@ tcltest::test hand-1.3 {ngspice operating point of the op bench at tt: saturatio
     list $outside [opcheck::within [dict get $result supply] $predicted_current 0.3]
 } -result {{} 1}
 
+# unity-gain feedback from the outputs near vdd: the pmos pair is cut off, the first stage, the sense devices and the
+# fold carry nothing, so nothing drives the outputs down. The amplifier stays there; this case holds that miss
+# (rimfire:unity_gain_start in the pending list) and fails once a start-up brings the outputs back to vocm.
+proc unity_gain_from {name start process temp vdd} {
+    global netlist scratch spec
+    set vocm [dict get $spec vocm]
+    set lines [spice::section $process nominal nominal]
+    lappend lines ".temp $temp" ".include $netlist" "vdd vdd 0 $vdd" "vddo vddo 0 $vdd" "vss vss 0 0" "vocm vocm 0 $vocm" \
+        "vpd pd 0 0" "ibias vdd ibias [dict get $spec ibias_ua]u" "cl1 voutp 0 [dict get $spec load_pf]p" \
+        "cl2 voutn 0 [dict get $spec load_pf]p" "x1 voutn voutp voutp voutn vocm ibias pd vdd vddo vss adc_driver" \
+        ".ic v(voutp)=$start v(voutn)=$start" ".control" "tran 20n 10u uic" "meas tran vp find v(voutp) at=10u" \
+        "meas tran vn find v(voutn) at=10u" "echo final \$&vp \$&vn" ".endc" ".end"
+    set log [spice::run [file join $scratch start $name] start "* unity-gain start from $start V\n[join $lines \n]\n"]
+    if {![regexp -line {^final\s+(\S+)\s+(\S+)\s*$} $log -> p n] || ![string is double -strict $p] || ![string is double -strict $n]} {
+        error "no final output voltages in the transient from $start V"
+    }
+    return [list $p $n]
+}
+
+tcltest::test start-1.1 {in unity-gain feedback from the outputs at vocm the amplifier settles within 20 mV of vocm} -body {
+    lassign [unity_gain_from vocm [dict get $spec vocm] tt 27 3.3] p n
+    expr {abs(($p + $n) / 2 - [dict get $spec vocm]) < 0.02}
+} -result 1
+
+tcltest::test start-1.2 {listed miss: from the outputs at 2.8 V it stays with the outputs above 2.5 V, at tt and at ss, 125 C} -body {
+    set high {}
+    foreach {name process temp vdd} {tt tt 27 3.3 ss ss 125 3.0} {
+        lassign [unity_gain_from $name 2.8 $process $temp $vdd] p n
+        lappend high [expr {$p > 2.5 && $n > 2.5}]
+    }
+    set high
+} -result {1 1}
+
 # the operating-point check itself
 
 set devices {{ma g tt_model} {mb pd tt_model}}
@@ -330,9 +363,9 @@ tcltest::test headroom-1.1 {every device but the power-down switches has vds of 
     list $runs $failed
 } -result {56 {}}
 
-tcltest::test headroom-1.2 {a supply too low for the tail fails with the device and the corner} -body {
-    amplifier::headroom $spec $sizes ss -40 2.2 0.4
-} -returnCodes error -match regexp -result {^headroom: tail leaves saturation at ss, -40 C, 2.2 V, output 0.4 V}
+tcltest::test headroom-1.2 {a supply too low for the mirror cascodes fails with the device and the corner} -body {
+    amplifier::headroom $spec $sizes ss -40 2.6 0.4
+} -returnCodes error -match regexp -result {^headroom: mirror_cascode leaves saturation at ss, -40 C, 2.6 V, output 0.4 V}
 
 # bad input
 
@@ -379,6 +412,71 @@ tcltest::test input-1.5 {a missing table stops the engine} -setup {
 
 # written files
 
+# output common mode
+
+tcltest::test cm-1.1 {the fewest reference fingers whose whole tail count is within 0.3 % of the ratio} -body {
+    # 27.2: one, two and three reference fingers miss by 0.74, 0.74 and 0.49 %, four by 0.18 %
+    list [amplifier::tail_ratio 27.2 8] [amplifier::tail_ratio 10.5 8]
+} -result {{4 109} {2 21}}
+
+tcltest::test cm-1.2 {a ratio just inside 0.3 % of one reference finger takes it, just past it takes more, up to the most} -body {
+    list [amplifier::tail_ratio 10.0299 40] [amplifier::tail_ratio 10.0301 40] [amplifier::tail_ratio 10.0301 8]
+} -result {{1 10} {17 171} {1 10}}
+
+tcltest::test cm-1.3 {the centred tail leaves the settled error within 1.5 mV of symmetric over the sign-off points} -body {
+    set points [amplifier::points $corners $combinations]
+    set errors [amplifier::common_mode_errors $spec $sizes $points 0.0]
+    set high [tcl::mathfunc::max {*}$errors]
+    set low [tcl::mathfunc::min {*}$errors]
+    list [expr {$high > 0 && $low < 0}] [expr {abs($high + $low) / 2 < 1.5e-3}]
+} -result {1 1}
+
+tcltest::test cm-1.4 {the settled common mode moves by less than 0.1 mV in a third pass} -body {
+    set two [dict get [amplifier::settled $spec $sizes sf 125 3.0 2] vocm_error]
+    set three [dict get [amplifier::settled $spec $sizes sf 125 3.0 3] vocm_error]
+    expr {abs($three - $two) < 1e-4}
+} -result 1
+
+tcltest::test cm-1.5 {a tail 10 % too large, with 5 % of range, cannot be centred and says so; with 20 % it can} -setup {
+    set saved $amplifier::choices
+} -body {
+    set large $sizes
+    dict set large cm_tail fingers [expr {1.1 * [dict get $sizes cm_tail fingers]}]
+    dict set large cm_tail w [expr {1.1 * [dict get $sizes cm_tail w]}]
+    set points [lrange [amplifier::points $corners $combinations] 0 5]
+    dict set amplifier::choices cm_centre_range 0.2
+    set fingers [dict get [amplifier::centre_common_mode $spec $large $points] cm_tail fingers]
+    dict set amplifier::choices cm_centre_range 0.05
+    list [expr {$fingers < [dict get $large cm_tail fingers]}] [catch {amplifier::centre_common_mode $spec $large $points} message] $message
+} -cleanup {
+    set amplifier::choices $saved
+} -match glob -result {1 1 {the common-mode tail cannot centre the output common-mode error: it would need -* % of its current}}
+
+tcltest::test iq-1.1 {the sink and reference fingers put the quiescent current within 3 % of the engine's target} -body {
+    set target [dict get $predicted targets iq_a]
+    set iq [dict get $sizes currents iq]
+    list [expr {abs($iq / $target - 1.0) < 0.03}] [expr {[dict get $sizes sink fingers] >= 1}]
+} -result {1 1}
+
+tcltest::test size-1.1 {Cc that has not settled within the pass limit stops the engine} -setup {
+    set saved $amplifier::choices
+    dict set amplifier::choices cc_passes 2
+} -body {
+    size_with {}
+} -cleanup {
+    set amplifier::choices $saved
+} -returnCodes error -match glob -result {Cc has not settled in 2 passes: * F asks for * F}
+
+tcltest::test size-1.2 {a loop capacitor that no choice can give its margin names the best margin found} -setup {
+    set saved $amplifier::choices
+    dict set amplifier::choices pm_target 85.0
+} -body {
+    set points [lrange [amplifier::points $corners $combinations] 0 0]
+    amplifier::choose_capacitor $spec $sizes ccm cm $points
+} -cleanup {
+    set amplifier::choices $saved
+} -returnCodes error -match regexp -result {^no ccm of the choices gives the cm loop a margin of 85.0 deg at tt_m40_3v0 \(at most [0-9.]+ deg, with [0-9.]+ um\)$}
+
 tcltest::test writer-1.1 {every kit transistor carries mult beside an equal m, no own subcircuit is multiplied} -body {
     set bad {}
     foreach line [opcheck::cards $netlist] {
@@ -412,7 +510,7 @@ tcltest::test writer-1.4 {xschem's netlist of the generated schematic holds the 
     }
     lassign $sets drawn written
     list [llength $written] [expr {$drawn eq $written ? "same" : "different"}]
-} -result {46 same}
+} -result {59 same}
 
 tcltest::test writer-1.2 {finger widths are at most 5 um and the pair's fingers fill the common-centroid rows} -body {
     set bad {}
@@ -483,7 +581,7 @@ set pair_entry [dict get [read_dict [file join $design_folder adc_driver.sizes.t
 
 tcltest::test writer-1.3 {xschem's netlist holds every device and passive at the engine's sizes, and the pair entry} -body {
     against_sizes $netlist $sizes $pair_entry
-} -result {46 {}}
+} -result {59 {}}
 
 tcltest::test writer-1.5 {a drawn output NMOS one finger short and a pair entry of other fingers are found} -body {
     set in [open $netlist]
@@ -572,8 +670,8 @@ tcltest::test passives-1.2 {cap_mim_m3_1 of 20 um square within 2 % of 2 fF/um2 
 } -result 1
 
 tcltest::test passives-1.3 {a width that the table does not hold is refused} -body {
-    passives::resistance nominal 27 2.85 5
-} -returnCodes error -result {passives: res_high_po has no tabulated width 2.85 um}
+    passives::resistance nominal 27 5.73 5
+} -returnCodes error -result {passives: res_high_po has no tabulated width 5.73 um}
 
 tcltest::test passives-1.4 {a garbled passives table fails} -setup {
     set saved $passives::folder

@@ -157,7 +157,7 @@ set points {
 }
 set names {id id gm gm gds gds gmb gmbs cgg cgg cgs cgs cgd cgd cdb capbd vth vth vdsat vdsat}
 
-# one operating point of each device at tt, 27 C, W = 10 um, on the table's own grid
+# one operating point of each device at tt, 27 C, W = 5 um, on the table's own grid
 set deck "direct operating points\n.lib $library tt\n"
 set control ".control\nop\n"
 dict for {device point} $points {
@@ -166,8 +166,8 @@ dict for {device point} $points {
     append deck "vg_$device g_$device 0 [expr {$sign * $vgs}]\n"
     append deck "vd_$device d_$device 0 [expr {$sign * $vds}]\n"
     append deck "vb_$device b_$device 0 [expr {-$sign * $vsb}]\n"
-    append deck "x$device d_$device g_$device 0 b_$device sky130_fd_pr__$device l=$l w=10 nf=1 ad=2.9 as=2.9\
-        pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0\n"
+    append deck "x$device d_$device g_$device 0 b_$device sky130_fd_pr__$device l=$l w=5 nf=1 ad=1.45 as=1.45\
+        pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0\n"
     foreach {column parameter} [concat $names {cgso cgso cgdo cgdo}] {
         append control "echo direct $device $column \$&@m.x$device.msky130_fd_pr__$device\[$parameter\]\n"
     }
@@ -197,7 +197,7 @@ foreach device [dict keys $points] {
                 }
             }
             if {$column ni {vth vdsat}} {
-                set simulated [expr {$simulated / 10.0}]
+                set simulated [expr {$simulated / 5.0}]
             }
             if {![near [dict get $point $column] $simulated 0.01]} {
                 lappend misses "$column [dict get $point $column] against $simulated"
@@ -207,19 +207,58 @@ foreach device [dict keys $points] {
     } -result {}
 }
 
-tcltest::test interpolation-vds {a vds between two rows is their mean, from the rows themselves} -setup {use $tables} -body {
+tcltest::test interpolation-vds {between two vds rows, id follows the Hermite curve of the rows' id and gds, the rest their mean} -setup {use $tables} -body {
     set low [dict get [rows pfet_g5v0d10v5 tt 27 1 0.8 0.8] 1.5000]
     set high [dict get [rows pfet_g5v0d10v5 tt 27 1 1.2 0.8] 1.5000]
     set point [gmid::lookup pfet_g5v0d10v5 tt 27 1 1.0 0.8 vgs 1.5]
     set misses {}
     foreach column {id gm gds cgg vdsat} {
         set expected [expr {([dict get $low $column] + [dict get $high $column]) / 2.0}]
+        if {$column eq "id"} {
+            # the Hermite curve at its midpoint: the mean plus h (d0 - d1) / 8
+            set expected [expr {$expected + 0.4 * ([dict get $low gds] - [dict get $high gds]) / 8.0}]
+        }
         if {![near [dict get $point $column] $expected 1e-6]} {
             lappend misses "$column [dict get $point $column] against $expected"
         }
     }
     join $misses \n
 } -result {}
+
+tcltest::test interpolation-vds-by-id {between two vds rows, vgs at a current follows the Hermite curve with slopes -gds/gm} -setup {use $tables} -body {
+    set density 2e-6
+    set low [gmid::lookup nfet_g5v0d10v5 tt 27 1 0.8 0 id $density]
+    set high [gmid::lookup nfet_g5v0d10v5 tt 27 1 1.2 0 id $density]
+    set point [gmid::lookup nfet_g5v0d10v5 tt 27 1 1.0 0 id $density]
+    set expected [expr {([dict get $low vgs] + [dict get $high vgs]) / 2.0
+        + 0.4 * ([dict get $high gds] / [dict get $high gm] - [dict get $low gds] / [dict get $low gm]) / 8.0}]
+    list [near [dict get $point vgs] $expected 1e-9] [near [dict get $point id] $density 1e-9]
+} -result {1 1}
+
+tcltest::test interpolation-vds-direct {midway between two vds rows the Hermite current is within 0.05 % of a direct operating point, where the straight line is not} -setup {use $tables} -body {
+    set deck "direct operating points between vds rows\n.lib $library tt\n"
+    append deck "vgn gn 0 1.0\nvdn dn 0 1.0\nvgp gp 0 -1.3\nvdp dp 0 -1.0\n"
+    set geometry "l=1 w=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0"
+    append deck "xn dn gn 0 0 sky130_fd_pr__nfet_g5v0d10v5 $geometry\nxp dp gp 0 0 sky130_fd_pr__pfet_g5v0d10v5 $geometry\n"
+    append deck ".control\nop\necho between \$&@m.xn.msky130_fd_pr__nfet_g5v0d10v5\[id\] \$&@m.xp.msky130_fd_pr__pfet_g5v0d10v5\[id\]\n.endc\n.end"
+    set direct {}
+    foreach line [split [ngspice between $deck] \n] {
+        if {[lindex $line 0] eq "between"} {
+            set direct [list [expr {abs([lindex $line 1]) / 5.0}] [expr {abs([lindex $line 2]) / 5.0}]]
+        }
+    }
+    if {[llength $direct] != 2} {
+        error "no direct operating point"
+    }
+    set result {}
+    foreach device {nfet_g5v0d10v5 pfet_g5v0d10v5} vgs {1.0 1.3} simulated $direct {
+        set point [dict get [gmid::lookup $device tt 27 1 1.0 0 vgs $vgs] id]
+        set line [expr {([dict get [gmid::lookup $device tt 27 1 0.8 0 vgs $vgs] id]
+            + [dict get [gmid::lookup $device tt 27 1 1.2 0 vgs $vgs] id]) / 2.0}]
+        lappend result [near $point $simulated 5e-4] [near $line $simulated 5e-4]
+    }
+    set result
+} -result {1 0 1 0}
 
 tcltest::test interpolation-gmid {a gm/ID between two rows gives the vgs between them in proportion} -setup {use $tables} -body {
     set sweep [rows nfet_g5v0d10v5 tt 27 1 1.2 0]

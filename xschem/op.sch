@@ -116,7 +116,7 @@ op
 let idd_ma = (-i(vdd) - i(vddo)) * 1e3
 let vocm_err_mv = abs((v(voutp) + v(voutn)) / 2 - v(vocm)) * 1e3
 let iq_ua = -i(vddo) / 2 * 1e6
-let iq_err_pct = abs(iq_ua / 367.5 - 1) * 100
+let iq_err_pct = abs(iq_ua / 355.263 - 1) * 100
 print idd_ma vocm_err_mv iq_ua iq_err_pct
 let high = v(vdd)
 alter vpd $&high

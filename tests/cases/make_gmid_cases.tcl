@@ -13,10 +13,11 @@ set shapes {
     pfet_g5v0d10v5 {20 10 8 4}
 }
 
+# gds is the true slope of id in vds, so the Hermite curve along vds is the straight line
 proc row {temp l vds vsb index vgs ratio} {
     set id [expr {1e-6 * ($index + 1) * (1 + $vds) * (1 + $vsb) * (1 + $temp / 100.0) / $l}]
     set gm [expr {$ratio * $id}]
-    set values [list $temp $l $vds $vsb $vgs $id $gm [expr {$id / 50.0}] [expr {$gm / 5.0}] \
+    set values [list $temp $l $vds $vsb $vgs $id $gm [expr {$id / (1 + $vds)}] [expr {$gm / 5.0}] \
         [expr {1e-15 * $l}] [expr {0.7e-15 * $l}] [expr {0.1e-15 * $l}] 0.3e-15 \
         [expr {0.8 + 0.1 * $vsb}] [expr {0.1 + 0.2 * $index}]]
     return [join [lmap value $values {format %.9g $value}] \t]

@@ -11,6 +11,9 @@ file mkdir $folder
 proc netlist {case} {
     dict with case {}
     set lines [list "* ideal loops: $about" ".subckt adc_driver vinp vinn voutp voutn vocm ibias pd vdd vddo vss"]
+    # the bench feeds ibias from a current source, so the port has a path to ground as in the amplifier; a floating
+    # node with a current source into it crashes ngspice's DC solution once the bench gives it a nodeset
+    lappend lines "ribias ibias vss 10k"
     # differential path, two poles
     lappend lines "g1p vocm mp vinp vinn $gm1" "g1n vocm mn vinn vinp $gm1" \
         "r1p mp vocm $r1" "r1n mn vocm $r1" "c1p mp vocm $c1" "c1n mn vocm $c1" \

@@ -47,3 +47,10 @@ name = "settling"
 figure = "settle.settle_ns"
 max = 120
 unit = "ns"
+
+[[spec]]
+name = "cm_error"
+figure = "op.vocm_err_mv"
+max = 20
+unit = "mV"
+at = {temp = [27, 125], vdd = [3.0, 3.6]}

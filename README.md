@@ -57,7 +57,7 @@ make writes only under build/, and no GDS, waveform or extraction output is comm
 
 make tables writes build/tables/DEVICE.CORNER.tsv for nfet_g5v0d10v5, pfet_g5v0d10v5, nfet_01v8 and pfet_01v8 at tt, ss,
 ff, sf and fs. Each corner is one ngspice run (tables/sweep.tcl) that loads the kit's combined sky130.lib.spice once and
-sweeps a single 10 um finger (nf = 1, with the symbol's diffusion geometry) over the grid below. The tables are never
+sweeps a single 5 um finger, the engine's own (nf = 1, with the symbol's diffusion geometry), over the grid below. The tables are never
 committed. CI builds them first and prints their wall and CPU time.
 
 | axis | thick oxide (g5v0d10v5) | thin oxide (01v8) |
@@ -70,17 +70,21 @@ committed. CI builds them first and prints their wall and CPU time.
 
 Every row holds temp, l, vds, vsb and vgs, then id, gm, gds, gmb, cgg, cgs, cgd, cdb, vth and vdsat. cgg, cgs and cgd
 include the overlap capacitances (cgso, cgdo), which the model reports apart from its intrinsic ones. Voltages are
-magnitudes, so a PMOS row reads like an NMOS one. Currents, conductances and capacitances are divided by the 10 um width,
+magnitudes, so a PMOS row reads like an NMOS one. Currents, conductances and capacitances are divided by the 5 um width,
 so they are per um. cdb is the drain junction capacitance (the model's capbd), and the capacitances are magnitudes.
-Note that the kit bins its models by width, so a 5 um finger can differ from the table by a few percent.
+The kit bins its models by width, so the tables are swept at the width of the design's fingers: a 10 um finger reads
+the 5 um finger's current 4 % high and its channel-length modulation about twice too strong at L = 1 um.
 
 make tables also fits the Pelgrom coefficient of each thick-oxide device (tables/mismatch.tcl). One deck at tt_mm holds
 200 instances at each of two sizes (W = 2 um, L = 0.5 um and W = 10 um, L = 4 um, seed 1), and the fit of
 sigma(VT) = A / sqrt(W L) through both is written to build/tables/pelgrom.tsv as avt_mv_um, the coefficient of the
 difference of two devices (sqrt(2) A).
 
-engine/gmid.tcl looks a point up with linear interpolation between the neighbouring rows in every axis. A lookup by
-gm/ID is read on the strong-inversion side of the sweep's gm/ID peak. A point outside the grid, or a gm/ID above the
+engine/gmid.tcl looks a point up with linear interpolation between the neighbouring rows in temperature, L and vsb.
+Between two vds rows every column is interpolated linearly except the one that the lookup solves for: id at a vgs, or
+vgs at a current, follows the cubic Hermite curve through both rows with the rows' own gds (or -gds/gm) as slopes,
+because the current is concave in vds. A lookup by gm/ID is read on the strong-inversion side of the sweep's gm/ID
+peak. A point outside the grid, or a gm/ID above the
 peak or below the top of the sweep, is refused with an error that names the device, corner and value. Nothing is
 extrapolated. From the repository's root:
 
@@ -93,7 +97,7 @@ extrapolated. From the repository's root:
 The arguments are device, corner, temp (C), l (um), vds and vsb (V), then gm/ID (1/V) for gmid::size, or vgs or gmid
 and its value for gmid::lookup. gmid::size returns current_density, gm_gds, cgg_per_um, vgs, vdsat and ft, and
 gmid::lookup returns every column with gm_id, gm_gds and ft. Units are SI (A per um, F per um, Hz). With the tables of
-make tables, the size example (the input pair's point at tt, 27 C) gives 0.517 uA per um at a VGS of 1.406 V.
+make tables, the size example (the input pair's point at tt, 27 C) gives 0.499 uA per um at a VGS of 1.390 V.
 
 ## Layout rules
 
@@ -117,8 +121,8 @@ device at every table corner and writes the sizes, the predictions and the netli
 sign-off holds: every corner of signoff/adc_driver.limits.toml, with its process and its res and cap states, at -40, 27
 and 125 C and at 3.0 and 3.6 V, and the tt corner's own point (27 C, 3.3 V), 43 points in all. The corners and
 combinations are read from that file, never typed into the engine. doc/sizing_engine.rst describes the circuit, the
-steps, the predictions and their checks. make size took 50 s of one core on this project's 8-core machine (the engine
-run of this release).
+steps, the predictions and their checks. make size took 85 s of one core on this project's 8-core machine
+(the engine run of this release); centring the common-mode tail settles the error at every point several times.
 
 | file | contents |
 |---|---|
@@ -128,7 +132,8 @@ run of this release).
 | build/xschem/ | the amplifier's schematic and symbol, and the op and ac benches |
 | build/netlist/input_pair.spice | the matched pair, the schematic of its LVS |
 
-The passives table (build/tables/passives.tsv, from tables/passives.tcl) holds res_high_po at widths of 0.69 and 1.41 um
+The passives table (build/tables/passives.tsv, from tables/passives.tcl) holds res_high_po at widths of 0.69, 1.41 and
+2.85 um
 and cap_mim_m3_1 squares at the kit's typical, high and low passive sections and at -40, 27 and 125 C.
 
 ## Schematics and benches
@@ -144,6 +149,11 @@ comments out the top level of a netlist unless it writes the LVS format, which d
 | loop | unity-gain feedback, the load on each side, Tian probes in the feedback paths and at cm_sense and Rq | ugf_mhz, pm_deg, cm_pm_deg, iq_pm_deg |
 | op | gain of 2 with res_high_po (rin and gain times rin), sources at the source common mode, the load on each side, then pd at vdd | idd_ma (vdd and vddo pins), vocm_err_mv, iq_ua (half of the vddo current), iq_err_pct (iq_ua against the engine's quiescent current), idd_pd_ua |
 | ac | open loop, 1 GH in each feedback path, inputs through 1 F, the load on each side | gain_db at 1 Hz, ugf_mhz |
+
+In unity-gain feedback the amplifier also rests with every current off: with the outputs near vdd the PMOS pair is cut
+off, and nothing drives the outputs down. The ac and loop benches therefore start their DC solution with the outputs
+and inputs at vocm (.nodeset); at ss, 125 C the solution fell into the other state without it. A start-up circuit is
+not built yet (rimfire:unity_gain_start).
 
 The load, gain, rin, vocm, source common mode and ibias of every bench are those of spec/adc_driver.tcl (2 pF, 2,
 10 kOhm, 0.9 V, 0.9 V and 10 uA), which the writer and benches/loop.tcl read. ibias is fed by an ideal source from a
@@ -176,7 +186,9 @@ iq_ua), at the same point three times:
 
 A row held at the corners alone (sfdr, settling, offset_sigma, and slew_rate beside settling) also prints the engine's
 worst of all 43 points, which no bench simulates. The quiescent output current is compared with the op bench's iq_ua.
-Linear figures must agree within a ratio of 1.4, gains and SFDR within 4 dB and phase margins within 12 deg. A
+Linear figures must agree within a ratio of 1.4, gains and SFDR within 4 dB and phase margins within 12 deg. The output
+common-mode error sits near zero, where a ratio means nothing, so it must agree within 5 mV, and at every combination
+that the op bench simulates: make compare prints the combination where the two differ most as a fourth line. A
 disagreement, and a predicted figure with no simulated value, fails, unless the pending list holds it as a
 rimfire:compare:FIGURE row with its reason. A listed figure under which nothing fails fails as well. make compare also
 holds the loop bench's crossover at tt, 27 C, 3.0 V against ugf_mhz of the open-loop ac bench of the same run, within
