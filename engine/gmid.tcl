@@ -219,10 +219,8 @@ proc gmid::lookup {device corner temp l vds vsb by value} {
         lappend brackets [bracket $device $corner $name [dict get $grid $axis] $coordinate $unit]
     }
 
-    # multilinear blend over temp, l and vsb at each of the two neighbouring vds rows, then along vds a straight
-    # line for every column but the one that the lookup solves for: id by vgs, or vgs by id, follows the cubic
-    # Hermite curve through both rows with the rows' own slopes (gds, or -gds/gm at a fixed current). The current
-    # is concave in vds, so a straight line between rows 0.4 V apart reads it low by up to a few percent.
+    # multilinear in temp, l and vsb; along vds the solved column (id by vgs, vgs by id) follows a Hermite curve with
+    # the rows' gds as slopes, since the current is concave in vds and a straight line reads it low
     lassign [lindex $brackets 2] vds_index vds_fraction
     set sides {}
     foreach level [expr {$vds_fraction == 0.0 ? {0} : {0 1}}] {

@@ -22,19 +22,17 @@ proc amplifier::operate {spec sizes process temp vdd vout} {
     dict set ops bias_mirror [dict merge $p [dict create current $ib vds [expr {$vdd - $vbp}]]]
     dict set ops bias_p [dict merge $q [dict create current $ib vds $vbp]]
 
-    # the common-mode tail's own reference: an nmos copy of ibias into a long pmos diode of the tail's length
+    # common-mode tail reference
     lassign [copy_into_diode cm_bias cm_reference $process $temp $vdd $vbn 1.2] icmref vbc p q
     dict set ops cm_bias [dict merge $p [dict create current $icmref vds [expr {$vdd - $vbc}]]]
     dict set ops cm_reference [dict merge $q [dict create current $icmref vds $vbc]]
 
-    # the common-mode tail's cascode bias: an nmos copy of ibias into a long, narrow pmos diode, whose gate voltage
-    # leaves the tail a drain-source voltage a little past its saturation voltage
+    # tail cascode bias: one long finger, so the tail keeps only a little more than its saturation voltage
     lassign [copy_into_diode cm_cascode_bias cm_cascode_diode $process $temp $vdd $vbn 1.5] icc vbcc p q
     dict set ops cm_cascode_bias [dict merge $p [dict create current $icc vds [expr {$vdd - $vbcc}]]]
     dict set ops cm_cascode_diode [dict merge $q [dict create current $icc vds $vbcc]]
 
-    # the mirror cascodes' bias: a pmos copy of the bias line into an nmos diode stacked on an nmos foot, so that
-    # the cascodes' sources, the drains of Ms and Mf, sit near the foot's gate voltage, not near the mirror node
+    # mirror cascode bias: a diode on a foot puts the cascode sources near one vgs
     set vnc 1.8
     for {set i 0} {$i < 3} {incr i} {
         set p [device_point cascode_source $pmos $process $temp $l(cascode_source) [expr {$vdd - $vnc}] 0 vgs $vbp]
@@ -107,7 +105,7 @@ proc amplifier::operate {spec sizes process temp vdd vout} {
     set d [device_point mirror_diode $pmos $process $temp $l(mirror_diode) $vsg 0 vgs $vsg]
     set imirror [expr {[dict get $d id] * $w(mirror_diode)}]
     set vmirror [expr {$vdd - $vsg}]
-    # the mirror cascode carries the diode's current down to the drains of Ms and Mf at its source
+    # mirror cascode, its source on the drains of Ms and Mf
     set vx [expr {$vnc - 1.0}]
     for {set i 0} {$i < 3} {incr i} {
         set c [device_point mirror_cascode $nmos $process $temp $l(mirror_cascode) [expr {$vmirror - $vx}] $vx \
@@ -132,7 +130,7 @@ proc amplifier::operate {spec sizes process temp vdd vout} {
     set vfold [dict get $f vgs]
     set f0 [device_point fold_diode $nmos $process $temp $l(fold_diode) $vfold 0 vgs $vfold]
     set iwide [expr {[dict get $f0 id] * $w(fold_diode)}]
-    # the tail's drain is its cascode's source, a source-gate voltage above the cascode bias
+    # cascoded tail
     set vcmtail [expr {$vocm + 1.3}]
     set vsdt 0.4
     for {set i 0} {$i < 4} {incr i} {
@@ -155,7 +153,7 @@ proc amplifier::operate {spec sizes process temp vdd vout} {
     set cw [device_point cm_wide $pmos $process $temp $l(cm_wide) [expr {$vcmtail - $vfold}] [expr {$vdd - $vcmtail}] \
         id [expr {$iwide / $w(cm_wide)}]]
     set vsense_cm [expr {$vcmtail - [dict get $cw vgs]}]
-    dict set ops fold [dict merge $f [dict create current $ifold vds $vmirror]]
+    dict set ops fold [dict merge $f [dict create current $ifold vds $vx]]
     dict set ops fold_diode [dict merge $f0 [dict create current $iwide vds $vfold]]
     dict set ops cm_tail [dict merge $t [dict create current $icmtail vds $vsdt]]
     dict set ops cm_cascode [dict merge $cc [dict create current $icmtail vds [expr {$vdd - $vsdt - $vcmtail}]]]
@@ -174,9 +172,7 @@ proc amplifier::operate {spec sizes process temp vdd vout} {
         ifold $ifold vocm_error [expr {$vsense_cm - $vocm}]]
 }
 
-# an nmos device at the bias diode's vgs copying its current into a pmos diode on vdd, whose vsg sets the copy's drain;
-# the two are solved together from a first vsg. Returns {current vsg copy diode}, the last two operating points. The
-# caller's w and l arrays hold the widths and lengths of the roles.
+# nmos copy of the bias diode into a pmos diode, solved together; returns {current vsg copy diode}
 proc amplifier::copy_into_diode {copy diode process temp vdd vbn vsg} {
     variable nmos
     variable pmos
@@ -190,9 +186,7 @@ proc amplifier::copy_into_diode {copy diode process temp vdd vbn vsg} {
     return [list $current $vsg $p $q]
 }
 
-# the operating point with the outputs at the common mode that the loop settles to: the currents that the loop
-# balances depend on the output voltage through Mn's and Mp's drains, so each pass moves the outputs to vocm plus the
-# previous pass's error
+# operating point with the outputs where the common-mode loop leaves them, since Mn and Mp see the output voltage
 proc amplifier::settled {spec sizes process temp vdd {passes 3}} {
     set vout [dict get $spec vocm]
     for {set pass 0} {$pass < $passes} {incr pass} {

@@ -33,12 +33,9 @@ proc amplifier::choose_capacitor {spec sizes name mode points} {
     return $needs
 }
 
-# the common-mode tail's ratio to its reference that centres the output common-mode error over every point. The
-# tail's current is scaled by 1 + x, x within cm_centre_range. Each step takes the error at every point on the straight line through its last
-# two evaluations, finds the x whose worst error is least (the worst is convex in x on those lines), and evaluates
-# there, until x moves by less than 0.2 % of the current; the error is not linear in x, because the narrow device
-# carries only what the fold leaves of the tail. Then the whole finger counts nearest to that ratio are taken, the
-# reference from one finger up to cm_reference_range more than its present count, the first within 0.3 % of it.
+# tail to reference ratio that centres the settled common-mode error over the points. The error is not linear in the
+# tail current, since the narrow device carries what the fold leaves of the tail, so a secant is stepped until x (the
+# tail current scaled by 1 + x) moves by less than 0.2 %.
 proc amplifier::centre_common_mode {spec sizes points} {
     set tail [dict get $sizes cm_tail fingers]
     set evaluations {}
@@ -91,8 +88,7 @@ proc amplifier::centre_common_mode {spec sizes points} {
     return $sizes
 }
 
-# whole finger counts of reference and tail, {r k}, whose ratio is within 0.3 % of the target, with the fewest
-# reference fingers up to most; past that, the nearest
+# reference and tail fingers {r k}: the fewest reference fingers within 0.3 % of the ratio, else the nearest
 proc amplifier::tail_ratio {target most} {
     set best ""
     for {set r 1} {$r <= $most} {incr r} {
@@ -181,9 +177,8 @@ proc amplifier::size {spec corners combinations} {
     set avt_pmos [gmid::pelgrom $pmos]
     set offset_target [expr {[choice offset_share] * [limit $spec offset_sigma max]}]
     set pair_area_width [expr {($avt_pmos / $offset_target) ** 2 / $length(pair)}]
-    # Cc and the first-stage capacitance grow together (a larger Cc asks for a wider pair, whose drain adds to C1),
-    # so the passes use the widths before rounding to whole fingers, where the step of one pass shrinks from pass to
-    # pass; rounded widths can jump a finger group each pass and run away. A pass limit reached is an error.
+    # Cc and C1 grow together through the pair's drain, so the passes use widths before rounding, where each step
+    # shrinks; rounded widths can jump a finger group each pass and run away
     set converged 0
     for {set pass 0} {$pass < [choice cc_passes]} {incr pass} {
         set cc_side [passives::side nominal 27 $cc]
@@ -321,8 +316,7 @@ proc amplifier::size {spec corners combinations} {
         dict set needs [dict get $site label] sink [expr {$ipair / [dict get $s current_density]}]
     }
     set reduced [reduce::corners $labels $needs [blank $labels] {}]
-    # the quiescent current is ipair times output over 2 sink fingers times reference fingers: of the sink counts
-    # from the least that its gm/ID allows to sink_range more, the pair of whole counts nearest the target is taken
+    # sink and reference fingers nearest the quiescent-current target, over sink_range more sink fingers
     set sink_least [fingers_for [dict get $reduced widths sink width]]
     set best ""
     for {set count $sink_least} {$count <= $sink_least + [choice sink_range]} {incr count} {
@@ -343,9 +337,7 @@ proc amplifier::size {spec corners combinations} {
     dict set sizes ratios [dict create ks $sense_ratio mirror $mirror_ratio iq_sense $output_fingers \
         iq_reference [expr {double($sink_fingers) / $ref_fingers}] bias_unit_ua [expr {$unit * 1e6}]]
 
-    # cascodes of the mirror nodes: Ms and Mf drain at the cascodes' sources, which a diode stacked on a foot holds
-    # near the output NMOS's drain voltage, so that the ratios of Ms to Mn and of Mf to its diode do not move with the
-    # mirror node, which follows the supply
+    # mirror cascodes, so that Ms and Mf drain near Mn's drain voltage instead of following the supply
     set c [gmid::size $nmos tt 27 $length(output) 1.0 $vocm [choice cascode_gm_id]]
     dict set sizes mirror_cascode [device $nmos $length(output) \
         [fingers_for [expr {$iq / $mirror_ratio / [dict get $c current_density]}]]]
@@ -368,8 +360,7 @@ proc amplifier::size {spec corners combinations} {
     set fold_fingers [fingers_for [expr {$ifold / [dict get $f current_density]}]]
     dict set sizes fold [device $nmos $length(fold) $fold_fingers]
     dict set sizes fold_diode [device $nmos $length(fold) $fold_fingers]
-    # the common-mode tail is a long pmos on a long diode of its own, fed by an nmos copy of ibias, so that its
-    # current follows neither the supply nor the main tail's bias line
+    # common-mode tail on a long diode of its own, cascoded
     set cmfb_ratio [choice cmfb_ratio]
     set bias_fingers [dict get $sizes bias_diode fingers]
     dict set sizes cm_bias [device $nmos $length(bias_n) 1]
@@ -381,7 +372,7 @@ proc amplifier::size {spec corners combinations} {
     lassign [tail_ratio [expr {$icmtail / $icmref}] $most] reference_fingers cm_tail_fingers
     dict set sizes cm_reference [device $pmos $length(cm_tail) $reference_fingers]
     dict set sizes cm_tail [device $pmos $length(cm_tail) $cm_tail_fingers]
-    # the tail's cascode, biased by a long pmos diode of one finger on a copy of ibias
+    # tail cascode and its bias
     dict set sizes cm_cascode_bias [device $nmos $length(bias_n) $bias_fingers]
     dict set sizes cm_cascode_diode [device $pmos $length(cm_tail) [choice cm_cascode_diode_fingers]]
     set k [gmid::size $pmos tt 27 $length(cmfb) 0.4 0.4 [choice cm_cascode_gm_id]]
