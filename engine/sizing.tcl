@@ -117,6 +117,17 @@ proc amplifier::common_mode_errors {spec sizes points x} {
     return $errors
 }
 
+# the largest width that a device needs at a gm/ID over the sites, each at its own corner and temperature
+proc amplifier::widest {role device l vds gm_id current sites} {
+    set needs [dict create]
+    foreach site $sites {
+        set point [gmid::size $device [dict get $site process] [dict get $site temp] $l $vds 0 $gm_id]
+        dict set needs [dict get $site label] $role [expr {$current / [dict get $point current_density]}]
+    }
+    set labels [dict keys $needs]
+    return [dict get [reduce::corners $labels $needs [blank $labels] {}] widths $role width]
+}
+
 proc amplifier::size {spec corners combinations} {
     variable nmos
     variable pmos
@@ -153,15 +164,7 @@ proc amplifier::size {spec corners combinations} {
     # bias: a pmos diode of fixed fingers sets the unit current of every pmos source
     set bias_fingers_p [choice bias_fingers_p]
     set unit [expr {$ibias / $bias_fingers_p}]
-    set needs [dict create]
-    foreach site $sites {
-        set process [dict get $site process]
-        set temp [dict get $site temp]
-        set n [gmid::size $nmos $process $temp $length(bias_n) 1.0 0 [choice bias_gm_id]]
-        dict set needs [dict get $site label] bias_diode [expr {$ibias / [dict get $n current_density]}]
-    }
-    set bias_width [dict get [reduce::corners $labels $needs [blank $labels] {}] \
-        widths bias_diode width]
+    set bias_width [widest bias_diode $nmos $length(bias_n) 1.0 [choice bias_gm_id] $ibias $sites]
     set sizes [dict create]
     dict set sizes bias_diode [device $nmos $length(bias_n) [fingers_for $bias_width]]
     dict set sizes bias_mirror [dict get $sizes bias_diode]
@@ -308,16 +311,8 @@ proc amplifier::size {spec corners combinations} {
     dict set sizes passives rz [dict create model res_high_po w [choice rz_width] l [passives::length nominal 27 [choice rz_width] $rz]]
 
     # 5 sinks and the quiescent-current loop: the loop holds the sinks at the pair current
-    set needs [dict create]
-    foreach site $sites {
-        set process [dict get $site process]
-        set temp [dict get $site temp]
-        set s [gmid::size $nmos $process $temp $length(sink) 0.8 0 [choice sink_gm_id]]
-        dict set needs [dict get $site label] sink [expr {$ipair / [dict get $s current_density]}]
-    }
-    set reduced [reduce::corners $labels $needs [blank $labels] {}]
     # sink and reference fingers nearest the quiescent-current target, over sink_range more sink fingers
-    set sink_least [fingers_for [dict get $reduced widths sink width]]
+    set sink_least [fingers_for [widest sink $nmos $length(sink) 0.8 [choice sink_gm_id] $ipair $sites]]
     set best ""
     for {set count $sink_least} {$count <= $sink_least + [choice sink_range]} {incr count} {
         set reference [expr {max(1, int(round(2.0 * $count * $iq_target / ($ipair * $output_fingers))))}]
