@@ -19,7 +19,8 @@ DESIGN := $(SIZES) build/design/adc_driver.predicted.tcl build/design/adc_driver
 BENCHES := op ac
 ENGINE := $(wildcard engine/*.tcl) spec/adc_driver.tcl
 
-.PHONY: all size schematics update-views layout check-layout test test-own test-engine signoff compare clean
+.PHONY: all size schematics update-views update-fixture bench-engine layout check-layout test test-own test-engine signoff \
+	compare clean
 
 all: tables size schematics layout check-layout
 	@cat build/design/adc_driver.table.txt
@@ -54,6 +55,14 @@ build/netlist/%.spice: build/xschem/%.sch build/xschem/adc_driver.sch build/xsch
 update-views: $(VIEWS:%=build/xschem/%)
 	@mkdir -p xschem
 	cp $^ xschem/
+
+# copies the engine's predictions onto the fixture that tests/engine.test holds them against; never run in CI
+update-fixture: build/design/adc_driver.predicted.tcl
+	cp $< tests/cases/adc_driver.predicted.tcl
+
+# the engine against one loop bench simulation, seconds per point and their ratio; outside CI, never a timed test
+bench-engine: build/netlist/adc_driver.spice $(TABLE_FILES)
+	tclsh engine/benchmark.tcl
 
 layout: $(GDS)
 

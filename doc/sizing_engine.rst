@@ -207,7 +207,7 @@ The operating point of every device is found from the tables by following the bi
 the unity-gain frequency and the three phase margins come from a small-signal nodal analysis (engine/mna.tcl) of the
 whole circuit built from the table values at that point: the open-loop differential gain with 2 pF and the pair's gate
 load on each output, and a Tian probe at cm_sense and at the sink_gate end of Rq. Every unity crossing from 1 kHz to
-1 GHz is found and the smallest margin is reported. The settling time is slewing into Cc followed by linear settling
+1 GHz is searched for (see "Speed" for the one kind that the search misses) and the smallest margin is reported. The settling time is slewing into Cc followed by linear settling
 at the closed-loop bandwidth. The SFDR is the third harmonic that the output stage needs at the gates of Mn to hold a
 2 Vppd sine, solved with both loops holding their sums, divided by the loop gain at three times 200 kHz. The offset
 sigma adds the pair and the sinks referred to the input. The common-mode error is the cm_sense voltage at which the
@@ -291,6 +291,60 @@ bench with 30 samples, whose sample decks were run again to print the error with
 0.3 mV above vocm on average with a sigma of 21 mV, so the stretch row holds for the nominal design and not for every
 sample.
 
+Speed
+-----
+
+The engine sizes and predicts at all 43 points in about 5 s of one core. Most of the time goes to table lookups, the
+operating point of the two loops and the crossing search, and each is kept short in the following ways.
+
+- Table lookups. Each table is held in an array indexed by its temperature, length, vds and vsb, so a lookup reads the
+  two rows around its vgs (or current) by a bisecting search of one sweep and never scans the table. The rows of a
+  sweep are checked (every field a number, vgs rising) when the sweep is first read. Lookups are cached by device,
+  point and bias, and the first stage's operating point is cached by the sizes that it depends on, so the passes of
+  the common-mode tail, which move only the tail, reuse it.
+- Operating point. The diode voltages are found by Newton steps to 1 nV (8 at most) and the quiescent-current loop is
+  iterated until the first stage's output moves by less than 10 nV (8 passes at most). Either limit reached stops the
+  engine with its message.
+- Nodal analysis. The nodes are eliminated in minimum-degree order with the diagonal as pivot unless another row of
+  its column is ten times larger. The elimination of each matrix pattern is compiled once into straight-line Tcl and
+  run at every frequency, and it is compiled again whenever a pivot falls below a tenth of its column. A solve of the
+  whole amplifier takes about 0.35 ms.
+- Crossing search. The loop gain is sampled at three points a decade from 1 kHz to 1 GHz. An interval whose phase
+  steps by more than 45 deg is halved in log frequency until it does not, so a gain that rises through 1 and falls
+  back between two grid points is sampled inside its bump and both crossings are found. An interval that still steps
+  after 10 halvings is refused with a message that names it. Each change of side of 1 is refined by regula falsi
+  (Illinois) on log magnitude against log frequency to 1e-10. A narrow bump whose phase moves by less than 45 deg
+  between two grid points is not halved and its crossings are missed (a bump of Qz 50 and Qp 400, whose phase moves
+  by 2 deg there). It is the listed miss rimfire:loop_search_narrow_bump. The loop bench, which does not use this
+  search, interpolates the crossings of its own sweep at 40 points a decade.
+- Distortion. The output stage's Newton solver reads the four table rows around each device's vds once, starts from
+  the previous phase of the sine, keeps its Jacobian (chord steps, 12 at most) and copies the symmetric half of the
+  period from the other.
+
+make bench-engine (engine/benchmark.tcl) runs the engine on the amplifier and one loop bench simulation of the
+schematic at tt, 27 C, 3.0 V, three times each in turn, and prints the median CPU seconds of each. It is never run in
+CI. The changes above did not move any printed figure by more than 1e-4 of itself (the unity-gain frequency moved most,
+by 5.4e-5), so the fixture of the engine's predictions before them is kept.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run (this machine, one core)
+     - Engine, 43 points (s)
+     - Engine per point (s)
+     - Loop simulation per point (s)
+     - Ratio
+   * - the engine before these changes (commit cb9cbe7), same benchmark
+     - 70.9
+     - 1.65
+     - 5.17
+     - 3.1
+   * - this release (make bench-engine, 24 December 2026)
+     - 5.26
+     - 0.122
+     - 4.16
+     - 34.0
+
 Checks
 ------
 
@@ -338,10 +392,22 @@ tests/engine.test holds the engine's own checks:
        rimfire:unity_gain_start
    * - corner reduction
      - unequal widths and figures in both orders, values just past each limit, a missing corner and a garbled value
+   * - predictions against the fixture
+     - every figure at every point is within 0.1 deg, 0.1 dB or 0.1 % (of the figure) of the committed fixture
+       tests/cases/adc_driver.predicted.tcl, written by the engine (make update-fixture); a missing or garbled fixture
+       fails, and tests/compare.test holds cases just inside and just past each bound
+   * - nodal solver
+     - a compiled elimination whose pivot falls below a tenth of its column is compiled again from new pivots, and a
+       source's row, whose diagonal is zero, takes another row's pivot, each within 1e-12 of the circuit's closed form
    * - bad input
      - a missing key or limit, an unknown corner, a missing table, a target that no size can meet, a corner without
        its process or with res alone, rows held at different combinations and a garbled inline table each stop the
        engine with its own message
+
+tests/loop.test holds the crossing search against a fine grid of the same loops with three crossings and with two in
+both orders, a bump between two grid points (both crossings found), a phase step that no halving resolves (refused)
+and the narrow bump of the listed miss. tests/benchmark.test holds the benchmark's arithmetic and its CPU count against
+a child's own count in /proc.
 
 The planted fault tests/faults/corner_reduction_swapped.patch exchanges min and max in the corner reduction, and
 make test-engine must then print 'corner reduction'.

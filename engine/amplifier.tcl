@@ -1,4 +1,14 @@
 namespace eval amplifier {
+    variable smooth
+    array set smooth {}
+    variable rows
+    array set rows {}
+    # the bias and first stage of each sizes, point and supply
+    variable stages
+    array set stages {}
+    # crossings of each loop by its small-signal circuit, which the capacitor's choice and the predictions share
+    variable found
+    array set found {}
     variable nmos nfet_g5v0d10v5
     variable pmos pfet_g5v0d10v5
     variable pi [expr {acos(-1)}]
@@ -125,14 +135,18 @@ proc amplifier::device_point {role device process temp l vds vsb by value} {
     return $point
 }
 
-# diode-connected device: vds equals vgs
+# diode-connected device: vds equals vgs, by Newton steps on vgs - vds, whose slope is -gds/gm - 1
 proc amplifier::diode {role device process temp l vsb density} {
     set vds 1.0
-    for {set i 0} {$i < 5} {incr i} {
+    for {set i 0} {$i < 8} {incr i} {
         set point [device_point $role $device $process $temp $l $vds $vsb id $density]
-        set vds [dict get $point vgs]
+        set miss [expr {[dict get $point vgs] - $vds}]
+        if {abs($miss) < 1e-9} {
+            return $point
+        }
+        set vds [expr {$vds + $miss / (1.0 + [dict get $point gds] / [dict get $point gm])}]
     }
-    return $point
+    error "$role: its diode voltage has not settled in 8 steps at $process, $temp C"
 }
 
 proc amplifier::width {role sizes} {

@@ -418,6 +418,35 @@ proc compare::table {limits corners predicted rows netlist listed} {
     return [dict create entries $entries misses $misses unsimulated $unsimulated open $open]
 }
 
+# figures that moved from a fixture of the engine's own predictions by more than 0.1 deg (margins), 0.1 dB (gains and
+# SFDR) or 0.1 % (the rest), as {label figure fixture predicted}; both must hold the same points and figures
+proc compare::moved {limits fixture predicted} {
+    set old [dict get $fixture figures]
+    set new [dict get $predicted figures]
+    if {[lsort [dict keys $old]] ne [lsort [dict keys $new]]} {
+        error "compare: the fixture and the predictions hold other points"
+    }
+    set moves {}
+    dict for {label values} $old {
+        set now [dict get $new $label]
+        if {[lsort [dict keys $values]] ne [lsort [dict keys $now]]} {
+            error "compare: the fixture and the predictions hold other figures at $label"
+        }
+        dict for {figure value} $values {
+            set current [dict get $now $figure]
+            if {[kind [dict get [rule $limits $figure] unit]] in {degrees decibels}} {
+                set apart [expr {abs($current - $value) > 0.1}]
+            } else {
+                set apart [expr {abs($current - $value) > 1e-3 * abs($value)}]
+            }
+            if {$apart} {
+                lappend moves [list $label $figure $value $current]
+            }
+        }
+    }
+    return $moves
+}
+
 # the entries of a table as printed lines under a heading
 proc compare::lines {entries} {
     set layout "%-18s %-20s %10s %10s %-5s %-26s %s"

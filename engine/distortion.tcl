@@ -2,6 +2,49 @@
 # and a monotone cubic (Fritsch-Carlson) across the sweeps in vds. Distortion needs this, because the
 # linear lookup has steps in gm and gds, and a plain cubic through the vds grid overshoots near the knee
 proc amplifier::smooth_current {role device process temp l vds vgs width} {
+    variable smooth
+    set key [list $gmid::folder $device $process $temp $l $vds $vgs]
+    if {![info exists smooth($key)]} {
+        set smooth($key) [smooth_density $role $device $process $temp $l $vds $vgs]
+    }
+    return [expr {$smooth($key) * $width}]
+}
+
+# the current density of smooth_current, which the distortion solver asks for again and again; the curve between
+# the two vds rows around vds needs the currents of the rows on either side for its slopes
+proc amplifier::smooth_density {role device process temp l vds vgs} {
+    lassign [drain_rows $role $device $process $temp $l] drains sweeps
+    if {$vds < [lindex $drains 0] || $vds > [lindex $drains end]} {
+        error "$role leaves the tables at $process, $temp C: vds $vds V"
+    }
+    set n [llength $drains]
+    set i 0
+    while {$i < $n - 2 && [lindex $drains $i+1] < $vds} {
+        incr i
+    }
+    set first [expr {max(0, $i - 1)}]
+    set currents {}
+    foreach sweep [lrange $sweeps $first [expr {min($n - 1, $i + 2)}]] {
+        lappend currents [along $role $process $temp $sweep $vgs]
+    }
+    set slopes {}
+    foreach row [list $i [expr {$i + 1}]] {
+        lappend slopes [monotone_slope $drains $currents $first $row]
+    }
+    set h [expr {[lindex $drains $i+1] - [lindex $drains $i]}]
+    set t [expr {($vds - [lindex $drains $i]) / $h}]
+    set at [expr {$i - $first}]
+    return [gmid::hermite [lindex $currents $at] [lindex $currents $at+1] [expr {[lindex $slopes 0] * $h}] \
+        [expr {[lindex $slopes 1] * $h}] $t]
+}
+
+# the vds rows of the tables at one temp and l, the well on the source: {drains {{gates ids} ...}}
+proc amplifier::drain_rows {role device process temp l} {
+    variable rows
+    set key [list $gmid::folder $device $process $temp $l]
+    if {[info exists rows($key)]} {
+        return $rows($key)
+    }
     set table [gmid::load $device $process]
     set grid [dict get $table grid]
     set drains [dict get $grid vds]
@@ -10,57 +53,53 @@ proc amplifier::smooth_current {role device process temp l vds vgs width} {
             error "$role: $axis $value is not on the table grid of $device"
         }
     }
-    if {$vds < [lindex $drains 0] || $vds > [lindex $drains end]} {
-        error "$role leaves the tables at $process, $temp C: vds $vds V"
-    }
-    set currents {}
+    set sweeps {}
     foreach drain $drains {
         set sweep [gmid::block $device $process [gmid::key [list $temp $l $drain 0]]]
-        set gates [dict get $sweep vgs]
-        set ids [dict get $sweep id]
-        set step [expr {[lindex $gates 1] - [lindex $gates 0]}]
-        set k [expr {int(floor(($vgs - [lindex $gates 0]) / $step))}]
-        if {$k < 1 || $k > [llength $gates] - 3} {
-            error "$role leaves the tables at $process, $temp C: vgs $vgs V"
-        }
-        set t [expr {($vgs - [lindex $gates $k]) / $step}]
-        lassign [lrange $ids [expr {$k - 1}] [expr {$k + 2}]] p0 p1 p2 p3
-        lappend currents [expr {0.5 * (2 * $p1 + ($p2 - $p0) * $t + (2 * $p0 - 5 * $p1 + 4 * $p2 - $p3) * $t * $t
-            + (3 * $p1 - $p0 - 3 * $p2 + $p3) * $t * $t * $t)}]
+        lappend sweeps [list [dict get $sweep vgs] [dict get $sweep id]]
     }
+    set rows($key) [list $drains $sweeps]
+    return $rows($key)
+}
+
+# the current density of one sweep {gates ids} at vgs, Catmull-Rom along the sweep
+proc amplifier::along {role process temp sweep vgs} {
+    lassign $sweep gates ids
+    set step [expr {[lindex $gates 1] - [lindex $gates 0]}]
+    set k [expr {int(floor(($vgs - [lindex $gates 0]) / $step))}]
+    if {$k < 1 || $k > [llength $gates] - 3} {
+        error "$role leaves the tables at $process, $temp C: vgs $vgs V"
+    }
+    set t [expr {($vgs - [lindex $gates $k]) / $step}]
+    lassign [lrange $ids [expr {$k - 1}] [expr {$k + 2}]] p0 p1 p2 p3
+    return [expr {0.5 * (2 * $p1 + ($p2 - $p0) * $t + (2 * $p0 - 5 * $p1 + 4 * $p2 - $p3) * $t * $t
+        + (3 * $p1 - $p0 - 3 * $p2 + $p3) * $t * $t * $t)}]
+}
+
+# the monotone (Fritsch-Carlson) slope of the current across the vds rows at row, from the currents of the rows
+# from first on
+proc amplifier::monotone_slope {drains currents first row} {
     set n [llength $drains]
-    set secants {}
-    for {set i 0} {$i < $n - 1} {incr i} {
-        lappend secants [expr {([lindex $currents $i+1] - [lindex $currents $i]) / ([lindex $drains $i+1] - [lindex $drains $i])}]
+    set secant {{drains currents first k} {
+        set at [expr {$k - $first}]
+        expr {([lindex $currents $at+1] - [lindex $currents $at]) / ([lindex $drains $k+1] - [lindex $drains $k])}
+    }}
+    if {$row == 0} {
+        return [apply $secant $drains $currents $first 0]
     }
-    set slopes [list [lindex $secants 0]]
-    for {set i 1} {$i < $n - 1} {incr i} {
-        set a [lindex $secants $i-1]
-        set b [lindex $secants $i]
-        if {$a * $b <= 0} {
-            lappend slopes 0.0
-            continue
-        }
-        set h0 [expr {[lindex $drains $i] - [lindex $drains $i-1]}]
-        set h1 [expr {[lindex $drains $i+1] - [lindex $drains $i]}]
-        set w1 [expr {2 * $h1 + $h0}]
-        set w2 [expr {$h1 + 2 * $h0}]
-        lappend slopes [expr {($w1 + $w2) / ($w1 / $a + $w2 / $b)}]
+    if {$row == $n - 1} {
+        return [apply $secant $drains $currents $first [expr {$n - 2}]]
     }
-    lappend slopes [lindex $secants end]
-    set i 0
-    while {$i < $n - 2 && [lindex $drains $i+1] < $vds} {
-        incr i
+    set a [apply $secant $drains $currents $first [expr {$row - 1}]]
+    set b [apply $secant $drains $currents $first $row]
+    if {$a * $b <= 0} {
+        return 0.0
     }
-    set h [expr {[lindex $drains $i+1] - [lindex $drains $i]}]
-    set t [expr {($vds - [lindex $drains $i]) / $h}]
-    set y0 [lindex $currents $i]
-    set y1 [lindex $currents $i+1]
-    set m0 [expr {[lindex $slopes $i] * $h}]
-    set m1 [expr {[lindex $slopes $i+1] * $h}]
-    set value [expr {(2 * $t ** 3 - 3 * $t ** 2 + 1) * $y0 + ($t ** 3 - 2 * $t ** 2 + $t) * $m0
-        + (-2 * $t ** 3 + 3 * $t ** 2) * $y1 + ($t ** 3 - $t ** 2) * $m1}]
-    return [expr {$value * $width}]
+    set h0 [expr {[lindex $drains $row] - [lindex $drains $row-1]}]
+    set h1 [expr {[lindex $drains $row+1] - [lindex $drains $row]}]
+    set w1 [expr {2 * $h1 + $h0}]
+    set w2 [expr {$h1 + 2 * $h0}]
+    return [expr {($w1 + $w2) / ($w1 / $a + $w2 / $b)}]
 }
 
 # current into one output at sample k of the sine: its output PMOS, fed through the mirror by the other
@@ -80,7 +119,11 @@ proc amplifier::output_residual {sizes process temp vdd vocm amplitude rf rs ifo
         set imirror [expr {[smooth_current sense $nmos $process $temp $l(sense) [expr {$vdd - $vsg}] $gate_other $w(sense)] + $ifold}]
         set i0 [smooth_current mirror_diode $pmos $process $temp $l(mirror_diode) $vsg $vsg $w(mirror_diode)]
         set i1 [smooth_current mirror_diode $pmos $process $temp $l(mirror_diode) [expr {$vsg + $nudge}] [expr {$vsg + $nudge}] $w(mirror_diode)]
-        set vsg [expr {$vsg + ($imirror - $i0) * $nudge / ($i1 - $i0)}]
+        set step [expr {($imirror - $i0) * $nudge / ($i1 - $i0)}]
+        set vsg [expr {$vsg + $step}]
+        if {abs($step) < 1e-10} {
+            break
+        }
     }
     set ip [smooth_current output_p $pmos $process $temp $l(output_p) [expr {$vdd - $vout}] $vsg $w(output_p)]
     set in [smooth_current output_n $nmos $process $temp $l(output_n) $vout $gate $w(output_n)]
@@ -150,26 +193,43 @@ proc amplifier::distortion {spec sizes op values process temp vdd loop3} {
     set w_q [width iq_sense $sizes]
     set l_q [length_of iq_sense $sizes]
     set sense_sum [expr {2 * [smooth_current iq_sense $nmos $process $temp $l_q $vsense $vfirst $w_q]}]
+    # each pair starts from the last one's solution; the jacobian, by differences, is kept from pair to pair while
+    # each step at least halves the one before (a chord step costs one evaluation of the residuals, a new jacobian four)
+    set unknowns [list $vfirst $vfirst $ifold]
+    set jacobian {}
     for {set k 0} {$k < $half} {incr k} {
+        # samples k and half - k hold the same point of the sine, and so do their partners
+        if {$k > $half / 2} {
+            set same [expr {$half - $k}]
+            lset v1 $k [lindex $v1 $same]
+            lset v1 [expr {$k + $half}] [lindex $v1 [expr {$same + $half}]]
+            continue
+        }
         set pair [list $k [expr {$k + $half}]]
-        set unknowns [list $vfirst $vfirst $ifold]
-        for {set iteration 0} {$iteration < 6} {incr iteration} {
+        set last ""
+        for {set iteration 0} {$iteration < 12} {incr iteration} {
             set base [residuals $sizes $process $temp $vdd $vocm $amplitude $rf $rs $pair $samples $unknowns \
                 $vmirror $vsense $sense_sum]
-            set jacobian {}
-            foreach moved {0 1 2} scale [list 1.0 1.0 [expr {1e-3 * $ifold / $nudge}]] {
-                set trial $unknowns
-                set delta [expr {$nudge * $scale}]
-                lset trial $moved [expr {[lindex $unknowns $moved] + $delta}]
-                set r [residuals $sizes $process $temp $vdd $vocm $amplitude $rf $rs $pair $samples $trial \
-                    $vmirror $vsense $sense_sum]
-                lappend jacobian [lmap x $r y $base {expr {($x - $y) / $delta}}]
+            if {![llength $jacobian]} {
+                foreach moved {0 1 2} scale [list 1.0 1.0 [expr {1e-3 * $ifold / $nudge}]] {
+                    set trial $unknowns
+                    set delta [expr {$nudge * $scale}]
+                    lset trial $moved [expr {[lindex $unknowns $moved] + $delta}]
+                    set r [residuals $sizes $process $temp $vdd $vocm $amplitude $rf $rs $pair $samples $trial \
+                        $vmirror $vsense $sense_sum]
+                    lappend jacobian [lmap x $r y $base {expr {($x - $y) / $delta}}]
+                }
             }
             set step [solve3 $jacobian [lmap x $base {expr {-$x}}]]
             set unknowns [lmap x $unknowns d $step {expr {$x + $d}}]
-            if {abs([lindex $step 0]) + abs([lindex $step 1]) < 1e-9} {
+            set size [expr {abs([lindex $step 0]) + abs([lindex $step 1])}]
+            if {$size < 1e-9} {
                 break
             }
+            if {$last ne "" && $size > 0.5 * $last} {
+                set jacobian {}
+            }
+            set last $size
         }
         lset v1 [lindex $pair 0] [lindex $unknowns 0]
         lset v1 [lindex $pair 1] [lindex $unknowns 1]

@@ -3,8 +3,22 @@ namespace eval gmid {
     variable corners {tt ss ff sf fs}
     variable columns {temp l vds vsb vgs id gm gds gmb cgg cgs cgd cdb vth vdsat}
     variable axes {temp l vds vsb}
+    # what a lookup returns: the table's columns from vgs on, then three ratios
+    variable quantities {vgs id gm gds gmb cgg cgs cgd cdb vth vdsat gm_id gm_gds ft}
+    # one value of a table row
+    variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+    variable numbers "^${number}(?:\t${number})*\$"
     variable tables
     array set tables {}
+    variable rows
+    array set rows {}
+    variable sweeps
+    array set sweeps {}
+    # brackets of each table axis by coordinate
+    variable edges
+    array set edges {}
+    variable memo
+    array set memo {}
 }
 
 proc gmid::path {device corner} {
@@ -16,52 +30,53 @@ proc gmid::key {values} {
     return [join [lmap value $values {format %.6g $value}] /]
 }
 
-# reads a table once; blocks of one temp, l, vds and vsb are parsed when first used
+# reads a table once and indexes its sweeps by temp, l, vds and vsb; the rows of a sweep are checked and parsed when
+# the sweep is first used, since the engine reads only a few hundred of a table's thousand sweeps
 proc gmid::load {device corner} {
     variable corners
     variable columns
     variable tables
+    variable rows
+    variable sweeps
     if {[info exists tables($device,$corner)]} {
         return $tables($device,$corner)
     }
     if {$corner ni $corners} {
         error "$device: corner $corner is not a table corner ([join $corners {, }])"
     }
+    # a table read again may have changed under the same folder
+    variable memo
+    array unset memo
+    variable edges
+    array unset edges $device,$corner,*
+    array unset sweeps $device,$corner,*
     set path [path $device $corner]
     if {![file readable $path]} {
         error "$device $corner: no table at $path (make tables builds it)"
     }
+    # the tables are ASCII: a byte that is not reads as one character, which the sweep's check refuses
     set in [open $path]
-    set text [string trimright [read $in] \n]
+    fconfigure $in -encoding iso8859-1
+    set lines [split [read $in] \n]
     close $in
-    set lines [split $text \n]
     if {[lindex $lines 0] ne [join $columns \t]} {
         error "$device $corner: garbled table $path, line 1 is not the header"
     }
-    set lines [lrange $lines 1 end]
+    # the rows without the header and the empty lines at the end
+    set end [expr {[llength $lines] - 1}]
+    while {$end > 0 && [lindex $lines $end] eq ""} {
+        incr end -1
+    }
+    set lines [lrange $lines 1 $end]
     if {![llength $lines]} {
         error "$device $corner: garbled table $path, no rows"
     }
-    # full number checks wait until a sweep is parsed; Tcl's regexp is too slow for a whole table
-    set body [join $lines \n]
-    if {[regexp -indices -- {[^-+0-9.eE\t\n]} $body where]} {
-        set line [expr {[regexp -all -- \n [string range $body 0 [lindex $where 0]]] + 2}]
-        error "$device $corner: garbled table $path, line $line"
-    }
-    set index 1
-    set fields [llength $columns]
-    foreach line $lines {
-        incr index
-        if {[llength [split $line \t]] != $fields} {
-            error "$device $corner: garbled table $path, line $index"
-        }
-    }
 
-    # each block is one vgs sweep
-    set first [key [lrange [lindex $lines 0] 0 3]]
+    # each sweep is one vgs sweep of the same length
+    set first [head $device $corner $path $lines 0]
     set points 0
     foreach line $lines {
-        if {[key [lrange $line 0 3]] ne $first} {
+        if {[head $device $corner $path [list $line] 0 [expr {$points + 2}]] ne $first} {
             break
         }
         incr points
@@ -69,16 +84,15 @@ proc gmid::load {device corner} {
     if {[llength $lines] % $points} {
         error "$device $corner: garbled table $path, [llength $lines] rows are not whole sweeps of $points"
     }
-    set blocks [dict create]
+    set starts [dict create]
     set values {temp {} l {} vds {} vsb {}}
     for {set start 0} {$start < [llength $lines]} {incr start $points} {
-        set head [lrange [lindex $lines $start] 0 3]
-        set tail [lrange [lindex $lines [expr {$start + $points - 1}]] 0 3]
-        if {[key $head] ne [key $tail]} {
+        set key [head $device $corner $path $lines $start]
+        if {[head $device $corner $path $lines [expr {$start + $points - 1}]] ne $key} {
             error "$device $corner: garbled table $path, line [expr {$start + 2}] starts a sweep that is cut short"
         }
-        dict set blocks [key $head] [lrange $lines $start [expr {$start + $points - 1}]]
-        foreach axis {temp l vds vsb} value $head {
+        dict set starts $key $start
+        foreach axis {temp l vds vsb} value [split $key /] {
             dict lappend values $axis $value
         }
     }
@@ -89,43 +103,107 @@ proc gmid::load {device corner} {
         dict set grid $axis $list
         set count [expr {$count * [llength $list]}]
     }
-    if {$count != [dict size $blocks]} {
-        error "$device $corner: garbled table $path, [dict size $blocks] sweeps do not fill the grid of $count"
+    if {$count != [dict size $starts]} {
+        error "$device $corner: garbled table $path, [dict size $starts] sweeps do not fill the grid of $count"
     }
-    set tables($device,$corner) [dict create path $path grid $grid blocks $blocks]
+    set rows($device,$corner) $lines
+    set tables($device,$corner) [dict create path $path grid $grid starts $starts points $points]
     return $tables($device,$corner)
 }
 
-# columns of one sweep as lists of numbers
+# the key of row index of lines (temp, l, vds and vsb); line is its line number in the file for the message
+proc gmid::head {device corner path lines index {line ""}} {
+    set fields [lrange [split [lindex $lines $index] \t] 0 3]
+    if {[llength $fields] != 4 || [catch {key $fields} key]} {
+        error "$device $corner: garbled table $path, line [expr {$line eq "" ? $index + 2 : $line}]"
+    }
+    return $key
+}
+
+# columns of one sweep as lists of numbers, with the columns from vgs on also as one list of lists
 proc gmid::block {device corner key} {
     variable tables
     variable columns
-    set blocks [dict get $tables($device,$corner) blocks]
-    set block [dict get $blocks $key]
-    if {[dict exists $block vgs]} {
-        return $block
+    variable rows
+    variable sweeps
+    if {[info exists sweeps($device,$corner,$key)]} {
+        return $sweeps($device,$corner,$key)
     }
-    set parsed [dict create]
-    foreach column $columns {
-        dict set parsed $column {}
+    set table $tables($device,$corner)
+    set start [dict get $table starts $key]
+    set block [lrange $rows($device,$corner) $start [expr {$start + [dict get $table points] - 1}]]
+    set text [join $block \t]
+    set values [split $text \t]
+    variable numbers
+    if {![regexp -- $numbers $text] || [llength $values] != [llength $block] * [llength $columns]} {
+        refuse $device $corner $key $block $start
     }
-    foreach line $block {
-        foreach column $columns value $line {
-            if {![string is double -strict $value]} {
-                error "$device $corner: garbled value $value in the sweep at $key"
-            }
-            dict lappend parsed $column [expr {double($value)}]
-        }
-    }
+    set parsed [transpose $values]
     set vgs [dict get $parsed vgs]
     for {set i 1} {$i < [llength $vgs]} {incr i} {
         if {[lindex $vgs $i] <= [lindex $vgs $i-1]} {
             error "$device $corner: garbled table, vgs does not rise in the sweep at $key"
         }
     }
-    dict set blocks $key $parsed
-    dict set tables($device,$corner) blocks $blocks
+    # the strong-inversion branch for gm/ID lookups: the peak of gm/ID and gm/ID from there up
+    set ratio [lmap g [dict get $parsed gm] i [dict get $parsed id] {expr {$i > 0 ? double($g) / $i : 0.0}}]
+    set peak 0
+    for {set i 1} {$i < [llength $ratio]} {incr i} {
+        if {[lindex $ratio $i] > [lindex $ratio $peak]} {
+            set peak $i
+        }
+    }
+    dict set parsed peak $peak
+    dict set parsed falling [lrange $ratio $peak end]
+    dict set parsed rising [lmap r [lrange $ratio $peak end] {expr {-$r}}]
+    dict set parsed quantities [lmap column [lrange $columns 4 end] {dict get $parsed $column}]
+    set sweeps($device,$corner,$key) $parsed
     return $parsed
+}
+
+# the columns of a sweep's values, row after row, as a dict of lists; the numbers are read when first used, vgs now
+proc gmid::transpose {values} {
+    foreach name {vgs id gm gds gmb cgg cgs cgd cdb vth vdsat} {
+        set $name {}
+    }
+    foreach {- - - - a0 a1 a2 a3 a4 a5 a6 a7 a8 a9 a10} $values {
+        lappend vgs [expr {double($a0)}]
+        lappend id $a1
+        lappend gm $a2
+        lappend gds $a3
+        lappend gmb $a4
+        lappend cgg $a5
+        lappend cgs $a6
+        lappend cgd $a7
+        lappend cdb $a8
+        lappend vth $a9
+        lappend vdsat $a10
+    }
+    return [dict create vgs $vgs id $id gm $gm gds $gds gmb $gmb cgg $cgg cgs $cgs cgd $cgd cdb $cdb vth $vth \
+        vdsat $vdsat]
+}
+
+# the first fault of a sweep that did not parse, with its line or its value
+proc gmid::refuse {device corner key block start} {
+    variable tables
+    variable columns
+    variable number
+    set path [dict get $tables($device,$corner) path]
+    set line [expr {$start + 1}]
+    foreach row $block {
+        incr line
+        if {[regexp -- {[^-+0-9.eE\t]} $row] || [llength [split $row \t]] != [llength $columns]} {
+            error "$device $corner: garbled table $path, line $line"
+        }
+    }
+    foreach row $block {
+        foreach value [split $row \t] {
+            if {![regexp -- "^${number}\$" $value]} {
+                error "$device $corner: garbled value $value in the sweep at $key"
+            }
+        }
+    }
+    error "$device $corner: garbled sweep at $key in $path"
 }
 
 # lower index and weight of the upper neighbour along one axis
@@ -146,41 +224,48 @@ proc gmid::bracket {device corner name list value unit} {
         return [list $i 0.0]
     }
     set upper [lindex $list $i+1]
+    # a value on a grid point reads that row alone
+    if {abs($value - $upper) <= $tolerance} {
+        return [list [expr {$i + 1}] 0.0]
+    }
     return [list $i [expr {($value - $lower) / ($upper - $lower)}]]
 }
 
-# every quantity of one sweep at a vgs or at a gm/ID
-proc gmid::point {device corner key by value} {
-    variable columns
-    set sweep [block $device $corner $key]
+# index of the last entry of a rising list that is below value, held from 0 to length - 2
+proc gmid::below {list value} {
+    set i [lsearch -sorted -increasing -real -bisect $list $value]
+    while {$i >= 0 && [lindex $list $i] >= $value} {
+        incr i -1
+    }
+    return [expr {min(max($i, 0), [llength $list] - 2)}]
+}
+
+# every quantity of one sweep (its key names it in messages) at a vgs, a gm/ID or a current density, as a list in the order
+# of quantities
+proc gmid::point {device corner key sweep by value} {
     set vgs [dict get $sweep vgs]
     set id [dict get $sweep id]
-    set gm [dict get $sweep gm]
-    set last [expr {[llength $vgs] - 1}]
     if {$by eq "vgs"} {
         if {$value < [lindex $vgs 0] - 1e-9 || $value > [lindex $vgs end] + 1e-9} {
             error "$device $corner: vgs $value V is outside the table ([lindex $vgs 0] to [lindex $vgs end] V)"
         }
-        for {set i 0} {$i < $last - 1 && $value > [lindex $vgs $i+1]} {incr i} {}
+        set i [below $vgs $value]
         set fraction [expr {($value - [lindex $vgs $i]) / ([lindex $vgs $i+1] - [lindex $vgs $i])}]
     } elseif {$by eq "gmid"} {
-        # the strong-inversion branch, from the peak of gm/ID up to the top of the sweep
-        set ratio [lmap g $gm i $id {expr {$i > 0 ? $g / $i : 0.0}}]
-        set peak 0
-        for {set i 1} {$i <= $last} {incr i} {
-            if {[lindex $ratio $i] > [lindex $ratio $peak]} {
-                set peak $i
-            }
-        }
-        set top [lindex $ratio $peak]
-        set bottom [lindex $ratio end]
+        # the strong-inversion branch, from the peak of gm/ID up to the top of the sweep, falls
+        set peak [dict get $sweep peak]
+        set falling [dict get $sweep falling]
+        set top [lindex $falling 0]
+        set bottom [lindex $falling end]
         if {$value > $top + 1e-9 || $value < $bottom - 1e-9} {
             error [format "%s %s: gm/ID %g 1/V is outside the table (%.4g to %.4g 1/V at %s)" \
                 $device $corner $value $bottom $top [string map {/ { }} $key]]
         }
-        for {set i $peak} {$i < $last - 1 && $value < [lindex $ratio $i+1]} {incr i} {}
-        set span [expr {[lindex $ratio $i] - [lindex $ratio $i+1]}]
-        set fraction [expr {$span > 0 ? ([lindex $ratio $i] - $value) / $span : 0.0}]
+        # the negated branch rises, so the same search finds the pair that holds the value
+        set j [below [dict get $sweep rising] [expr {-$value}]]
+        set i [expr {$peak + $j}]
+        set span [expr {[lindex $falling $j] - [lindex $falling $j+1]}]
+        set fraction [expr {$span > 0 ? ([lindex $falling $j] - $value) / $span : 0.0}]
         set fraction [expr {min(1.0, max(0.0, $fraction))}]
     } elseif {$by eq "id"} {
         # current density in A per um, on the rising sweep
@@ -188,68 +273,95 @@ proc gmid::point {device corner key by value} {
             error [format "%s %s: current density %g A/um is outside the table (%.4g to %.4g A/um at %s)" \
                 $device $corner $value [lindex $id 0] [lindex $id end] [string map {/ { }} $key]]
         }
-        for {set i 0} {$i < $last - 1 && $value > [lindex $id $i+1]} {incr i} {}
+        set i [below $id $value]
         set span [expr {[lindex $id $i+1] - [lindex $id $i]}]
         set fraction [expr {$span > 0 ? ($value - [lindex $id $i]) / $span : 0.0}]
     } else {
         error "lookup is by vgs, gmid or id, not $by"
     }
-    set result [dict create]
-    foreach column [lrange $columns 4 end] {
-        set list [dict get $sweep $column]
+    set result [lmap list [dict get $sweep quantities] {
         set a [lindex $list $i]
-        set b [lindex $list $i+1]
-        dict set result $column [expr {$a + $fraction * ($b - $a)}]
-    }
-    set id [dict get $result id]
-    set gm [dict get $result gm]
-    dict set result gm_id [expr {$by eq "gmid" ? double($value) : ($id > 0 ? $gm / $id : 0.0)}]
-    dict set result gm_gds [expr {$gm / [dict get $result gds]}]
-    dict set result ft [expr {$gm / (2 * acos(-1) * [dict get $result cgg])}]
+        expr {$a + $fraction * ([lindex $list $i+1] - $a)}
+    }]
+    lassign $result - id gm gds - cgg
+    lappend result [expr {$by eq "gmid" ? double($value) : ($id > 0 ? $gm / $id : 0.0)}] [expr {$gm / $gds}] \
+        [expr {$gm / (2 * acos(-1) * $cgg)}]
     return $result
 }
 
 # device, corner, temp (C), l (um), vds and vsb (V, magnitudes), then vgs V, gmid 1/V or id A/um
 proc gmid::lookup {device corner temp l vds vsb by value} {
+    variable memo
+    variable folder
+    set memo_key [list $folder $device $corner $temp $l $vds $vsb $by $value]
+    if {[info exists memo($memo_key)]} {
+        return $memo($memo_key)
+    }
+    variable quantities
+    set values [interpolate $device $corner $temp $l $vds $vsb $by $value]
+    set memo($memo_key) [dict create {*}[concat {*}[lmap name $quantities number $values {list $name $number}]]]
+    return $memo($memo_key)
+}
+
+# the lookup itself as a list in the order of quantities, which the engine repeats often with the same arguments
+proc gmid::interpolate {device corner temp l vds vsb by value} {
+    variable edges
+    variable sweeps
     set table [load $device $corner]
     set grid [dict get $table grid]
     set brackets {}
     foreach axis {temp l vds vsb} name {temperature L VDS VSB} unit {" C" " um" " V" " V"} \
             coordinate [list $temp $l $vds $vsb] {
-        lappend brackets [bracket $device $corner $name [dict get $grid $axis] $coordinate $unit]
+        set edge $device,$corner,$axis,$coordinate
+        if {![info exists edges($edge)]} {
+            set edges($edge) [bracket $device $corner $name [dict get $grid $axis] $coordinate $unit]
+        }
+        lappend brackets $edges($edge)
     }
 
     # multilinear in temp, l and vsb; along vds the solved column (id by vgs, vgs by id) follows a Hermite curve with
     # the rows' gds as slopes, since the current is concave in vds and a straight line reads it low
     lassign [lindex $brackets 2] vds_index vds_fraction
+    # the neighbouring rows in temp, l and vsb with their weights, temp varying fastest
+    set choices {}
+    foreach axis {temp l vsb} bracket [lreplace $brackets 2 2] {
+        lassign $bracket index fraction
+        set axis_values [dict get $grid $axis]
+        set options [list [lindex $axis_values $index] [expr {1.0 - $fraction}]]
+        if {$fraction != 0.0} {
+            lappend options [lindex $axis_values $index+1] $fraction
+        }
+        lappend choices $options
+    }
+    lassign $choices temps lengths bulks
     set sides {}
     foreach level [expr {$vds_fraction == 0.0 ? {0} : {0 1}}] {
-        set result {}
-        foreach corner_point {0 1 2 3 4 5 6 7} {
-            set weight 1.0
-            set values {}
-            foreach axis {temp l vsb} bracket [lreplace $brackets 2 2] bit {0 1 2} {
-                lassign $bracket index fraction
-                set upper [expr {($corner_point >> $bit) & 1}]
-                if {$upper} {
-                    if {$fraction == 0.0} {
-                        set weight 0.0
-                        break
+        set drain [lindex [dict get $grid vds] [expr {$vds_index + $level}]]
+        set points {}
+        foreach {b wb} $bulks {
+            foreach {g wg} $lengths {
+                foreach {t wt} $temps {
+                    # the grid holds keys' numbers, so joining them gives the key
+                    set key $t/$g/$drain/$b
+                    if {[info exists sweeps($device,$corner,$key)]} {
+                        set sweep $sweeps($device,$corner,$key)
+                    } else {
+                        set sweep [block $device $corner $key]
                     }
-                    set weight [expr {$weight * $fraction}]
-                    incr index
-                } else {
-                    set weight [expr {$weight * (1.0 - $fraction)}]
+                    lappend points [point $device $corner $key $sweep $by $value] [expr {1.0 * $wt * $wg * $wb}]
                 }
-                lappend values [lindex [dict get $grid $axis] $index]
             }
-            if {$weight == 0.0} {
-                continue
-            }
-            set values [linsert $values 2 [lindex [dict get $grid vds] [expr {$vds_index + $level}]]]
-            set point [point $device $corner [key $values] $by $value]
-            dict for {name number} $point {
-                dict set result $name [expr {([dict exists $result $name] ? [dict get $result $name] : 0.0) + $weight * $number}]
+        }
+        if {[llength $points] == 2} {
+            lappend sides [lindex $points 0]
+            continue
+        }
+        set result {}
+        foreach {point weight} $points {
+            if {![llength $result]} {
+                set result [lmap number $point {expr {0.0 + $weight * $number}}]
+            } else {
+                set result [lmap sum $result number $point {expr {$sum + $weight * $number}}]
             }
         }
         lappend sides $result
@@ -259,23 +371,22 @@ proc gmid::lookup {device corner temp l vds vsb by value} {
     }
     lassign $sides low high
     set t $vds_fraction
-    set result {}
-    dict for {name number} $low {
-        dict set result $name [expr {$number + $t * ([dict get $high $name] - $number)}]
-    }
+    set result [lmap number $low other $high {expr {$number + $t * ($other - $number)}}]
     if {$by in {vgs id}} {
-        set column [expr {$by eq "vgs" ? "id" : "vgs"}]
+        # columns 0 to 3 are vgs, id, gm and gds
+        set column [expr {$by eq "vgs" ? 1 : 0}]
         set vds_list [dict get $grid vds]
         set h [expr {[lindex $vds_list $vds_index+1] - [lindex $vds_list $vds_index]}]
         set slopes {}
         foreach side [list $low $high] {
-            lappend slopes [expr {$by eq "vgs" ? [dict get $side gds] : -[dict get $side gds] / [dict get $side gm]}]
+            lassign $side - - gm gds
+            lappend slopes [expr {$by eq "vgs" ? $gds : -$gds / $gm}]
         }
         lassign $slopes d0 d1
-        dict set result $column [hermite [dict get $low $column] [dict get $high $column] [expr {$h * $d0}] \
+        lset result $column [hermite [lindex $low $column] [lindex $high $column] [expr {$h * $d0}] \
             [expr {$h * $d1}] $t]
-        set id [dict get $result id]
-        dict set result gm_id [expr {$by eq "gmid" ? double($value) : ($id > 0 ? [dict get $result gm] / $id : 0.0)}]
+        set id [lindex $result 1]
+        lset result 11 [expr {$id > 0 ? [lindex $result 2] / $id : 0.0}]
     }
     return $result
 }

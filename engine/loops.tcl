@@ -101,7 +101,7 @@ proc amplifier::loop_gain {circuit mode frequency} {
     variable pi
     set omega [expr {2 * $pi * $frequency}]
     if {$mode eq "dm"} {
-        set result [mna::solve $circuit $omega]
+        set result [mna::solve $circuit $omega {voutp voutn}]
         return [mna::csub [dict get $result voutp] [dict get $result voutn]]
     }
     return [mna::tian $circuit $omega [expr {$mode eq "cm" ? "cm_break" : "iq_break"}]]
@@ -109,12 +109,11 @@ proc amplifier::loop_gain {circuit mode frequency} {
 
 # every unity crossing from 1 kHz to 1 GHz with its phase margin
 proc amplifier::crossings {circuit mode} {
-    set samples {}
-    for {set k 0} {$k <= 30} {incr k} {
-        set frequency [expr {1e3 * 10 ** ($k / 5.0)}]
-        lappend samples [list $frequency {*}[loop_gain $circuit $mode $frequency]]
+    variable found
+    if {![info exists found($mode,$circuit)]} {
+        set found($mode,$circuit) [loopgain::search [list [namespace which loop_gain] $circuit $mode]]
     }
-    return [loopgain::crossings $samples [list [namespace which loop_gain] $circuit $mode]]
+    return $found($mode,$circuit)
 }
 
 proc amplifier::margin {found loop label} {

@@ -2,102 +2,24 @@
 proc amplifier::operate {spec sizes process temp vdd vout} {
     variable nmos
     variable pmos
-    set ops [dict create]
-    set nodes [dict create vdd $vdd vout $vout]
-    set ibias [expr {[dict get $spec ibias_ua] * 1e-6}]
-    set vcm_in [dict get $spec source_cm]
-    set vocm [dict get $spec vocm]
+    variable stages
+    # the bias, the first stage and the quiescent-current loop do not see the output, the passives or the
+    # common-mode tail, so the steps that vary those reuse them
+    set key [list [dict remove $sizes passives cm_tail] $spec $process $temp $vdd]
+    if {![info exists stages($key)]} {
+        set stages($key) [first_stage $spec $sizes $process $temp $vdd]
+    }
+    dict with stages($key) {}
+    dict set nodes vout $vout
     foreach role [dict keys $sizes] {
         if {[dict exists $sizes $role device]} {
             set w($role) [width $role $sizes]
             set l($role) [length_of $role $sizes]
         }
     }
-
-    # bias chain
-    set p [diode bias_diode $nmos $process $temp $l(bias_diode) 0 [expr {$ibias / $w(bias_diode)}]]
-    dict set ops bias_diode [dict merge $p [dict create current $ibias vds [dict get $p vgs]]]
-    set vbn [dict get $p vgs]
-    lassign [copy_into_diode bias_mirror bias_p $process $temp $vdd $vbn 1.2] ib vbp p q
-    dict set ops bias_mirror [dict merge $p [dict create current $ib vds [expr {$vdd - $vbp}]]]
-    dict set ops bias_p [dict merge $q [dict create current $ib vds $vbp]]
-
-    # common-mode tail reference
-    lassign [copy_into_diode cm_bias cm_reference $process $temp $vdd $vbn 1.2] icmref vbc p q
-    dict set ops cm_bias [dict merge $p [dict create current $icmref vds [expr {$vdd - $vbc}]]]
-    dict set ops cm_reference [dict merge $q [dict create current $icmref vds $vbc]]
-
-    # tail cascode bias: one long finger, so the tail keeps only a little more than its saturation voltage
-    lassign [copy_into_diode cm_cascode_bias cm_cascode_diode $process $temp $vdd $vbn 1.5] icc vbcc p q
-    dict set ops cm_cascode_bias [dict merge $p [dict create current $icc vds [expr {$vdd - $vbcc}]]]
-    dict set ops cm_cascode_diode [dict merge $q [dict create current $icc vds $vbcc]]
-
-    # mirror cascode bias: a diode on a foot puts the cascode sources near one vgs
-    set vnc 1.8
-    for {set i 0} {$i < 3} {incr i} {
-        set p [device_point cascode_source $pmos $process $temp $l(cascode_source) [expr {$vdd - $vnc}] 0 vgs $vbp]
-        set inc [expr {[dict get $p id] * $w(cascode_source)}]
-        set foot [diode cascode_foot $nmos $process $temp $l(cascode_foot) 0 [expr {$inc / $w(cascode_foot)}]]
-        set vnf [dict get $foot vgs]
-        set cd [diode cascode_diode $nmos $process $temp $l(cascode_diode) $vnf [expr {$inc / $w(cascode_diode)}]]
-        set vnc [expr {$vnf + [dict get $cd vgs]}]
-    }
-    dict set ops cascode_source [dict merge $p [dict create current $inc vds [expr {$vdd - $vnc}]]]
-    dict set ops cascode_foot [dict merge $foot [dict create current $inc vds $vnf]]
-    dict set ops cascode_diode [dict merge $cd [dict create current $inc vds [dict get $cd vgs]]]
-    dict set nodes bias_cmc [expr {$vdd - $vbcc}]
-    dict set nodes bias_nc $vnc
-
-    # tail and pair, the well on vdd
-    # the first-stage outputs start at the output NMOS gate of the design current
-    set vtail [expr {$vcm_in + 1.3}]
-    set vfirst [dict get [device_point output_n $nmos $process $temp $l(output_n) $vout 0 \
-        id [expr {[dict get $sizes currents iq] / $w(output_n)}]] vgs]
-    for {set i 0} {$i < 4} {incr i} {
-        set p [device_point tail $pmos $process $temp $l(tail) [expr {$vdd - $vtail}] 0 vgs $vbp]
-        set itail [expr {[dict get $p id] * $w(tail)}]
-        set q [device_point pair $pmos $process $temp $l(pair) [expr {$vtail - $vfirst}] [expr {$vdd - $vtail}] \
-            id [expr {$itail / 2 / $w(pair)}]]
-        set vtail [expr {$vcm_in + [dict get $q vgs]}]
-    }
-    set ipair [expr {$itail / 2}]
-    dict set ops tail [dict merge $p [dict create current $itail vds [expr {$vdd - $vtail}]]]
-    dict set nodes tail $vtail
-
-    # quiescent-current loop: sinks at the pair current set sink_gate, the loop sets the output NMOS gate
-    set iq [dict get $sizes currents iq]
-    for {set i 0} {$i < 4} {incr i} {
-        set sink [device_point sink $nmos $process $temp $l(sink) $vfirst 0 id [expr {$ipair / $w(sink)}]]
-        set vsink [dict get $sink vgs]
-        set ref [device_point iq_ref $nmos $process $temp $l(iq_ref) $vsink 0 vgs $vsink]
-        set iref [expr {[dict get $ref id] * $w(iq_ref)}]
-        # pmos mirror of the sensed current: the diode carries both sense devices
-        set isense_total $iref
-        for {set k 0} {$k < 3} {incr k} {
-            set qd [diode iq_diode $pmos $process $temp $l(iq_diode) 0 [expr {$isense_total / $w(iq_diode)}]]
-            set qm [device_point iq_mirror $pmos $process $temp $l(iq_mirror) [expr {$vdd - $vsink}] 0 vgs [dict get $qd vgs]]
-            set ratio [expr {[dict get $qm id] * $w(iq_mirror) / ([dict get $qd id] * $w(iq_diode))}]
-            set isense_total [expr {$iref / $ratio}]
-        }
-        set vsense [expr {$vdd - [dict get $qd vgs]}]
-        set qs [device_point iq_sense $nmos $process $temp $l(iq_sense) $vsense 0 id [expr {$isense_total / 2 / $w(iq_sense)}]]
-        set vfirst [dict get $qs vgs]
-        set pair [device_point pair $pmos $process $temp $l(pair) [expr {$vtail - $vfirst}] [expr {$vdd - $vtail}] \
-            id [expr {$ipair / $w(pair)}]]
-        set vtail [expr {$vcm_in + [dict get $pair vgs]}]
-    }
     set n [device_point output_n $nmos $process $temp $l(output_n) $vout 0 vgs $vfirst]
     set iq [expr {[dict get $n id] * $w(output_n)}]
-    dict set ops pair [dict merge $pair [dict create current $ipair vds [expr {$vtail - $vfirst}]]]
-    dict set ops sink [dict merge $sink [dict create current $ipair vds $vfirst]]
-    dict set ops iq_ref [dict merge $ref [dict create current $iref vds $vsink]]
-    dict set ops iq_diode [dict merge $qd [dict create current $isense_total vds [dict get $qd vgs]]]
-    dict set ops iq_mirror [dict merge $qm [dict create current $iref vds [expr {$vdd - $vsink}]]]
-    dict set ops iq_sense [dict merge $qs [dict create current [expr {$isense_total / 2}] vds $vsense]]
     dict set ops output_n [dict merge $n [dict create current $iq vds $vout]]
-    dict set nodes first $vfirst
-    dict set nodes sink_gate $vsink
-    dict set nodes iq_sense $vsense
 
     # output PMOS at the NMOS current, its gate on the mirror node
     set p [device_point output_p $pmos $process $temp $l(output_p) [expr {$vdd - $vout}] 0 id [expr {$iq / $w(output_p)}]]
@@ -170,6 +92,123 @@ proc amplifier::operate {spec sizes process temp vdd vout} {
     set iddo [expr {2 * $iq}]
     return [dict create ops $ops nodes $nodes idd $idd iddo $iddo iq $iq ipair $ipair itail $itail \
         ifold $ifold vocm_error [expr {$vsense_cm - $vocm}]]
+}
+
+# operating point of the bias, the first stage and the quiescent-current loop, as a dict of the values that
+# operate goes on with; vout is a place in the nodes, which operate fills
+proc amplifier::first_stage {spec sizes process temp vdd} {
+    variable nmos
+    variable pmos
+    set ops [dict create]
+    set nodes [dict create vdd $vdd vout 0.0]
+    set ibias [expr {[dict get $spec ibias_ua] * 1e-6}]
+    set vcm_in [dict get $spec source_cm]
+    set vocm [dict get $spec vocm]
+    foreach role [dict keys $sizes] {
+        if {[dict exists $sizes $role device]} {
+            set w($role) [width $role $sizes]
+            set l($role) [length_of $role $sizes]
+        }
+    }
+
+    # bias chain
+    set p [diode bias_diode $nmos $process $temp $l(bias_diode) 0 [expr {$ibias / $w(bias_diode)}]]
+    dict set ops bias_diode [dict merge $p [dict create current $ibias vds [dict get $p vgs]]]
+    set vbn [dict get $p vgs]
+    lassign [copy_into_diode bias_mirror bias_p $process $temp $vdd $vbn 1.2] ib vbp p q
+    dict set ops bias_mirror [dict merge $p [dict create current $ib vds [expr {$vdd - $vbp}]]]
+    dict set ops bias_p [dict merge $q [dict create current $ib vds $vbp]]
+
+    # common-mode tail reference
+    lassign [copy_into_diode cm_bias cm_reference $process $temp $vdd $vbn 1.2] icmref vbc p q
+    dict set ops cm_bias [dict merge $p [dict create current $icmref vds [expr {$vdd - $vbc}]]]
+    dict set ops cm_reference [dict merge $q [dict create current $icmref vds $vbc]]
+
+    # tail cascode bias: one long finger, so the tail keeps only a little more than its saturation voltage
+    lassign [copy_into_diode cm_cascode_bias cm_cascode_diode $process $temp $vdd $vbn 1.5] icc vbcc p q
+    dict set ops cm_cascode_bias [dict merge $p [dict create current $icc vds [expr {$vdd - $vbcc}]]]
+    dict set ops cm_cascode_diode [dict merge $q [dict create current $icc vds $vbcc]]
+
+    # mirror cascode bias: a diode on a foot puts the cascode sources near one vgs
+    set vnc 1.8
+    for {set i 0} {$i < 3} {incr i} {
+        set p [device_point cascode_source $pmos $process $temp $l(cascode_source) [expr {$vdd - $vnc}] 0 vgs $vbp]
+        set inc [expr {[dict get $p id] * $w(cascode_source)}]
+        set foot [diode cascode_foot $nmos $process $temp $l(cascode_foot) 0 [expr {$inc / $w(cascode_foot)}]]
+        set vnf [dict get $foot vgs]
+        set cd [diode cascode_diode $nmos $process $temp $l(cascode_diode) $vnf [expr {$inc / $w(cascode_diode)}]]
+        set vnc [expr {$vnf + [dict get $cd vgs]}]
+    }
+    dict set ops cascode_source [dict merge $p [dict create current $inc vds [expr {$vdd - $vnc}]]]
+    dict set ops cascode_foot [dict merge $foot [dict create current $inc vds $vnf]]
+    dict set ops cascode_diode [dict merge $cd [dict create current $inc vds [dict get $cd vgs]]]
+    dict set nodes bias_cmc [expr {$vdd - $vbcc}]
+    dict set nodes bias_nc $vnc
+
+    # tail and pair, the well on vdd
+    # the first-stage outputs start at the output NMOS gate of the design current
+    set vtail [expr {$vcm_in + 1.3}]
+    set vfirst [dict get [device_point output_n $nmos $process $temp $l(output_n) $vocm 0 \
+        id [expr {[dict get $sizes currents iq] / $w(output_n)}]] vgs]
+    for {set i 0} {$i < 4} {incr i} {
+        set p [device_point tail $pmos $process $temp $l(tail) [expr {$vdd - $vtail}] 0 vgs $vbp]
+        set itail [expr {[dict get $p id] * $w(tail)}]
+        set q [device_point pair $pmos $process $temp $l(pair) [expr {$vtail - $vfirst}] [expr {$vdd - $vtail}] \
+            id [expr {$itail / 2 / $w(pair)}]]
+        set vtail [expr {$vcm_in + [dict get $q vgs]}]
+    }
+    set ipair [expr {$itail / 2}]
+    dict set ops tail [dict merge $p [dict create current $itail vds [expr {$vdd - $vtail}]]]
+    dict set nodes tail $vtail
+
+    # quiescent-current loop: sinks at the pair current set sink_gate, the loop sets the output NMOS gate
+    set iq [dict get $sizes currents iq]
+    set settled 0
+    for {set i 0} {$i < 8} {incr i} {
+        set before $vfirst
+        set sink [device_point sink $nmos $process $temp $l(sink) $vfirst 0 id [expr {$ipair / $w(sink)}]]
+        set vsink [dict get $sink vgs]
+        set ref [device_point iq_ref $nmos $process $temp $l(iq_ref) $vsink 0 vgs $vsink]
+        set iref [expr {[dict get $ref id] * $w(iq_ref)}]
+        # pmos mirror of the sensed current: the diode carries both sense devices
+        set isense_total $iref
+        for {set k 0} {$k < 3} {incr k} {
+            set qd [diode iq_diode $pmos $process $temp $l(iq_diode) 0 [expr {$isense_total / $w(iq_diode)}]]
+            set qm [device_point iq_mirror $pmos $process $temp $l(iq_mirror) [expr {$vdd - $vsink}] 0 vgs [dict get $qd vgs]]
+            set ratio [expr {[dict get $qm id] * $w(iq_mirror) / ([dict get $qd id] * $w(iq_diode))}]
+            set isense_total [expr {$iref / $ratio}]
+        }
+        set vsense [expr {$vdd - [dict get $qd vgs]}]
+        set qs [device_point iq_sense $nmos $process $temp $l(iq_sense) $vsense 0 id [expr {$isense_total / 2 / $w(iq_sense)}]]
+        set vfirst [dict get $qs vgs]
+        set pair [device_point pair $pmos $process $temp $l(pair) [expr {$vtail - $vfirst}] [expr {$vdd - $vtail}] \
+            id [expr {$ipair / $w(pair)}]]
+        set vtail [expr {$vcm_in + [dict get $pair vgs]}]
+        if {abs($vfirst - $before) < 1e-8} {
+            set settled 1
+            break
+        }
+    }
+    if {!$settled} {
+        error "the quiescent-current loop has not settled in 8 steps at $process, $temp C, [format %.1f $vdd] V"
+    }
+    dict set ops pair [dict merge $pair [dict create current $ipair vds [expr {$vtail - $vfirst}]]]
+    dict set ops sink [dict merge $sink [dict create current $ipair vds $vfirst]]
+    dict set ops iq_ref [dict merge $ref [dict create current $iref vds $vsink]]
+    dict set ops iq_diode [dict merge $qd [dict create current $isense_total vds [dict get $qd vgs]]]
+    dict set ops iq_mirror [dict merge $qm [dict create current $iref vds [expr {$vdd - $vsink}]]]
+    dict set ops iq_sense [dict merge $qs [dict create current [expr {$isense_total / 2}] vds $vsense]]
+    dict set nodes first $vfirst
+    dict set nodes sink_gate $vsink
+    dict set nodes iq_sense $vsense
+
+    set state [dict create]
+    foreach name [info locals] {
+        if {$name ni {spec sizes process temp vdd} && ![array exists $name]} {
+            dict set state $name [set $name]
+        }
+    }
+    return $state
 }
 
 # nmos copy of the bias diode into a pmos diode, solved together; returns {current vsg copy diode}

@@ -139,6 +139,31 @@ tcltest::test compare-9.4 {a common-mode error missing at one simulated point fa
     compared $predicted [lreplace $rows $index $index]
 } -returnCodes error -result {compare: cm_error has no simulated value at tt temp=27 vdd=3.6, where sign-off holds it}
 
+# the engine's predictions against a fixture of its own
+
+tcltest::test compare-10.1 {a margin, a gain and a linear figure just past and just inside their bounds, both ways} -body {
+    set result {}
+    foreach {figure base steps} {phase_margin 80 {80.11 80.09 79.89 79.91} dc_gain 84 {84.11 84.09 83.89 83.91}
+            settling 56 {56.0561 56.0559 55.9439 55.9441}} {
+        foreach value $steps {
+            lappend result [llength [compare::moved $limits $predicted [predicting $predicted tt_27_3v0 $figure $value]]]
+        }
+    }
+    set result
+} -result {1 0 1 0 1 0 1 0 1 0 1 0}
+
+tcltest::test compare-10.2 {a moved figure is named with its point and both values} -body {
+    compare::moved $limits $predicted [predicting $predicted ss_hot_125_3v6 sfdr 92]
+} -result {{ss_hot_125_3v6 sfdr 93 92}}
+
+tcltest::test compare-10.3 {a point or a figure missing on either side fails} -body {
+    set fewer $predicted
+    dict unset fewer figures tt_27_3v3
+    set less $predicted
+    dict unset less figures tt_27_3v0 sfdr
+    list [catch {compare::moved $limits $fewer $predicted} one] $one [catch {compare::moved $limits $predicted $less} two] $two
+} -result {1 {compare: the fixture and the predictions hold other points} 1 {compare: the fixture and the predictions hold other figures at tt_27_3v0}}
+
 # inputs
 
 tcltest::test compare-2.1 {a missing values file fails} -body {

@@ -4,7 +4,7 @@ tcltest::configure {*}$argv
 set root [file normalize [file join [file dirname [info script]] ..]]
 set cases [file join $root tests cases]
 set scratch [file join $root build tests engine]
-foreach library {gmid passives loopgain mna reduce amplifier operate loops distortion predict sizing writer spice opcheck limits} {
+foreach library {gmid passives loopgain mna reduce amplifier operate loops distortion predict sizing writer spice opcheck limits compare} {
     source [file join $root engine $library.tcl]
 }
 file delete -force $scratch
@@ -412,6 +412,21 @@ tcltest::test input-1.5 {a missing table stops the engine} -setup {
 
 # written files
 
+# predictions against the committed fixture of the engine's own
+
+tcltest::test fixture-1.1 {make size predicts every figure at every point within 0.1 deg, 0.1 dB or 0.1 % of the fixture} -body {
+    set fixture [compare::prediction [file join $cases adc_driver.predicted.tcl]]
+    compare::moved [limits::read $limits_file] $fixture [compare::prediction [file join $design_folder adc_driver.predicted.tcl]]
+} -result {}
+
+tcltest::test fixture-1.2 {a missing or garbled fixture fails} -body {
+    set garbled [file join $scratch garbled_fixture.tcl]
+    set out [open $garbled w]
+    puts $out "points \{"
+    close $out
+    list [catch {compare::prediction [file join $scratch no_fixture.tcl]} one] [catch {compare::prediction $garbled} two] $two
+} -match glob -result {1 1 {compare: garbled predicted file *garbled_fixture.tcl}}
+
 # output common mode
 
 tcltest::test cm-1.1 {the fewest reference fingers whose whole tail count is within 0.3 % of the ratio} -body {
@@ -655,6 +670,60 @@ tcltest::test mna-1.2 {a floating node is a singular matrix} -body {
     mna::inject c i x 1.0
     mna::solve $c 0.0
 } -returnCodes error -match glob -result {mna: singular matrix*}
+
+# a node a of 1 uS and 1 pF driven by 1 A, and a transconductance of 1 mS from a into node b of 1 kohm: the column of a
+# pivots on row b below about 1.6 GHz and on its own row above
+proc pivoting {} {
+    set c [mna::circuit]
+    mna::fix c 0 0
+    mna::conductance c a 0 1e-6
+    mna::capacitance c a 0 1e-12
+    mna::transconductance c b 0 a 0 1e-3
+    mna::resistor c b 0 1e3
+    mna::inject c i a 1.0
+    return $c
+}
+
+# v(a) = 1 / (g + j w C) and v(b) = -gm R v(a), the largest relative error of the two
+proc pivoting_error {result frequency} {
+    set omega [expr {2 * acos(-1) * $frequency}]
+    set a [mna::cdiv {1.0 0.0} [list 1e-6 [expr {$omega * 1e-12}]]]
+    set b [list [expr {-1.0 * [lindex $a 0]}] [expr {-1.0 * [lindex $a 1]}]]
+    set worst 0.0
+    foreach name {a b} expected [list $a $b] {
+        set miss [mna::magnitude [mna::csub [dict get $result $name] $expected]]
+        set worst [expr {max($worst, $miss / [mna::magnitude $expected])}]
+    }
+    return $worst
+}
+
+tcltest::test mna-2.1 {a compiled elimination whose pivot falls below a tenth of its column is not run; the pivots are picked again and compiled} -body {
+    set c [pivoting]
+    set before $mna::compiled
+    set result {}
+    foreach frequency {1.0 1e3 1e10 1e11 1.0} {
+        set omega [expr {2 * acos(-1) * $frequency}]
+        lappend result [expr {[pivoting_error [mna::solve $c $omega] $frequency] < 1e-12}] [expr {$mna::compiled - $before}]
+    }
+    set result
+} -result {1 1 1 1 1 2 1 2 1 2}
+
+tcltest::test mna-2.2 {a source's row, whose diagonal is zero, takes another row's pivot, compiled and picked alike} -body {
+    set c [mna::circuit]
+    mna::fix c 0 0
+    mna::resistor c x 0 1e3
+    mna::capacitance c x 0 1e-9
+    mna::source c v x 0 2.0
+    set result {}
+    foreach omega {1e3 1e3 1e9} {
+        set solved [mna::solve $c $omega]
+        # the source holds x at 2 V, and its current is the load's, -(2 / R + j w C 2)
+        lappend result [expr {abs([lindex [dict get $solved x] 0] - 2.0) < 1e-12
+            && abs([lindex [dict get $solved i(v)] 0] + 2e-3) < 1e-15
+            && abs([lindex [dict get $solved i(v)] 1] + $omega * 2e-9) < 1e-9 * $omega * 2e-9}]
+    }
+    set result
+} -result {1 1 1}
 
 # passives against the kit's own formula at 27 C
 

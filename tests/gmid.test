@@ -99,12 +99,12 @@ tcltest::test synthetic-temperature {a temperature past the table is refused} -s
     gmid::lookup nfet_g5v0d10v5 tt 126 1 0.5 0 vgs 0.5
 } -returnCodes error -result {nfet_g5v0d10v5 tt: temperature 126 C is outside the table (27 to 125 C)}
 
-tcltest::test garbled-letter {a letter in a row fails with its line} -setup {use $cases/letter} -body {
-    gmid::lookup nfet_g5v0d10v5 tt 27 1 0.5 0 vgs 0.5
+tcltest::test garbled-letter {a letter in a row fails with its line when its sweep is read} -setup {use $cases/letter} -body {
+    gmid::lookup nfet_g5v0d10v5 tt 27 1 1.5 0 vgs 0.5
 } -returnCodes error -match glob -result {nfet_g5v0d10v5 tt: garbled table */letter/nfet_g5v0d10v5.tt.tsv, line 10}
 
-tcltest::test garbled-fields {a row with a field missing fails with its line} -setup {use $cases/fields} -body {
-    gmid::lookup nfet_g5v0d10v5 tt 27 1 0.5 0 vgs 0.5
+tcltest::test garbled-fields {a row with a field missing fails with its line when its sweep is read} -setup {use $cases/fields} -body {
+    gmid::lookup nfet_g5v0d10v5 tt 27 1 1.5 0 vgs 0.5
 } -returnCodes error -match glob -result {nfet_g5v0d10v5 tt: garbled table */fields/nfet_g5v0d10v5.tt.tsv, line 10}
 
 tcltest::test garbled-header {a wrong header fails} -setup {use $cases/header} -body {
@@ -303,7 +303,7 @@ tcltest::test past-vds {a VDS just above the table fails} -setup {use $tables} -
 
 tcltest::test past-vsb {a VSB just above the table fails} -setup {use $tables} -body {
     gmid::lookup pfet_g5v0d10v5 tt 27 1 1.2 2.01 gmid 12
-} -returnCodes error -result {pfet_g5v0d10v5 tt: VSB 2.01 V is outside the table (0 to 2.0 V)}
+} -returnCodes error -result {pfet_g5v0d10v5 tt: VSB 2.01 V is outside the table (0 to 2 V)}
 
 tcltest::test past-gmid {a gm/ID just above the sweep's peak fails} -setup {use $tables} -body {
     set peak 0.0

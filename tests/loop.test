@@ -219,7 +219,7 @@ proc one_pole {frequency} {
     return [cdiv {100.0 0.0} [list 1.0 [expr {$frequency / 1e5}]]]
 }
 
-tcltest::test loopgain-1.1 {a one-pole loop crosses where the closed form says, bisected and interpolated} -body {
+tcltest::test loopgain-1.1 {a one-pole loop crosses where the closed form says, searched and interpolated} -body {
     set samples {}
     for {set k 0} {$k <= 30} {incr k} {
         set frequency [expr {1e3 * 10 ** ($k / 5.0)}]
@@ -227,7 +227,7 @@ tcltest::test loopgain-1.1 {a one-pole loop crosses where the closed form says, 
     }
     set expected [expr {1e5 * sqrt(9999.0)}]
     set margin [expr {180.0 - atan(sqrt(9999.0)) * 180 / acos(-1)}]
-    lmap found [list [loopgain::crossings $samples one_pole] [loopgain::crossings $samples]] {
+    lmap found [list [loopgain::search one_pole] [loopgain::crossings $samples]] {
         list [llength $found] [expr {abs([lindex $found 0 0] / $expected - 1) < 1e-4}] \
             [expr {abs([lindex $found 0 1] - $margin) < 0.01}]
     }
@@ -236,6 +236,88 @@ tcltest::test loopgain-1.1 {a one-pole loop crosses where the closed form says, 
 tcltest::test loopgain-1.2 {samples out of frequency order fail} -body {
     loopgain::crossings {{1e6 2.0 0.0} {1e5 0.5 0.0}}
 } -returnCodes error -result {loopgain: frequencies must rise, 1e5 Hz follows 1e6 Hz}
+
+# the engine's search, on the loop gains of the cases by hand
+
+proc by_hand {case loop frequency} {
+    return [hand $case $loop [expr {2 * acos(-1) * $frequency}]]
+}
+
+# each crossing of the search against the hand's, frequency within 1e-4 and margin within 0.01 deg
+proc same_crossings {found expected} {
+    if {[llength $found] != [llength $expected]} {
+        return "[llength $found] crossings, [llength $expected] expected"
+    }
+    foreach a $found b $expected {
+        if {abs([lindex $a 0] / [lindex $b 0] - 1) > 1e-4 || abs([lindex $a 1] - [lindex $b 1]) > 0.01} {
+            return "found $a, expected $b"
+        }
+    }
+    return same
+}
+
+foreach {number name} {1 three_crossings 2 two_crossings_first 3 two_crossings_last} {
+    tcltest::test search-1.$number "the search finds every crossing of $name, as the hand's fine grid does" -body {
+        set case [dict merge [defaults] [dict get [cases] $name]]
+        same_crossings [loopgain::search [list by_hand $case cm]] [hand_crossings $case cm]
+    } -result same
+}
+
+# a pole pair over a zero pair at f0, 0.5 far from f0 and 0.5 Qp / Qz at f0
+proc bump {f0 qz qp frequency} {
+    set x [expr {$frequency / $f0}]
+    set numerator [list [expr {1.0 - $x * $x}] [expr {$x / $qz}]]
+    set denominator [list [expr {1.0 - $x * $x}] [expr {$x / $qp}]]
+    return [cmul {0.5 0.0} [cdiv $numerator $denominator]]
+}
+
+proc magnitude {a} {
+    return [expr {hypot([lindex $a 0], [lindex $a 1])}]
+}
+
+# the crossings of a bump by a fine grid and bisection, as {frequency margin}
+proc bump_crossings {f0 qz qp} {
+    set found {}
+    set previous ""
+    for {set k 0} {$k <= 20000} {incr k} {
+        set f [expr {$f0 * 10 ** (($k - 10000) / 20000.0)}]
+        set m [magnitude [bump $f0 $qz $qp $f]]
+        if {$previous ne "" && ([lindex $previous 1] - 1) * ($m - 1) < 0} {
+            set low [lindex $previous 0]
+            set high $f
+            for {set i 0} {$i < 50} {incr i} {
+                set middle [expr {sqrt($low * $high)}]
+                if {([magnitude [bump $f0 $qz $qp $middle]] - 1) * ([lindex $previous 1] - 1) > 0} {
+                    set low $middle
+                } else {
+                    set high $middle
+                }
+            }
+            lappend found [list $low [expr {180.0 + [loopgain::degrees {*}[bump $f0 $qz $qp $low]]}]]
+        }
+        set previous [list $f $m]
+    }
+    return $found
+}
+
+# f0 halfway between the grid points 1e3 10^(10/3) and 1e3 10^(11/3), in log frequency
+set bump_f0 [expr {1e3 * 10 ** 3.5}]
+
+tcltest::test search-2.1 {a gain that rises through 1 and falls back between two grid points: both crossings are found} -body {
+    set found [loopgain::search [list bump $bump_f0 1.0 8.0]]
+    set low [expr {1e3 * 10 ** (10 / 3.0)}]
+    set high [expr {1e3 * 10 ** (11 / 3.0)}]
+    list [same_crossings $found [bump_crossings $bump_f0 1.0 8.0]] \
+        [expr {[lindex $found 0 0] > $low && [lindex $found 1 0] < $high}]
+} -result {same 1}
+
+tcltest::test search-2.2 {a phase that jumps by 180 deg inside every halving is refused with a message} -body {
+    loopgain::search {apply {{frequency} {expr {$frequency < 3.3e6 ? {0.5 0.0} : {-0.5 0.0}}}}}
+} -returnCodes error -match glob -result {loopgain: the phase steps by 180 deg between * and * Hz, finer than the search resolves}
+
+tcltest::test search-2.3 {listed miss: a bump of Qz 50 and Qp 400 between two grid points, whose phase moves by 2 deg there, is skipped} -body {
+    list [llength [loopgain::search [list bump $bump_f0 50.0 400.0]]] [llength [bump_crossings $bump_f0 50.0 400.0]]
+} -result {0 2}
 
 # the copy with the probes at rest against the unbroken amplifier, at every node of the subcircuit
 tcltest::test loop-3.1 {the probes at rest keep the DC point of the amplifier within 1 mV at every node} -body {

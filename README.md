@@ -50,6 +50,8 @@ on the pending list, and CI accepts it. SIGNOFF FAIL fails CI.
 | make test-engine | the engine's suite alone (tests/engine.test) |
 | make signoff | both sign-off runs, then prints signoff/pending |
 | make compare | each predicted figure beside the simulated one from the last sign-off run, failing where they disagree |
+| make update-fixture | copies the engine's predictions onto tests/cases/adc_driver.predicted.tcl, the fixture that the engine's suite holds them against; never run in CI |
+| make bench-engine | the engine's CPU seconds per point against one loop bench simulation at tt, 27 C, 3.0 V; never run in CI |
 
 make writes only under build/, and no GDS, waveform or extraction output is committed.
 
@@ -57,8 +59,9 @@ make writes only under build/, and no GDS, waveform or extraction output is comm
 
 make tables writes build/tables/DEVICE.CORNER.tsv for nfet_g5v0d10v5, pfet_g5v0d10v5, nfet_01v8 and pfet_01v8 at tt, ss,
 ff, sf and fs. Each corner is one ngspice run (tables/sweep.tcl) that loads the kit's combined sky130.lib.spice once and
-sweeps a single 5 um finger, the engine's own (nf = 1, with the symbol's diffusion geometry), over the grid below. The tables are never
-committed. CI builds them first and prints their wall and CPU time.
+sweeps a single 5 um finger, the engine's own (nf = 1, with the symbol's diffusion geometry), over the grid below. The
+tables are never committed. CI builds them first and prints their wall and CPU time. The engine checks the rows of a
+sweep (every field a number, vgs rising) when it first reads that sweep.
 
 | axis | thick oxide (g5v0d10v5) | thin oxide (01v8) |
 |---|---|---|
@@ -121,8 +124,15 @@ device at every table corner and writes the sizes, the predictions and the netli
 sign-off holds: every corner of signoff/adc_driver.limits.toml, with its process and its res and cap states, at -40, 27
 and 125 C and at 3.0 and 3.6 V, and the tt corner's own point (27 C, 3.3 V), 43 points in all. The corners and
 combinations are read from that file, never typed into the engine. doc/sizing_engine.rst describes the circuit, the
-steps, the predictions and their checks. make size took 85 s of one core on this project's 8-core machine
-(the engine run of this release); centring the common-mode tail settles the error at every point several times.
+steps, the predictions, their checks and what keeps the engine fast.
+
+make bench-engine runs the engine and one loop bench simulation of the schematic at tt, 27 C, 3.0 V three times each
+and prints the medians of their CPU seconds (one core of this project's 8-core machine):
+
+| run | engine, 43 points | engine per point | loop simulation per point | ratio |
+|---|---|---|---|---|
+| the engine before this release (commit cb9cbe7) under the same benchmark, 24 December 2026 | 70.9 s | 1.65 s | 5.17 s | 3.1 |
+| this release (make bench-engine, 24 December 2026) | 5.26 s | 0.122 s | 4.16 s | 34.0 |
 
 | file | contents |
 |---|---|
@@ -169,8 +179,9 @@ nodes, found by their nets and model since extraction renumbers devices, and pla
 main loop is measured in unity-gain feedback with the load on each side by two probes in the feedback paths, excited in
 antiphase. Every unity crossing from 1 kHz to 1 GHz is found, and the bench prints the lowest crossover as ugf_mhz and
 the least margin of each loop as pm_deg, cm_pm_deg and iq_pm_deg. A loop with no crossing leaves its figure out with a
-message that names the loop. The engine and the bench share one Tian formula and one crossing search
-(engine/loopgain.tcl). The bench's tests (tests/loop.test) run small netlists of ideal loops written by
+message that names the loop. The engine and the bench share one Tian formula (engine/loopgain.tcl). The bench
+interpolates each crossing between the points of its sweep (40 a decade), while the engine searches a coarse grid and
+refines each crossing. The bench's tests (tests/loop.test) run small netlists of ideal loops written by
 tests/cases/make_loop_cases.tcl against hand calculations of the same loops, the main, common-mode and
 quiescent-current loops each within 1 deg.
 
