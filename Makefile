@@ -13,14 +13,14 @@ XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 CELLS := input_pair
 GDS := $(CELLS:%=build/gds/%.gds)
 SIZES := build/design/adc_driver.sizes.tcl
-VIEWS := adc_driver.sch adc_driver.sym op.sch ac.sch
+VIEWS := adc_driver.sch adc_driver.sym op.sch ac.sch fft.sch settle.sch offset.sch
 DESIGN := $(SIZES) build/design/adc_driver.predicted.tcl build/design/adc_driver.spice build/netlist/input_pair.spice \
 	$(VIEWS:%=build/xschem/%)
-BENCHES := op ac
+BENCHES := op ac fft settle offset
 ENGINE := $(wildcard engine/*.tcl) spec/adc_driver.tcl
 
-.PHONY: all size schematics update-views update-fixture bench-engine layout check-layout test test-own test-engine signoff \
-	compare clean
+.PHONY: all size schematics update-views update-fixture bench-engine mc500 layout check-layout test test-own test-engine \
+	signoff compare clean
 
 all: tables size schematics layout check-layout
 	@cat build/design/adc_driver.table.txt
@@ -63,6 +63,11 @@ update-fixture: build/design/adc_driver.predicted.tcl
 # the engine against one loop bench simulation, seconds per point and their ratio; outside CI, never a timed test
 bench-engine: build/netlist/adc_driver.spice $(TABLE_FILES)
 	tclsh engine/benchmark.tcl
+
+# 500 fixed-seed mismatch samples of the offset bench on the schematic, then their mean, sigma and worst; outside CI
+mc500: schematics
+	signoff sim signoff/adc_driver.toml offset --samples 500 --schematic
+	tclsh benches/montecarlo.tcl build/signoff/adc_driver.sim.offset/spec/offset 500
 
 layout: $(GDS)
 

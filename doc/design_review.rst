@@ -61,7 +61,10 @@ test belongs to a part that is not built yet names that part and stays open ther
        held against supply_current (a maximum) can never be caught.
      - One fault with Mn halved alone and Ms kept, held against sfdr. If the seven fft corners miss it, it is listed as a
        miss and nothing is resized.
-     - Open: the output_nmos_halved fault, against sfdr.
+     - The output_nmos_halved fault halves Mn's fingers and width in the engine's writer and remakes the
+       schematics. Held against sfdr, the whole sign-off run does not catch it: the SFDR rises at all seven corners
+       (finding F1), so the entry stays listed as adc_driver:faults:output_nmos_halved. The second entry,
+       output_nmos_halved_ugf, catches it by unity_gain_freq.
    * - R6
      - medium
      - Sized for a margin of 1.5 at its cold corner, the level shifter has a ratio of about 1.8 to 2.1 at 1.62 V, 3.6 V,
@@ -226,3 +229,27 @@ test belongs to a part that is not built yet names that part and stays open ther
      - None yet. The split of that sigma among the devices, and the area it would take, are the next study of the
        common-mode loop.
      - The 30-sample run above; it is not a gate.
+   * - T1
+     - medium
+     - A sampling switch of nfet 10 um and pfet 5 um (L = 0.15 um) on 2 pF leaves the sampling capacitor 1 mV behind
+       the amplifier at about 120 ns for a step that ends near 1.1 V at ss, -40 C, while the amplifier's own output
+       settles in about 46 ns, so the settle bench would measure the switch.
+     - The switch's size is part of the specification dict, chosen for an on-resistance times 2 pF under 1 ns at every
+       output level from 0.4 to 1.4 V at every corner: nfet_01v8 and pfet_01v8 of 320 um each, 8 fingers, L =
+       0.15 um, on the ADC's 1.8 V rail. Both devices are nearly off near 1.0 V at ss, -40 C, where the two
+       thresholds with their body effect add up to about the rail.
+     - checks/sampling_switch.tcl and tests/switch.test: the worst on-resistance is 458 ohm (0.916 ns) at ss_cold,
+       1.0 V, 0.9 of the widths gives 1.017 ns and the switch of 10 and 5 um 46 ns. The settle bench at the seven
+       corners of the whole sign-off run, with centred, rising and falling steps (settling/schematic met, 91.7 ns at
+       worst, sf_hot).
+   * - F1
+     - medium
+     - With Mn halved and Ms kept, the SFDR at 200 kHz rises at every corner, so a fault held against sfdr alone is
+       never caught. The quiescent output current falls by about half, but that row is a stretch row, which judges
+       nothing. The output common mode rises, and in unity-gain feedback the main loop loses its unity crossing.
+     - The fault keeps its entry against sfdr, listed as a miss, and has a second entry against unity_gain_freq.
+       Nothing is resized.
+     - The two [[fault]] entries of output_nmos_halved in the whole sign-off run on the schematic: with the fault the
+       SFDR is 108.2 to 118.5 dB at the seven corners (92.3 to 104.7 dB without it), so the sfdr entry catches
+       nothing and is the listed miss adc_driver:faults:output_nmos_halved. The main loop has no unity crossing at 20
+       of the 42 combinations, so unity_gain_freq/schematic fails and the second entry catches it.

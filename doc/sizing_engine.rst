@@ -23,7 +23,7 @@ make size runs it on spec/adc_driver.tcl and prints the table of predicted figur
      - the printed table
    * - build/design/adc_driver.spice
      - the amplifier as a subcircuit of kit devices, each with mult beside an equal m
-   * - build/xschem/adc_driver.sch, adc_driver.sym, op.sch, ac.sch
+   * - build/xschem/adc_driver.sch, adc_driver.sym, op.sch, ac.sch, fft.sch, settle.sch, offset.sch
      - the schematic, symbol and benches, netlisted by xschem into build/netlist/
    * - build/netlist/input_pair.spice
      - the matched pair as drawn by layout/input_pair.tcl, for LVS
@@ -123,14 +123,15 @@ supply, and the loop capacitors of step 5 are chosen at all 43 points.
 The tables are swept on one finger of 5 um, the engine's own finger (finding E5).
 
 1. The unity-gain frequency target is the settling time of the specification at a feedback factor of 1/3 less a
-   slewing share of 15 %, times a margin of 1.4 (45.3 MHz), and the slew target is half the differential step over
-   the slewing share.
+   slewing share of 15 %, times a margin of 1.4 (45.3 MHz). The slew target of each side (17.5 V/us) moves half the
+   differential step within the slewing share plus the closed-loop time constant at that frequency, because slewing
+   ends where the linear response's own slope falls to the slew rate.
 2. Cc starts at 1 pF and is raised to 3.5 times the first-stage node capacitance. The passes take the node capacitance
    at the widths before they are rounded to whole fingers: a wider pair adds drain capacitance to that node, so Cc and
    the pair grow together, and rounded widths can step up a group of fingers at each pass and run away. The step
    shrinks from pass to pass, and a pass limit of 20 reached stops the engine. gm1 = 2 pi UGF Cc at every corner
    and temperature with the corner's cap state, the pair current is gm1 over a gm/ID of 14 (at least the slew
-   current), and the pair width is the larger of the one that reaches gm1 at each point and the one whose area holds
+   target times Cc, since a slewing side takes the whole tail current less its own sink), and the pair width is the larger of the one that reaches gm1 at each point and the one whose area holds
    0.75 of the offset target.
 3. The output NMOS takes the gm that puts the second pole at 2.5 times each point's unity-gain frequency, at a
    gm/ID of 11 at its worst point, which sets Iq. Ms is Mn over ks = 4, and Md is the largest of the gm/ID choices
@@ -207,9 +208,14 @@ The operating point of every device is found from the tables by following the bi
 the unity-gain frequency and the three phase margins come from a small-signal nodal analysis (engine/mna.tcl) of the
 whole circuit built from the table values at that point: the open-loop differential gain with 2 pF and the pair's gate
 load on each output, and a Tian probe at cm_sense and at the sink_gate end of Rq. Every unity crossing from 1 kHz to
-1 GHz is searched for (see "Speed" for the one kind that the search misses) and the smallest margin is reported. The settling time is slewing into Cc followed by linear settling
-at the closed-loop bandwidth. The SFDR is the third harmonic that the output stage needs at the gates of Mn to hold a
-2 Vppd sine, solved with both loops holding their sums, divided by the loop gain at three times 200 kHz. The offset
+1 GHz is searched for (see "Speed" for the one kind that the search misses) and the smallest margin is reported. The
+slew rate of each side is half the tail current over Cc, and the settling time is slewing followed by linear settling
+at the closed-loop bandwidth. The SFDR starts from the third harmonic that the output stage needs at the gates of Mn,
+Ms and Mq to hold a 2 Vppd sine, solved with both loops holding their sums. That harmonic acts as a source in series
+with those gates, and the nodal analysis of the closed gain-of-2 circuit (its input and feedback resistors, Cc and the
+load) gives the output that 1 V of such a source makes at three times 200 kHz. An earlier form divided the harmonic by
+one plus the loop gain alone, which left out the output stage's own gain of about 1.7 at that frequency and read the
+SFDR about 6 dB high against the fft bench. The offset
 sigma adds the pair and the sinks referred to the input. The common-mode error is the cm_sense voltage at which the
 CMFB pair carries the fold current that balances the mirror, settled with the outputs where the loop leaves them.
 
@@ -255,14 +261,14 @@ come from make size in the fresh-clone .ci/run of this release, and the loop ben
      - 1.385 (fs_cold, 125 C, 3.6 V)
      - 2 or less
    * - settling (ns)
-     - 54.3
-     - 51.3
-     - 73.2 (ss_hot, 125 C, 3.0 V)
+     - 59.9
+     - 56.7
+     - 77.9 (ss_hot, 125 C, 3.0 V)
      - 120 or less
    * - SFDR (dB)
-     - 104.3
-     - 104.9
-     - 97.8 (fs_cold, 125 C, 3.0 V)
+     - 101.1
+     - 101.6
+     - 94.9 (fs_cold, 125 C, 3.0 V)
      - 66 or more
    * - offset sigma (mV)
      - 1.08
@@ -324,7 +330,8 @@ operating point of the two loops and the crossing search, and each is kept short
 make bench-engine (engine/benchmark.tcl) runs the engine on the amplifier and one loop bench simulation of the
 schematic at tt, 27 C, 3.0 V, three times each in turn, and prints the median CPU seconds of each. It is never run in
 CI. The changes above did not move any printed figure by more than 1e-4 of itself (the unity-gain frequency moved most,
-by 5.4e-5), so the fixture of the engine's predictions before them is kept.
+by 5.4e-5). The fixture of the predictions was renewed later, when the slew rate was halved to the current of one side
+and the SFDR took the output stage's own gain (see "Predictions").
 
 .. list-table::
    :header-rows: 1

@@ -6,6 +6,9 @@ namespace eval compare {
 
     variable probe_ratio 1.1
 
+    # ngspice's fft against the Tcl DFT of the same samples, in dB
+    variable dft_decibels 1.0
+
     # figures held by their difference in their own unit rather than by a ratio, and at every point where sign-off
     # simulates them: the output common-mode error sits near zero, where a ratio means nothing
     variable absolute {cm_error 5.0}
@@ -13,10 +16,11 @@ namespace eval compare {
     # where tt is compared for a row held at combinations
     variable nominal {corner tt temp 27 vdd 3.0}
 
-    # predicted figures that are not rows of the specification, with the bench figure each is compared with
+    # predicted figures that are not rows of the specification, with the bench figure each is compared with and the
+    # log of each run that prints it (a post script's figures go to post.log)
     variable benches {
-        quiescent_current {bench op name iq_ua unit uA sense min held combinations}
-        slew_rate {bench settle name slew_v_per_us unit V/us sense min held corners}
+        quiescent_current {bench op name iq_ua unit uA sense min held combinations log run.log}
+        slew_rate {bench settle name slew_v_us unit V/us sense min held corners log post.log}
     }
 }
 
@@ -35,13 +39,30 @@ proc compare::values {path} {
     set number 1
     foreach line [lrange $lines 1 end] {
         incr number
-        set fields [split $line ,]
-        if {[llength $fields] != 5 || ![string is double -strict [lindex $fields 2]]} {
+        if {[catch {fields $line} fields] || [llength $fields] != 5 || ![string is double -strict [lindex $fields 2]]} {
             error "compare: garbled values file $path, line $number"
         }
         lappend rows $fields
     }
     return $rows
+}
+
+# the fields of one csv line, where a quoted field may hold commas and doubled quotes
+proc compare::fields {line} {
+    set fields {}
+    while 1 {
+        if {[regexp {^"((?:[^"]|"")*)"(,|$)(.*)$} $line -> field separator rest]} {
+            lappend fields [string map {{""} {"}} $field]
+        } elseif {[regexp {^([^",]*)(,|$)(.*)$} $line -> field separator rest]} {
+            lappend fields $field
+        } else {
+            error "compare: garbled csv line '$line'"
+        }
+        if {$separator eq ""} {
+            return $fields
+        }
+        set line $rest
+    }
 }
 
 # the engine's predicted file, with a number for every figure at every point
@@ -126,7 +147,7 @@ proc compare::place {where corners} {
         if {[string is double -strict $temp] && [string is double -strict $vdd]} {
             return [list $corner $temp $vdd]
         }
-    } elseif {[regexp {^\S+$} $where]} {
+    } elseif {[regexp {^(\S+), \S+ of \d+ samples$} $where -> where] || [regexp {^\S+$} $where]} {
         foreach corner $corners {
             if {[dict get $corner name] eq $where} {
                 return [list $where [dict get $corner temp] [dict get $corner vdd]]
@@ -162,7 +183,7 @@ proc compare::logged {path name bench} {
         error "compare: [expr {[llength $found] / 2}] $name lines in $path, one expected"
     }
     set value [string trim [lindex $found 1]]
-    if {![string is double -strict $value]} {
+    if {![number $value]} {
         error "compare: garbled $name '$value' in $path"
     }
     return $value
@@ -179,7 +200,7 @@ proc compare::runs {folder corners netlist} {
         set runs [glob -nocomplain -type d -directory [file join $folder [dict get $bench bench]] *]
         foreach run [lsort $runs] {
             set where [folder [file tail $run] $corners]
-            set value [logged [file join $run run.log] [dict get $bench name] [dict get $bench bench]]
+            set value [logged [file join $run [dict get $bench log]] [dict get $bench name] [dict get $bench bench]]
 
             # the run logs name no netlist, so they are taken as runs of the netlist compared
             lappend rows [list $figure $where $value [dict get $bench unit] $netlist]
@@ -193,8 +214,12 @@ proc compare::rule {limits figure} {
     variable benches
     if {[dict exists $limits $figure]} {
         set row [dict get $limits $figure]
-        return [dict create sense [dict get $row bound] unit [dict get $row unit] \
-            held [expr {[dict get $row at] eq "" ? "corners" : "combinations"}]]
+        if {[dict get $row samples]} {
+            set held typical
+        } else {
+            set held [expr {[dict get $row at] eq "" ? "corners" : "combinations"}]
+        }
+        return [dict create sense [dict get $row bound] unit [dict get $row unit] held $held]
     }
     if {[dict exists $benches $figure]} {
         return [dict filter [dict get $benches $figure] key sense unit held]
@@ -204,7 +229,17 @@ proc compare::rule {limits figure} {
 
 # the places where sign-off holds a figure, as {where corner temp vdd}
 proc compare::sites {limits corners held} {
+    variable nominal
     set places {}
+    if {$held eq "typical"} {
+        foreach corner $corners {
+            set name [dict get $corner name]
+            if {$name eq [dict get $nominal corner]} {
+                return [list [list $name $name [dict get $corner temp] [dict get $corner vdd]]]
+            }
+        }
+        error "compare: the limits file has no [dict get $nominal corner] corner"
+    }
     if {$held eq "corners"} {
         foreach corner $corners {
             set name [dict get $corner name]
@@ -332,8 +367,13 @@ proc compare::table {limits corners predicted rows netlist listed} {
             if {![dict exists $held $label]} {
                 error "compare: $figure is simulated at $where, where sign-off does not hold it"
             }
+            # a bench may print a figure more than once in a run (the settle bench's three steps); the row takes
+            # the worst
             if {[dict exists $simulated $label]} {
-                error "compare: $figure is simulated twice at $where"
+                set kept [dict get $simulated $label]
+                if {$sense eq "min" ? $value >= $kept : $value <= $kept} {
+                    continue
+                }
             }
             dict set simulated $label $value
             dict set simulated_at $label $where
@@ -360,7 +400,7 @@ proc compare::table {limits corners predicted rows netlist listed} {
             lappend shown "worst simulated" [worst [dict keys $held] $simulated $sense]
         }
         lappend shown "worst predicted" [worst [dict keys $held] $engine $sense]
-        if {[dict get $rule held] eq "corners"} {
+        if {[dict get $rule held] in {corners typical}} {
             lappend shown "worst of all points" [worst [dict keys $points] $engine $sense]
         }
         set kind [kind [dict get $rule unit]]
@@ -503,4 +543,25 @@ proc compare::probe_against_ac {probe ac} {
         }
     }
     return [expr {max(double($probe) / $ac, double($ac) / $probe) <= $probe_ratio}]
+}
+
+# a plain decimal number, which nan and inf are not
+proc compare::number {value} {
+    return [regexp {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$} $value]
+}
+
+# sfdr_dft_db as the fft bench's post printed it in one run's log
+proc compare::dft_sfdr {path} {
+    return [logged $path sfdr_dft_db fft]
+}
+
+# ngspice's fft against the Tcl DFT of the same samples, within 1 dB either way
+proc compare::fft_against_dft {fft dft} {
+    variable dft_decibels
+    foreach value [list $fft $dft] {
+        if {![number $value]} {
+            error "compare: '$value' is not a number of decibels"
+        }
+    }
+    return [expr {abs($fft - $dft) <= $dft_decibels}]
 }

@@ -172,7 +172,7 @@ proc amplifier::solve3 {columns rhs} {
 
 # distortion of the output stage: the first-stage outputs that hold a sine of the given amplitude at each output,
 # divided by the main loop gain at the harmonic, with the feedback factor of the closed loop
-proc amplifier::distortion {spec sizes op values process temp vdd loop3} {
+proc amplifier::distortion {spec sizes op values process temp vdd gate3} {
     variable nmos
     variable pi
     set vocm [dict get $spec vocm]
@@ -256,11 +256,10 @@ proc amplifier::distortion {spec sizes op values process temp vdd loop3} {
     set d1 [expr {($b1 * $s33 - $b3 * $s13) / $determinant}]
     set d3 [expr {($s11 * $b3 - $s13 * $b1) / $determinant}]
     set h3 [expr {abs($d3) / 4.0}]
-    # above the dominant pole the gate node is held by Cc, so a harmonic that the output stage needs at the
-    # gate reaches the output divided by the loop gain at that harmonic, not multiplied by the stage's gain
-    set beta [expr {1.0 / (1.0 + [dict get $spec gain])}]
+    # the harmonic that the output stage needs at its gates acts as a source in series with them, and gate3 is the
+    # closed-loop output that 1 V of such a source gives at the harmonic
     set swing [expr {2.0 * $amplitude}]
-    set hd3 [expr {$h3 / (1.0 + $beta * [mna::magnitude $loop3]) / $swing}]
+    set hd3 [expr {$h3 * $gate3 / $swing}]
     set worst [expr {max($hd3, 1e-12)}]
     return [expr {-20.0 * log10($worst)}]
 }

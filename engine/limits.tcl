@@ -102,11 +102,15 @@ proc limits::store {rows row path} {
     if {![string is double -strict $value]} {
         error "limits: row $name of $path has a $bound of '$value'"
     }
+    if {[dict exists $row samples] && ![string is digit -strict [dict get $row samples]]} {
+        error "limits: row $name of $path has samples = '[dict get $row samples]'"
+    }
     dict set rows $name [dict create bound $bound value $value \
         unit [expr {[dict exists $row unit] ? [dict get $row unit] : ""}] \
         figure [expr {[dict exists $row figure] ? [dict get $row figure] : ""}] \
         stretch [expr {[dict exists $row stretch] ? [dict get $row stretch] : 0}] \
-        at [expr {[dict exists $row at] ? [dict get $row at] : ""}]]
+        at [expr {[dict exists $row at] ? [dict get $row at] : ""}] \
+        samples [expr {[dict exists $row samples] ? [dict get $row samples] : 0}]]
     return $rows
 }
 

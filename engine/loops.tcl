@@ -18,18 +18,32 @@ proc amplifier::passive_values {sizes point} {
 
 # small-signal circuit at an operating point
 # Mode dm drives the inputs. Modes cm and iq close unity feedback and place a probe at cm_sense or at the
-# sink_gate end of Rq.
+# sink_gate end of Rq. Mode series closes the gain-of-2 circuit with its input and feedback resistors and places a
+# source of 1 V differential in series with the gates of the output stage (Mn, Ms and Mq).
 proc amplifier::circuit {sizes op values load mode} {
     set ops [dict get $op ops]
     set c [mna::circuit]
     foreach node {vdd vddo vss bias_p bias_cm bias_cmc bias_nc vocm} {
         mna::fix c $node 0.0
     }
+    set stage_p first_p
+    set stage_n first_n
     if {$mode eq "dm"} {
         mna::fix c vinp 0.5
         mna::fix c vinn -0.5
         set gate_p vinp
         set gate_n vinn
+    } elseif {$mode eq "series"} {
+        set gate_p vinp
+        set gate_n vinn
+        mna::resistor c vinn vss [dict get $values rin]
+        mna::resistor c vinp vss [dict get $values rin]
+        mna::resistor c voutp vinn [dict get $values rf]
+        mna::resistor c voutn vinp [dict get $values rf]
+        set stage_p stage_p
+        set stage_n stage_n
+        mna::source c vseries_p stage_p first_p 0.5
+        mna::source c vseries_n stage_n first_n -0.5
     } else {
         set gate_p voutn
         set gate_n voutp
@@ -49,18 +63,18 @@ proc amplifier::circuit {sizes op values load mode} {
     apply $mos pair first_n $gate_n tail vdd
     apply $mos sink first_p sink_gate vss vss
     apply $mos sink first_n sink_gate vss vss
-    apply $mos output_n voutp first_p vss vss
-    apply $mos output_n voutn first_n vss vss
-    apply $mos sense cascode_n first_p vss vss
-    apply $mos sense cascode_p first_n vss vss
+    apply $mos output_n voutp $stage_p vss vss
+    apply $mos output_n voutn $stage_n vss vss
+    apply $mos sense cascode_n $stage_p vss vss
+    apply $mos sense cascode_p $stage_n vss vss
     apply $mos mirror_cascode mirror_n bias_nc cascode_n vss
     apply $mos mirror_cascode mirror_p bias_nc cascode_p vss
     apply $mos mirror_diode mirror_p mirror_p vdd vdd
     apply $mos mirror_diode mirror_n mirror_n vdd vdd
     apply $mos output_p voutp mirror_p vddo vddo
     apply $mos output_p voutn mirror_n vddo vddo
-    apply $mos iq_sense iq_sense first_p vss vss
-    apply $mos iq_sense iq_sense first_n vss vss
+    apply $mos iq_sense iq_sense $stage_p vss vss
+    apply $mos iq_sense iq_sense $stage_n vss vss
     apply $mos iq_diode iq_sense iq_sense vdd vdd
     apply $mos iq_mirror iq_ctrl iq_sense vdd vdd
     apply $mos iq_ref iq_ctrl iq_ctrl vss vss

@@ -29,9 +29,10 @@ proc amplifier::predict {spec sizes point} {
     dict set figures iq_phase_margin [margin $iq quiescent-current $label]
     dict set figures supply_current [expr {([dict get $op idd] + [dict get $op iddo]) * 1e3}]
 
-    # slewing into Cc, then linear settling at the closed-loop bandwidth
+    # slewing into Cc, then linear settling at the closed-loop bandwidth; a slewing side takes the whole tail
+    # current less its own sink, half the tail
     set cc [dict get $values cc]
-    set slew [expr {[dict get $op itail] / $cc}]
+    set slew [expr {[dict get $op itail] / 2.0 / $cc}]
     set beta [expr {1.0 / (1.0 + [dict get $spec gain])}]
     set omega [expr {2 * $pi * $beta * [lindex $main 0 0]}]
     set step [expr {[dict get $spec step_vppd] / 2.0}]
@@ -45,9 +46,12 @@ proc amplifier::predict {spec sizes point} {
     dict set figures slew_rate [expr {$slew / 1e6}]
     dict set figures settling [expr {$settle * 1e9}]
 
+    # the output at the third harmonic for 1 V differential in series with the output stage's gates
     set tone [expr {[dict get $spec tone_khz] * 1e3}]
-    set loop3 [loop_gain $dm dm [expr {3 * $tone}]]
-    dict set figures sfdr [distortion $spec $sizes $op $values $process $temp $vdd $loop3]
+    set series [circuit $sizes $op $values $load series]
+    set third [mna::solve $series [expr {2 * $pi * 3 * $tone}] {voutp voutn}]
+    set gate3 [mna::magnitude [mna::csub [dict get $third voutp] [dict get $third voutn]]]
+    dict set figures sfdr [distortion $spec $sizes $op $values $process $temp $vdd $gate3]
 
     # offset of the pair and of the sinks referred to the input
     set pair_sigma [expr {[gmid::pelgrom [kind pair $sizes]] / sqrt([width pair $sizes] * [length_of pair $sizes])}]

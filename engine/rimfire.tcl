@@ -7,7 +7,7 @@ foreach library {gmid passives loopgain mna reduce amplifier operate loops disto
 proc usage {} {
     puts stderr "usage: tclsh engine/rimfire.tcl size BLOCK ?--spec FILE? ?--limits FILE? ?--out FOLDER?
        tclsh engine/rimfire.tcl compare BLOCK ?--spec FILE? ?--limits FILE? ?--predicted FILE? ?--runs FOLDER?
-           ?--values FILE? ?--pending FILE? ?--netlist schematic|extracted? ?--ac-log FILE?"
+           ?--values FILE? ?--pending FILE? ?--netlist schematic|extracted? ?--ac-log FILE? ?--fft-log FILE?"
     exit 2
 }
 
@@ -35,7 +35,8 @@ set settings [dict create --spec [file join $root spec $block.tcl] --out [file j
     --runs [file join $root build signoff $block spec] \
     --values [file join $root build signoff $block spec values.csv] \
     --pending [file join $root signoff pending] --netlist schematic \
-    --ac-log [file join $root build signoff $block spec ac tt_temp_27_vdd_3.0 run.log]]
+    --ac-log [file join $root build signoff $block spec ac tt_temp_27_vdd_3.0 run.log] \
+    --fft-log [file join $root build signoff $block spec fft tt post.log]]
 foreach {option value} $options {
     if {![dict exists $settings $option]} {
         usage
@@ -66,6 +67,9 @@ if {[catch {
         writer::symbol [file join $out xschem $block.sym]
         writer::bench_op [file join $out xschem op.sch] $spec $sizes
         writer::bench_ac [file join $out xschem ac.sch] $spec $sizes
+        writer::bench_fft [file join $out xschem fft.sch] $spec $sizes
+        writer::bench_settle [file join $out xschem settle.sch] $spec $sizes
+        writer::bench_offset [file join $out xschem offset.sch] $spec $sizes
         puts [writer::table $spec $design]
         set status 0
     } else {
@@ -102,6 +106,26 @@ if {[catch {
             }
         }
         puts [format "unity-gain frequency at tt, 27 C, 3.0 V: probe %.4g MHz, open-loop ac %.4g MHz, %s" [lindex $probe 0] $ac $verdict]
+
+        # ngspice's fft against the Tcl DFT of the same samples at tt
+        set fft [lmap row $rows {
+            lassign $row name where value unit kind
+            expr {$name eq "sfdr" && $where eq "tt" && $kind eq $netlist ? $value : [continue]}
+        }]
+        if {[llength $fft] != 1} {
+            error "[llength $fft] values of sfdr at tt in [dict get $settings --values], one expected"
+        }
+        set dft [compare::dft_sfdr [dict get $settings --fft-log]]
+        set verdict [expr {[compare::fft_against_dft [lindex $fft 0] $dft] ? "agree" : "disagree"}]
+        if {$verdict eq "disagree"} {
+            if {"sfdr_fft_against_dft" in $listed} {
+                set verdict "disagree, listed"
+                lappend open sfdr_fft_against_dft
+            } else {
+                lappend misses "sfdr fft against dft"
+            }
+        }
+        puts [format "sfdr at tt: ngspice fft %.4g dB, Tcl DFT %.4g dB, %s" [lindex $fft 0] $dft $verdict]
 
         # failures
         set unsimulated [dict get $result unsimulated]

@@ -159,7 +159,9 @@ proc amplifier::size {spec corners combinations} {
     set slewing [expr {[choice slew_fraction] * $settle}]
     set ugf_settle [expr {log(1.0 / [dict get $spec settle_band]) / (2 * $pi * $beta * ($settle - $slewing))}]
     set ugf_target [expr {max([limit $spec unity_gain_freq min] * 1e6, $ugf_settle) * [choice ugf_margin]}]
-    set slew_target [expr {[dict get $spec step_vppd] / 2.0 / $slewing}]
+    # slewing of each side ends where the linear response takes over, at a slope of slew rate over omega
+    set omega_target [expr {2 * $pi * $beta * $ugf_target}]
+    set slew_target [expr {[dict get $spec step_vppd] / 2.0 / ($slewing + 1.0 / $omega_target)}]
 
     # bias: a pmos diode of fixed fingers sets the unit current of every pmos source
     set bias_fingers_p [choice bias_fingers_p]
@@ -193,7 +195,8 @@ proc amplifier::size {spec corners combinations} {
             dict set gm1 [dict get $site label] [expr {2 * $pi * $ugf_target * $c}]
         }
         set gm1_max [tcl::mathfunc::max {*}[dict values $gm1]]
-        set ipair [expr {max($gm1_max / [choice pair_gm_id], $slew_target * $cc / 2.0)}]
+        # a side slews with the whole tail current less its own sink, which is the pair current
+        set ipair [expr {max($gm1_max / [choice pair_gm_id], $slew_target * $cc)}]
         set tail_fingers [expr {int(ceil(2.0 * $ipair / $unit - 1e-9))}]
         set ipair [expr {$tail_fingers * $unit / 2.0}]
         set needs [dict create]

@@ -318,8 +318,11 @@ proc writer::bench {path title parts control} {
     foreach part $parts {
         lassign $part symbol name nets attributes
         # the two-pin sources, capacitors and inductors have the MIM capacitor's pin places
-        set kind [expr {$symbol eq "res" ? "res" : "cap"}]
-        set file [expr {$symbol eq "res" ? "sky130_fd_pr/res_high_po.sym" : "$symbol.sym"}]
+        switch -- $symbol {
+            res { set kind res; set file sky130_fd_pr/res_high_po.sym }
+            nfet_01v8 - pfet_01v8 { set kind [string range $symbol 0 3]; set file sky130_fd_pr/$symbol.sym }
+            default { set kind cap; set file $symbol.sym }
+        }
         lappend lines {*}[place $kind $name $x 300 $nets $attributes $file]
         incr x 120
     }
@@ -337,20 +340,23 @@ proc writer::feedback_parts {passives} {
     return $parts
 }
 
-proc writer::supplies {spec} {
+# the supplies, and the load on each output unless the bench places its own
+proc writer::supplies {spec {load 1}} {
     set vocm [dict get $spec vocm]
     set ibias [format %gu [dict get $spec ibias_ua]]
-    set load [format %gp [dict get $spec load_pf]]
-    return [list \
+    set parts [list \
         {vsource vdd {vdd 0} {value=\{vdd\}}} \
         {vsource vddo {vddo 0} {value=\{vdd\}}} \
         {vsource vss {vss 0} {value=0}} \
         [list vsource vocm {vocm 0} value=$vocm] \
         {vsource vpd {pd 0} {value=0}} \
         {vsource vbias {bias_supply 0} {value=\{vdd\}}} \
-        [list isource ibias {bias_supply ibias} value=$ibias] \
-        [list capa cl1 {voutp 0} value=$load] \
-        [list capa cl2 {voutn 0} value=$load]]
+        [list isource ibias {bias_supply ibias} value=$ibias]]
+    if {$load} {
+        set capacitance [format %gp [dict get $spec load_pf]]
+        lappend parts [list capa cl1 {voutp 0} value=$capacitance] [list capa cl2 {voutn 0} value=$capacitance]
+    }
+    return $parts
 }
 
 # op: gain-of-2 circuit at the source common mode, then pd asserted
@@ -395,4 +401,106 @@ let ugf_mhz = ugf_hz / 1e6
 print ugf_mhz
 .endc} $vocm]
     bench $path "adc_driver ac bench" $parts $control
+}
+
+# fft: gain of 2, a differential sine for the specified output swing, read at N coherent instants over M periods
+proc writer::bench_fft {path spec sizes} {
+    set cm [dict get $spec source_cm]
+    set fft [dict get $spec fft]
+    set frequency [expr {[dict get $spec tone_khz] * 1e3}]
+    set amplitude [expr {[dict get $spec output_vppd] / 4.0 / [dict get $spec gain]}]
+    set parts [concat [supplies $spec] [list \
+        [list vsource vsp {src_p 0} [format "value=\"sin(%g %g %g)\"" $cm $amplitude $frequency]] \
+        [list vsource vsn {src_n 0} [format "value=\"sin(%g %g %g)\"" $cm [expr {-$amplitude}] $frequency]]] \
+        [feedback_parts [dict get $sizes passives]]]
+    set points [dict get $fft points]
+    set periods [dict get $fft periods]
+    set interval [expr {$periods / ($points * $frequency)}]
+    set start [expr {[dict get $fft settle_us] * 1e-6}]
+    set control [format {.control
+option reltol=%g
+tran %.10g %.10g %.10g %.10g
+let vd = v(voutp) - v(voutn)
+linearize vd
+set wr_singlescale
+set wr_vecnames
+wrdata fft.txt vd
+set specwindow=rectangular
+fft vd
+let magnitude = mag(vd)
+let fundamental = magnitude[%d]
+let magnitude[0] = 0
+let magnitude[%d] = 0
+let sfdr_db = 20 * log10(fundamental / vecmax(magnitude))
+print sfdr_db
+.endc} [dict get $fft reltol] $interval [expr {$start + ($points - 1) * $interval}] $start \
+        [expr {$interval * [dict get $fft step_fraction]}] $periods $periods]
+    bench $path "adc_driver fft bench" $parts $control
+}
+
+# settle: gain of 2, each output through the sampling switch onto the load, a sequence of output steps
+proc writer::bench_settle {path spec sizes} {
+    set cm [dict get $spec source_cm]
+    set gain [dict get $spec gain]
+    set settle [dict get $spec settle]
+    set switch [dict get $spec sampling_switch]
+    set edge [expr {[dict get $settle edge_ns] * 1e-9}]
+
+    # the circuit inverts, so the input steps by minus the output over the gain, half on each side
+    set level 0.0
+    set times {}
+    foreach step [dict get $settle steps] {
+        lassign $step name time from to
+        if {![llength $times]} {
+            set level $from
+        }
+        lappend times [list [expr {$time * 1e-6}] $from $to]
+    }
+    foreach side {p n} sign {-1 1} {
+        set pwl [list 0 [format %.6g [expr {$cm + $sign * $level / (2.0 * $gain)}]]]
+        foreach entry $times {
+            lassign $entry time from to
+            lappend pwl [format %.10g $time] [format %.6g [expr {$cm + $sign * $from / (2.0 * $gain)}]] \
+                [format %.10g [expr {$time + $edge}]] [format %.6g [expr {$cm + $sign * $to / (2.0 * $gain)}]]
+        }
+        set source($side) "value=\"pwl([join $pwl { }])\""
+    }
+    set load [format %gp [dict get $spec load_pf]]
+    set rail [dict get $switch rail]
+    set nfet [format "W=%g\nL=%g\nnf=%d\nmult=1\nmodel=nfet_01v8\nspiceprefix=X" [dict get $switch nfet_w] [dict get $switch l] \
+        [dict get $switch fingers]]
+    set pfet [format "W=%g\nL=%g\nnf=%d\nmult=1\nmodel=pfet_01v8\nspiceprefix=X" [dict get $switch pfet_w] [dict get $switch l] \
+        [dict get $switch fingers]]
+    set parts [concat [supplies $spec 0] [list \
+        [list vsource vsp {src_p 0} $source(p)] [list vsource vsn {src_n 0} $source(n)] \
+        [list vsource vrail {rail 0} value=$rail] \
+        [list nfet_01v8 mnp {voutp rail capp 0} $nfet] [list pfet_01v8 mpp {capp 0 voutp rail} $pfet] \
+        [list nfet_01v8 mnn {voutn rail capn 0} $nfet] [list pfet_01v8 mpn {capn 0 voutn rail} $pfet] \
+        [list capa csp {capp 0} value=$load] [list capa csn {capn 0} value=$load]] \
+        [feedback_parts [dict get $sizes passives]]]
+    set control [format {.control
+option reltol=1e-5
+tran 0.1n %gu 0 0.2n
+let vin = v(src_p) - v(src_n)
+let vout = v(voutp) - v(voutn)
+let vcap = v(capp) - v(capn)
+set wr_singlescale
+set wr_vecnames
+wrdata settle.txt vin vout vcap
+.endc} [dict get $settle record_us]]
+    bench $path "adc_driver settle bench" $parts $control
+}
+
+# offset: unity-gain feedback, so the differential output is the input offset with its sign
+proc writer::bench_offset {path spec sizes} {
+    set vocm [dict get $spec vocm]
+    set parts [concat [supplies $spec] [list {vsource vfp {voutp vinn} {value=0}} {vsource vfn {voutn vinp} {value=0}}]]
+    # in unity-gain feedback the amplifier also rests with every current off, so the solution starts at vocm
+    set control [format {.nodeset v(voutp)=%1$g v(voutn)=%1$g v(vinp)=%1$g v(vinn)=%1$g
+.control
+op
+let vos_mv = (v(voutp) - v(voutn)) * 1e3
+print vos_mv
+.endc} $vocm]
+    bench $path "adc_driver offset bench" $parts $control
 }

@@ -12,6 +12,9 @@ adc_driver {
     settle_band 0.001
     tone_khz 200
     output_vppd 2.0
+    fft {points 512 periods 3 settle_us 3 step_fraction 0.05 reltol 1e-5}
+    settle {edge_ns 1 final_us 1 record_us 4 steps {{centred 0.5 -0.5 0.5} {setup 1.5 0.5 0.0} {rising 2.0 0.0 1.0} {falling 3.0 1.0 0.0}}}
+    sampling_switch {rail 1.8 nfet_w 320 pfet_w 320 l 0.15 fingers 8 tau_ns 1}
     limits {
         dc_gain {figure ac.gain_db min 66 unit dB}
         unity_gain_freq {figure loop.ugf_mhz min 30 unit MHz}

@@ -455,9 +455,16 @@ tcltest::test compare-6.3 {an engine point without a simulated value where sign-
     compared $predicted [lsearch -all -inline -not -exact $rows {supply_current {ss_hot temp=27 vdd=3.6} 1.14 mA schematic}]
 } -returnCodes error -result {compare: supply_current has no simulated value at ss_hot temp=27 vdd=3.6, where sign-off holds it}
 
-tcltest::test compare-6.4 {a point simulated twice fails} -body {
-    compared $predicted [linsert $rows 1 {settling tt 51 ns schematic}]
-} -returnCodes error -result {compare: settling is simulated twice at tt}
+tcltest::test compare-6.4 {a figure printed more than once at a point is compared at its worst, in both orders} -body {
+    set result {}
+    foreach extra {{settling tt 71 ns schematic} {settling tt 49 ns schematic}} {
+        foreach order {before after} {
+            set more [expr {$order eq "before" ? [linsert $rows 0 $extra] : [concat $rows [list $extra]]}]
+            lappend result [lindex [shown [compared $predicted $more] settling tt] 1]
+        }
+    }
+    set result
+} -result {71 71 50 50}
 
 tcltest::test compare-6.5 {a point where sign-off holds a row that the engine does not predict at fails} -body {
     set trimmed $predicted
@@ -505,7 +512,8 @@ proc command {pending} {
     set status [catch {exec [info nameofexecutable] [file join $root engine rimfire.tcl] compare adc_driver \
         --limits [file join $cases limits.toml] --predicted [file join $cases predicted.tcl] \
         --values [file join $cases values.csv] --runs [file join $scratch good] \
-        --pending [file join $cases $pending] --ac-log [file join $cases ac_run.txt] 2>@1} output]
+        --pending [file join $cases $pending] --ac-log [file join $cases ac_run.txt] \
+        --fft-log [file join $cases fft_post.txt] 2>@1} output]
     return [list $status [regsub {\nchild process exited abnormally$} $output ""]]
 }
 
@@ -517,7 +525,7 @@ tcltest::test compare-8.1 {the command fails on a figure not simulated and not l
 tcltest::test compare-8.2 {the command passes with the unsimulated figure listed} -body {
     lassign [command pending] status output
     list $status [lindex [split $output \n] 0] [lindex [split $output \n] end]
-} -result {0 {predicted beside simulated, schematic netlist} {unity-gain frequency at tt, 27 C, 3.0 V: probe 60 MHz, open-loop ac 61.33 MHz, agree}}
+} -result {0 {predicted beside simulated, schematic netlist} {sfdr at tt: ngspice fft 94 dB, Tcl DFT 94.3 dB, agree}}
 
 tcltest::test compare-8.3 {the command fails on a listed figure that agrees} -body {
     lassign [command pending_stale] status output
@@ -532,5 +540,58 @@ tcltest::test compare-8.5 {the usage names the limits file and the runs folder} 
     catch {exec [info nameofexecutable] [file join $root engine rimfire.tcl] compare adc_driver --no-such-option x} output
     list [string match "*--limits FILE*" $output] [string match "*--runs FOLDER*" $output]
 } -result {1 1}
+
+# ngspice's fft against the Tcl DFT
+
+tcltest::test compare-11.1 {fft against DFT: just past 1 dB disagrees and just inside agrees, in both directions} -body {
+    list [compare::fft_against_dft 95.01 94.0] [compare::fft_against_dft 94.99 94.0] \
+        [compare::fft_against_dft 94.0 95.01] [compare::fft_against_dft 94.0 94.99]
+} -result {0 1 0 1}
+
+tcltest::test compare-11.2 {the DFT's figure is read from the post log; a garbled or missing log fails} -body {
+    list [compare::dft_sfdr [file join $cases fft_post.txt]] \
+        [catch {compare::dft_sfdr [file join $cases fft_post_garbled.txt]} one] $one \
+        [catch {compare::dft_sfdr [file join $cases no_post.txt]} two] [string match "compare: no fft run log at *" $two]
+} -match glob -result {94.300 1 {compare: garbled sfdr_dft_db 'ninety' in *} 1 1}
+
+tcltest::test compare-11.3 {a number that is not one fails the fft against DFT} -body {
+    compare::fft_against_dft 94.0 nan
+} -returnCodes error -result {compare: 'nan' is not a number of decibels}
+
+# values of a sampled row, and the slew rate from the settle bench's post log
+
+tcltest::test compare-12.1 {csv fields: a quoted comma and a doubled quote are one field; an open quote fails} -body {
+    list [compare::fields {offset_sigma,"tt, sigma of 30 samples",1.2,mV,schematic}] \
+        [compare::fields {a,"say ""x""",3}] [catch {compare::fields {a,"open,3}}]
+} -result {{offset_sigma {tt, sigma of 30 samples} 1.2 mV schematic} {a {say "x"} 3} 1}
+
+tcltest::test compare-12.2 {a sampled row's place is its corner at the corner's own temperature and supply} -body {
+    compare::place "tt, sigma of 30 samples" $corners
+} -result {tt 27 3.3}
+
+tcltest::test compare-12.3 {a row with samples is held at the tt corner alone} -body {
+    list [compare::rule $limits offset_sigma] [compare::sites $limits $corners typical]
+} -result {{sense max unit mV held typical} {{tt tt 27 3.3}}}
+
+tcltest::test compare-12.4 {a garbled samples count fails the limits file} -body {
+    set path [file join $scratch limits_samples.toml]
+    set out [open $path w]
+    puts $out "\[\[spec\]\]\nname = \"offset_sigma\"\nfigure = \"offset.vos_mv\"\nmax = 2\nsamples = \"thirty\""
+    close $out
+    limits::read $path
+} -returnCodes error -match glob -result {limits: row offset_sigma of * has samples = 'thirty'}
+
+tcltest::test compare-12.5 {the slew rate is read from each settle run's post log} -body {
+    set folder [file join $scratch settle_runs]
+    foreach {corner value} {tt 21.5 ss_hot 17.9} {
+        file mkdir [file join $folder settle $corner]
+        set out [open [file join $folder settle $corner post.log] w]
+        puts $out "settle_ns = 70.1\nsettle_ns = 70.2\nsettle_ns = 70.3\nslew_v_us = $value"
+        close $out
+    }
+    lmap row [compare::runs $folder $corners schematic] {
+        expr {[lindex $row 0] eq "slew_rate" ? [lrange $row 0 2] : [continue]}
+    }
+} -result {{slew_rate ss_hot 17.9} {slew_rate tt 21.5}}
 
 tcltest::cleanupTests

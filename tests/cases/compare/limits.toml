@@ -54,3 +54,12 @@ figure = "op.vocm_err_mv"
 max = 20
 unit = "mV"
 at = {temp = [27, 125], vdd = [3.0, 3.6]}
+
+[[spec]]
+name = "offset_sigma"
+figure = "offset.vos_mv"
+max = 2
+unit = "mV"
+samples = 30
+statistic = "sigma"
+stretch = true

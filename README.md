@@ -50,6 +50,7 @@ on the pending list, and CI accepts it. SIGNOFF FAIL fails CI.
 | make test-engine | the engine's suite alone (tests/engine.test) |
 | make signoff | both sign-off runs, then prints signoff/pending |
 | make compare | each predicted figure beside the simulated one from the last sign-off run, failing where they disagree |
+| make mc500 | 500 fixed-seed mismatch samples of the offset bench on the schematic, with their mean, sigma and worst; never run in CI |
 | make update-fixture | copies the engine's predictions onto tests/cases/adc_driver.predicted.tcl, the fixture that the engine's suite holds them against; never run in CI |
 | make bench-engine | the engine's CPU seconds per point against one loop bench simulation at tt, 27 C, 3.0 V; never run in CI |
 
@@ -139,7 +140,7 @@ and prints the medians of their CPU seconds (one core of this project's 8-core m
 | build/design/adc_driver.sizes.tcl | W, L and fingers of every device, the passives, currents and ratios, and the input_pair entry |
 | build/design/adc_driver.predicted.tcl | the points (corner, temperature, supply), the predicted figures at each and the worst point of each |
 | build/design/adc_driver.spice | the engine's own netlist of the amplifier, each kit device with mult beside an equal m |
-| build/xschem/ | the amplifier's schematic and symbol, and the op and ac benches |
+| build/xschem/ | the amplifier's schematic and symbol, and the op, ac, fft, settle and offset benches |
 | build/netlist/input_pair.spice | the matched pair, the schematic of its LVS |
 
 The passives table (build/tables/passives.tsv, from tables/passives.tcl) holds res_high_po at widths of 0.69, 1.41 and
@@ -148,7 +149,7 @@ and cap_mim_m3_1 squares at the kit's typical, high and low passive sections and
 
 ## Schematics and benches
 
-The engine writes the amplifier's xschem schematic and symbol and two benches into build/xschem/, and xschem netlists
+The engine writes the amplifier's xschem schematic and symbol and five benches into build/xschem/, and xschem netlists
 them with the kit's xschemrc into build/netlist/ (simulation format, so every kit device carries mult beside m). xschem
 comments out the top level of a netlist unless it writes the LVS format, which drops mult, so make restores the
 .subckt and .ends lines of the amplifier. The committed copies in xschem/ are written by make update-views, and the
@@ -159,11 +160,36 @@ comments out the top level of a netlist unless it writes the LVS format, which d
 | loop | unity-gain feedback, the load on each side, Tian probes in the feedback paths and at cm_sense and Rq | ugf_mhz, pm_deg, cm_pm_deg, iq_pm_deg |
 | op | gain of 2 with res_high_po (rin and gain times rin), sources at the source common mode, the load on each side, then pd at vdd | idd_ma (vdd and vddo pins), vocm_err_mv, iq_ua (half of the vddo current), iq_err_pct (iq_ua against the engine's quiescent current), idd_pd_ua |
 | ac | open loop, 1 GH in each feedback path, inputs through 1 F, the load on each side | gain_db at 1 Hz, ugf_mhz |
+| fft | gain of 2 with res_high_po, the load on each side, a differential sine of 0.25 V peak per side at 200 kHz (2 Vppd at the output) | sfdr_db (ngspice's fft), sfdr_dft_db (benches/dft.tcl) |
+| settle | gain of 2, each output through the sampling switch onto 2 pF, a sequence of 1 V differential output steps | settle_ns for the centred, rising and falling steps, slew_v_us (benches/settle.tcl) |
+| offset | unity-gain feedback (each output wired to the opposite input), the load on each side, mismatch on | vos_mv, the differential output with its sign |
 
 In unity-gain feedback the amplifier also rests with every current off: with the outputs near vdd the PMOS pair is cut
 off, and nothing drives the outputs down. The ac and loop benches therefore start their DC solution with the outputs
 and inputs at vocm (.nodeset); at ss, 125 C the solution fell into the other state without it. A start-up circuit is
 not built yet (rimfire:unity_gain_start).
+
+The fft bench reads its record coherently: 512 samples over 3 whole periods of 200 kHz (a sample interval of 29.3 ns),
+after 3 us of settling, linearized onto exactly the sample instants from a transient with a maximum step of a twentieth
+of the interval and reltol of 1e-5. ngspice's fft with a rectangular window gives sfdr_db, the fundamental over the
+largest other bin above DC. The post script benches/dft.tcl computes the same ratio by a direct DFT of the same samples
+as sfdr_dft_db, and make compare holds the two within 1 dB at tt. The kit's res_high_po model has no voltage
+coefficient, so the SFDR leaves out the distortion of the input and feedback resistors themselves.
+
+The settle bench steps the differential output from -0.5 to +0.5 V (centred), from 0 to +1 V (rising) and from +1 V
+to 0 (falling), each edge 1 ns long and 1 us before the next, with a set-up step from +0.5 V to 0 that is not measured.
+The post script benches/settle.tcl takes the final value of the differential voltage on the sampling capacitors 1 us
+after each step and prints as settle_ns the time from the step until that voltage last leaves a band of 1 mV around
+it. slew_v_us is the least over the three steps of the slope between 20 % and 80 % of the step at the amplifier's
+outputs, per side (half the differential slope). The sampling switch is the ADC's: a transmission gate of nfet_01v8 and
+pfet_01v8 of 320 um each (L = 0.15 um, 8 fingers), gates on a 1.8 V rail and ground. Its size is in the
+specification dict, chosen so that its on-resistance times 2 pF stays under 1 ns at every output level from 0.4 to
+1.4 V at every sign-off corner, since a switch sized for tt alone (10 and 5 um) would set the settling time itself at
+ss, -40 C. checks/sampling_switch.tcl simulates the switch at every corner and level, and tests/switch.test holds it.
+
+The offset bench is run with 30 fixed-seed mismatch samples at tt in the whole run (the stretch row offset_sigma, its
+sigma). make mc500 runs 500 samples on the schematic (seeds 1 to 500, sample N with seed N) and prints their mean,
+sigma and worst with benches/montecarlo.tcl. doc/adc_driver_mc.rst gives the result.
 
 The load, gain, rin, vocm, source common mode and ibias of every bench are those of spec/adc_driver.tcl (2 pF, 2,
 10 kOhm, 0.9 V, 0.9 V and 10 uA), which the writer and benches/loop.tcl read. ibias is fed by an ideal source from a
@@ -195,21 +221,36 @@ iq_ua), at the same point three times:
 | worst simulated | the simulation's worst combination, with the engine's value there | the simulation's worst corner |
 | worst predicted | the engine's worst combination, with the simulation's value there | the engine's worst among the seven corners' own points |
 
-A row held at the corners alone (sfdr, settling, offset_sigma, and slew_rate beside settling) also prints the engine's
-worst of all 43 points, which no bench simulates. The quiescent output current is compared with the op bench's iq_ua.
+A row held at the corners alone (sfdr, settling, and slew_rate beside settling) also prints the engine's worst of all
+43 points, which no bench simulates. offset_sigma, whose samples run at tt alone, is compared there with the sigma of
+its 30 samples, and its line of the engine's worst is printed too. Where a bench prints a figure more than once in a
+run (settle_ns for three steps), the row's worst is compared. The quiescent output current is compared with the op bench's iq_ua.
 Linear figures must agree within a ratio of 1.4, gains and SFDR within 4 dB and phase margins within 12 deg. The output
 common-mode error sits near zero, where a ratio means nothing, so it must agree within 5 mV, and at every combination
 that the op bench simulates: make compare prints the combination where the two differ most as a fourth line. A
 disagreement, and a predicted figure with no simulated value, fails, unless the pending list holds it as a
 rimfire:compare:FIGURE row with its reason. A listed figure under which nothing fails fails as well. make compare also
 holds the loop bench's crossover at tt, 27 C, 3.0 V against ugf_mhz of the open-loop ac bench of the same run, within
-10 %.
+10 %, and the fft bench's sfdr_db at tt against sfdr_dft_db of its post script, within 1 dB.
+
+The post scripts, the switch check and the Monte Carlo summary have suites of their own:
+
+| suite | holds |
+|---|---|
+| tests/dft.test | a coherent tone with a third harmonic at -70 dBc (70 dB within 0.1 dB), second and third harmonics in both orders, a spur off the harmonics, a DC offset left out, records one row short and one long, a missing file, a garbled line and a header without vd, and ngspice's fft of a synthetic deck against the DFT within 0.05 dB |
+| tests/settle.test | first-order steps (tau ln 1000 within 1 %), the last exit of a waveform that leaves the band again, excursions just past and just inside the band, unequal slews in both orders, a missing final value and garbled records, and an RC driven through a 1 ns ramp in ngspice against its closed form within 1 % |
+| tests/switch.test | the specification's switch under 1 ns at every corner, 0.9 of its widths and the 10 and 5 um switch over it, the worst in both orders, cases just inside and past 1 ns, garbled logs, and the resistance of one point against a dc sweep within 1 % |
+| tests/montecarlo.test | mean and sigma of known values, the worst of either sign in both orders, a wrong count, a gap in the samples and a garbled value |
+| tests/benches.test | the written decks (the coherent record, the steps through the circuit's inversion, the switch, the unity-gain wiring) and, at tt, the fft bench with its maximum step and reltol halved, within 0.5 dB |
 
 ## Planted faults
 
-Five deliberate test bugs are [[fault]] entries in signoff/adc_driver.toml, each a patch in tests/faults/ that sign-off
+Six deliberate test bugs are [[fault]] entries in signoff/adc_driver.toml, each a patch in tests/faults/ that sign-off
 applies to a copy of the project: the guard ring removed from the input pair's layout script, which make check-layout
 must report as 'guard ring', one end dummy removed, which it must report as 'dummy', min and max exchanged in the
 engine's corner reduction, which make test-engine must report as 'corner reduction', a stale committed schematic,
-which the rebuilt check must fail, and Cc halved at its final value in the engine's writer, whose rebuilt schematics
-must fail phase_margin.
+which the rebuilt check must fail, Cc halved at its final value in the engine's writer, whose rebuilt schematics
+must fail phase_margin, and the output NMOS Mn halved at its final value (its fingers and width, Ms kept). The last is
+held by two entries, against sfdr, as the specification names it, and against unity_gain_freq. The quiescent-current
+loop restores the sense current, so a halved Mn can only lower the supply current, and the quiescent output current
+is a stretch row that judges nothing.
