@@ -1,18 +1,12 @@
+source [file join [file dirname [file dirname [file normalize [info script]]]] engine spice.tcl]
+
 namespace eval dft {
     variable specification [file join [file dirname [file dirname [file normalize [info script]]]] spec adc_driver.tcl]
 }
 
 # the record of the fft bench: N points over M whole periods of the tone
 proc dft::specification {path} {
-    if {![file readable $path]} {
-        error "dft: no specification at $path"
-    }
-    set in [open $path]
-    set text [read $in]
-    close $in
-    if {[catch {dict get $text adc_driver} spec]} {
-        error "dft: garbled specification $path, no adc_driver dict"
-    }
+    set spec [spice::specification $path dft]
     if {[catch {dict get $spec fft} fft] || [catch {dict size $fft}]} {
         error "dft: garbled specification $path, no adc_driver fft dict"
     }

@@ -8,15 +8,7 @@ namespace eval loop {
 
 # the bench values of the adc_driver specification: vocm in V, ibias_ua and load_pf
 proc loop::bench {path} {
-    if {![file readable $path]} {
-        error "loop: no specification at $path"
-    }
-    set in [open $path]
-    set text [read $in]
-    close $in
-    if {[catch {dict get $text adc_driver} spec]} {
-        error "loop: garbled specification $path, no adc_driver dict"
-    }
+    set spec [spice::specification $path loop]
     set values [dict create]
     foreach key {vocm ibias_ua load_pf} {
         if {[catch {dict get $spec $key} value] || ![string is double -strict $value] || $value <= 0} {

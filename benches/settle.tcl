@@ -1,3 +1,5 @@
+source [file join [file dirname [file dirname [file normalize [info script]]]] engine spice.tcl]
+
 namespace eval settle {
     variable specification [file join [file dirname [file dirname [file normalize [info script]]]] spec adc_driver.tcl]
     variable columns {time 0 vin 1 vout 2 vcap 3}
@@ -9,15 +11,7 @@ proc settle::number {value} {
 
 # the band in V and the settle dict of the adc_driver specification, checked
 proc settle::specification {path} {
-    if {![file readable $path]} {
-        error "settle: no specification at $path"
-    }
-    set in [open $path]
-    set text [read $in]
-    close $in
-    if {[catch {dict get $text adc_driver} spec] || [catch {dict size $spec}]} {
-        error "settle: garbled specification $path, no adc_driver dict"
-    }
+    set spec [spice::specification $path settle]
     foreach key {step_vppd settle_band} {
         if {[catch {dict get $spec $key} value] || ![number $value] || $value <= 0} {
             error "settle: garbled specification $path, adc_driver $key is not a positive number"

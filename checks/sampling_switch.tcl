@@ -17,15 +17,7 @@ proc sampling::specification {{path ""}} {
     if {$path eq ""} {
         set path $specification
     }
-    if {![file readable $path]} {
-        error "sampling: no specification at $path"
-    }
-    set in [open $path]
-    set text [read $in]
-    close $in
-    if {[catch {dict get $text adc_driver} spec]} {
-        error "sampling: garbled specification $path, no adc_driver dict"
-    }
+    set spec [spice::specification $path sampling]
     foreach key {sampling_switch load_pf swing} {
         if {[catch {dict exists $spec $key} found] || !$found} {
             error "sampling: specification $path has no adc_driver $key"

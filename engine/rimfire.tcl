@@ -24,6 +24,32 @@ proc read_dict {path what} {
     return $text
 }
 
+# the one value of a row at a place of the values file
+proc single {rows figure where netlist path} {
+    set values [lmap row $rows {
+        lassign $row name place value unit kind
+        expr {$name eq $figure && $place eq $where && $kind eq $netlist ? $value : [continue]}
+    }]
+    if {[llength $values] != 1} {
+        error "[llength $values] values of $figure at $where in $path, one expected"
+    }
+    return [lindex $values 0]
+}
+
+# the verdict of a cross-check; a disagreement is open where the pending list holds its key, else a miss
+proc judge {agree key miss} {
+    upvar 1 listed listed open open misses misses
+    if {$agree} {
+        return agree
+    }
+    if {$key in $listed} {
+        lappend open $key
+        return "disagree, listed"
+    }
+    lappend misses $miss
+    return disagree
+}
+
 lassign $argv command block
 set options [lrange $argv 2 end]
 if {$command ni {size compare} || $block eq "" || [llength $options] % 2} {
@@ -88,44 +114,16 @@ if {[catch {
         puts [join [compare::lines [dict get $result entries]] \n]
 
         # the probe's crossover against the open-loop ac bench at tt, 27 C, 3.0 V
-        set probe [lmap row $rows {
-            lassign $row name where value unit kind
-            expr {$name eq "unity_gain_freq" && $where eq "tt temp=27 vdd=3.0" && $kind eq $netlist ? $value : [continue]}
-        }]
-        if {[llength $probe] != 1} {
-            error "[llength $probe] values of unity_gain_freq at tt temp=27 vdd=3.0 in [dict get $settings --values], one expected"
-        }
+        set probe [single $rows unity_gain_freq "tt temp=27 vdd=3.0" $netlist [dict get $settings --values]]
         set ac [compare::ac_ugf [dict get $settings --ac-log]]
-        set verdict [expr {[compare::probe_against_ac [lindex $probe 0] $ac] ? "agree" : "disagree"}]
-        if {$verdict eq "disagree"} {
-            if {"ugf_probe_against_ac" in $listed} {
-                set verdict "disagree, listed"
-                lappend open ugf_probe_against_ac
-            } else {
-                lappend misses "unity_gain_freq probe against ac"
-            }
-        }
-        puts [format "unity-gain frequency at tt, 27 C, 3.0 V: probe %.4g MHz, open-loop ac %.4g MHz, %s" [lindex $probe 0] $ac $verdict]
+        set verdict [judge [compare::probe_against_ac $probe $ac] ugf_probe_against_ac "unity_gain_freq probe against ac"]
+        puts [format "unity-gain frequency at tt, 27 C, 3.0 V: probe %.4g MHz, open-loop ac %.4g MHz, %s" $probe $ac $verdict]
 
         # ngspice's fft against the Tcl DFT of the same samples at tt
-        set fft [lmap row $rows {
-            lassign $row name where value unit kind
-            expr {$name eq "sfdr" && $where eq "tt" && $kind eq $netlist ? $value : [continue]}
-        }]
-        if {[llength $fft] != 1} {
-            error "[llength $fft] values of sfdr at tt in [dict get $settings --values], one expected"
-        }
+        set fft [single $rows sfdr tt $netlist [dict get $settings --values]]
         set dft [compare::dft_sfdr [dict get $settings --fft-log]]
-        set verdict [expr {[compare::fft_against_dft [lindex $fft 0] $dft] ? "agree" : "disagree"}]
-        if {$verdict eq "disagree"} {
-            if {"sfdr_fft_against_dft" in $listed} {
-                set verdict "disagree, listed"
-                lappend open sfdr_fft_against_dft
-            } else {
-                lappend misses "sfdr fft against dft"
-            }
-        }
-        puts [format "sfdr at tt: ngspice fft %.4g dB, Tcl DFT %.4g dB, %s" [lindex $fft 0] $dft $verdict]
+        set verdict [judge [compare::fft_against_dft $fft $dft] sfdr_fft_against_dft "sfdr fft against dft"]
+        puts [format "sfdr at tt: ngspice fft %.4g dB, Tcl DFT %.4g dB, %s" $fft $dft $verdict]
 
         # failures
         set unsimulated [dict get $result unsimulated]

@@ -1,5 +1,19 @@
 namespace eval spice {}
 
+# the adc_driver dict of a specification file; who names the caller in the messages
+proc spice::specification {path who} {
+    if {![file readable $path]} {
+        error "$who: no specification at $path"
+    }
+    set in [open $path]
+    set text [read $in]
+    close $in
+    if {[catch {dict get $text adc_driver} spec] || [catch {dict size $spec}]} {
+        error "$who: garbled specification $path, no adc_driver dict"
+    }
+    return $spec
+}
+
 proc spice::library {} {
     set pdk [expr {[info exists ::env(PDK)] ? $::env(PDK) : "sky130A"}]
     if {![info exists ::env(PDK_ROOT)]} {

@@ -507,13 +507,13 @@ tcltest::test compare-7.5 {a missing run log fails} -body {
 
 # the command
 
-proc command {pending} {
+proc command {pending {fft fft_post.txt}} {
     global root cases scratch
     set status [catch {exec [info nameofexecutable] [file join $root engine rimfire.tcl] compare adc_driver \
         --limits [file join $cases limits.toml] --predicted [file join $cases predicted.tcl] \
         --values [file join $cases values.csv] --runs [file join $scratch good] \
         --pending [file join $cases $pending] --ac-log [file join $cases ac_run.txt] \
-        --fft-log [file join $cases fft_post.txt] 2>@1} output]
+        --fft-log [file join $cases $fft] 2>@1} output]
     return [list $status [regsub {\nchild process exited abnormally$} $output ""]]
 }
 
@@ -535,6 +535,11 @@ tcltest::test compare-8.3 {the command fails on a listed figure that agrees} -bo
 tcltest::test compare-8.4 {the command fails on a listed figure without its reason} -body {
     command pending_no_reason
 } -match glob -result {1 {rimfire: compare: rimfire:compare:slew_rate in *pending_no_reason gives no reason}}
+
+tcltest::test compare-8.6 {the command fails where the fft and the DFT are 1.2 dB apart} -body {
+    lassign [command pending fft_post_far.txt] status output
+    list $status [lrange [split $output \n] end-1 end]
+} -result {1 {{sfdr at tt: ngspice fft 94 dB, Tcl DFT 95.2 dB, disagree} {compare: predicted and simulated disagree: sfdr fft against dft}}}
 
 tcltest::test compare-8.5 {the usage names the limits file and the runs folder} -body {
     catch {exec [info nameofexecutable] [file join $root engine rimfire.tcl] compare adc_driver --no-such-option x} output
