@@ -14,13 +14,18 @@ CELLS := input_pair
 GDS := $(CELLS:%=build/gds/%.gds)
 SIZES := build/design/adc_driver.sizes.tcl
 VIEWS := adc_driver.sch adc_driver.sym op.sch ac.sch fft.sch settle.sch offset.sch
+TEMPLATES := ac.sch loop.sch op.sch fft.sch settle.sch offset.sch spiceinit
+CACE_FILES := build/cace/adc_driver.yaml $(TEMPLATES:%=build/cace/templates/%)
+CACE_VERSION := 2.13.0
+CACE_VENV := build/cace/venv
+CACE_CORNERS ?= tt ss_hot
 DESIGN := $(SIZES) build/design/adc_driver.predicted.tcl build/design/adc_driver.spice build/netlist/input_pair.spice \
-	$(VIEWS:%=build/xschem/%)
+	$(VIEWS:%=build/xschem/%) $(CACE_FILES)
 BENCHES := op ac fft settle offset
 ENGINE := $(wildcard engine/*.tcl) spec/adc_driver.tcl
 
-.PHONY: all size schematics update-views update-fixture bench-engine mc500 layout check-layout test test-own test-engine \
-	signoff compare clean
+.PHONY: all size schematics update-views update-fixture bench-engine mc500 cace layout check-layout test test-own \
+	test-engine signoff compare clean
 
 all: tables size schematics layout check-layout
 	@cat build/design/adc_driver.table.txt
@@ -51,10 +56,31 @@ build/netlist/%.spice: build/xschem/%.sch build/xschem/adc_driver.sch build/xsch
 	$(XSCHEM) -o $(@D) -N $(@F) $<
 	@test -s $@
 
-# copies the built views onto the committed ones; never run in CI
-update-views: $(VIEWS:%=build/xschem/%)
-	@mkdir -p xschem
-	cp $^ xschem/
+# copies the built views, the CACE datasheet and templates, and the last report of make cace onto the committed ones;
+# never run in CI
+update-views: $(VIEWS:%=build/xschem/%) $(CACE_FILES)
+	@test -s build/cace/report.md || { echo "update-views: no build/cace/report.md, run make cace first"; exit 1; }
+	@mkdir -p xschem cace/templates
+	cp $(VIEWS:%=build/xschem/%) xschem/
+	cp build/cace/adc_driver.yaml cace/
+	cp $(TEMPLATES:%=build/cace/templates/%) cace/templates/
+	cp build/cace/report.md doc/adc_driver_cace.md
+
+# the datasheet's benches at CACE_CORNERS: CACE where it installs into build/cace/venv from the package registry,
+# else the plain ngspice path, then the report and its cross-check with the last sign-off run
+cace: $(CACE_FILES) schematics
+	@rm -f build/cace/install.txt
+	@if [ ! -x $(CACE_VENV)/bin/cace ]; then \
+		if [ -z "$(PYTHON)" ]; then \
+			echo "PYTHON_EXE is not set, so there is no Python for CACE" > build/cace/install.txt; \
+		elif ! { $(PYTHON) -m venv $(CACE_VENV) && $(CACE_VENV)/bin/pip install --no-cache-dir -q cace==$(CACE_VERSION); } \
+				> build/cace/install.log 2>&1; then \
+			echo "pip did not install cace==$(CACE_VERSION): $$(tail -1 build/cace/install.log)" > build/cace/install.txt; \
+			rm -f $(CACE_VENV)/bin/cace; \
+		fi; \
+	fi
+	@test ! -s build/cace/install.txt || echo "make cace: CACE did not install, every bench takes the plain ngspice path: $$(cat build/cace/install.txt)"
+	tclsh engine/rimfire.tcl cace adc_driver --corners "$(CACE_CORNERS)" --cace $(CACE_VENV)/bin/cace
 
 # copies the engine's predictions onto the fixture that tests/engine.test holds them against; never run in CI
 update-fixture: build/design/adc_driver.predicted.tcl
@@ -85,7 +111,7 @@ check-layout: $(GDS)
 # every step runs, so one failure does not hide the others
 test:
 	@status=0; \
-	for target in all test-own signoff compare; do \
+	for target in all test-own signoff compare cace; do \
 		start=$$(date +%s); \
 		$(MAKE) --no-print-directory $$target || status=1; \
 		echo "time $$target: $$(( $$(date +%s) - start )) s"; \

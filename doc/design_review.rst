@@ -253,3 +253,12 @@ test belongs to a part that is not built yet names that part and stays open ther
        SFDR is 108.2 to 118.5 dB at the seven corners (92.3 to 104.7 dB without it), so the sfdr entry catches
        nothing and is the listed miss adc_driver:faults:output_nmos_halved. The main loop has no unity crossing at 20
        of the 42 combinations, so unity_gain_freq/schematic fails and the second entry catches it.
+   * - D5
+     - medium
+     - A CACE datasheet and templates written in place by make are compared by [[rebuilt]] with themselves, so a stale
+       committed datasheet passes.
+     - make writes them under build/cace/, make update-views copies them onto cace/ and the report onto doc/, and
+       [[rebuilt]] compares the two.
+     - The [[rebuilt]] entries of cace/adc_driver.yaml and cace/templates/, and the planted fault
+       stale_datasheet, a committed datasheet whose limit of the dc gain differs from the built one, which the
+       rebuilt check must fail.

@@ -1,13 +1,14 @@
 set engine [file dirname [file normalize [info script]]]
 set root [file dirname $engine]
-foreach library {gmid passives loopgain mna reduce amplifier operate loops distortion predict sizing writer limits compare} {
+foreach library {gmid passives loopgain mna reduce amplifier operate loops distortion predict sizing writer limits compare spice cace} {
     source [file join $engine $library.tcl]
 }
 
 proc usage {} {
     puts stderr "usage: tclsh engine/rimfire.tcl size BLOCK ?--spec FILE? ?--limits FILE? ?--out FOLDER?
        tclsh engine/rimfire.tcl compare BLOCK ?--spec FILE? ?--limits FILE? ?--predicted FILE? ?--runs FOLDER?
-           ?--values FILE? ?--pending FILE? ?--netlist schematic|extracted? ?--ac-log FILE? ?--fft-log FILE?"
+           ?--values FILE? ?--pending FILE? ?--netlist schematic|extracted? ?--ac-log FILE? ?--fft-log FILE?
+       tclsh engine/rimfire.tcl cace BLOCK ?--corners LIST? ?--cace EXECUTABLE? ?--jobs N? ?--values FILE? ?--pending FILE?"
     exit 2
 }
 
@@ -52,7 +53,7 @@ proc judge {agree key miss} {
 
 lassign $argv command block
 set options [lrange $argv 2 end]
-if {$command ni {size compare} || $block eq "" || [llength $options] % 2} {
+if {$command ni {size compare cace} || $block eq "" || [llength $options] % 2} {
     usage
 }
 set settings [dict create --spec [file join $root spec $block.tcl] --out [file join $root build] \
@@ -62,7 +63,8 @@ set settings [dict create --spec [file join $root spec $block.tcl] --out [file j
     --values [file join $root build signoff $block spec values.csv] \
     --pending [file join $root signoff pending] --netlist schematic \
     --ac-log [file join $root build signoff $block spec ac tt_temp_27_vdd_3.0 run.log] \
-    --fft-log [file join $root build signoff $block spec fft tt post.log]]
+    --fft-log [file join $root build signoff $block spec fft tt post.log] \
+    --corners {tt ss_hot} --cace [file join $root build cace venv bin cace] --jobs 8]
 foreach {option value} $options {
     if {![dict exists $settings $option]} {
         usage
@@ -81,7 +83,10 @@ if {[catch {
         error "garbled specification [dict get $settings --spec], no $block dict"
     }
     set spec [dict get $text $block]
-    if {$command eq "size"} {
+    if {$command eq "cace"} {
+        set status [cace::main $root [dict get $settings --corners] [dict get $settings --cace] [dict get $settings --jobs] \
+            [dict get $settings --values] [dict get $settings --pending]]
+    } elseif {$command eq "size"} {
         set locked [limits::read [dict get $settings --limits]]
         set design [amplifier::size $spec [limits::corners [dict get $settings --limits]] [limits::combinations $locked]]
         set sizes [writer::final [dict get $design sizes]]
@@ -96,6 +101,8 @@ if {[catch {
         writer::bench_fft [file join $out xschem fft.sch] $spec $sizes
         writer::bench_settle [file join $out xschem settle.sch] $spec $sizes
         writer::bench_offset [file join $out xschem offset.sch] $spec $sizes
+        cace::write [file join $out cace] $spec $sizes [limits::corners [dict get $settings --limits]] \
+            [limits::combinations $locked] $locked
         puts [writer::table $spec $design]
         set status 0
     } else {

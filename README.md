@@ -43,7 +43,7 @@ on the pending list, and CI accepts it. SIGNOFF FAIL fails CI.
 | make tables | the gm/ID tables, the Pelgrom fit and the passives table into build/tables/, one ngspice run per corner, side by side |
 | make size | the sizing engine on spec/adc_driver.tcl into build/design/ and build/netlist/, then the table of predicted figures |
 | make schematics | xschem netlists of the engine's schematic and benches into build/netlist/, and the input pair's netlist |
-| make update-views | copies the built schematics, symbol and benches from build/xschem/ onto xschem/; never run in CI |
+| make update-views | copies the built schematics, symbol and benches from build/xschem/ onto xschem/, the CACE datasheet and templates onto cace/, and the last report of make cace onto doc/adc_driver_cace.md; never run in CI |
 | make layout | runs the Magic layout scripts on the engine's sizes file into build/gds/ |
 | make check-layout | the project's layout rules on the built GDS |
 | make test-own | the tcltest suites in tests/ |
@@ -51,6 +51,7 @@ on the pending list, and CI accepts it. SIGNOFF FAIL fails CI.
 | make signoff | both sign-off runs, then prints signoff/pending |
 | make compare | each predicted figure beside the simulated one from the last sign-off run, failing where they disagree |
 | make mc500 | 500 fixed-seed mismatch samples of the offset bench on the schematic, with their mean, sigma and worst; never run in CI |
+| make cace | the CACE datasheet's benches at CACE_CORNERS (tt and ss_hot unless given), by CACE or the plain ngspice path, into build/cace/report.md |
 | make update-fixture | copies the engine's predictions onto tests/cases/adc_driver.predicted.tcl, the fixture that the engine's suite holds them against; never run in CI |
 | make bench-engine | the engine's CPU seconds per point against one loop bench simulation at tt, 27 C, 3.0 V; never run in CI |
 
@@ -242,6 +243,36 @@ The post scripts, the switch check and the Monte Carlo summary have suites of th
 | tests/switch.test | the specification's switch under 1 ns at every corner, 0.9 of its widths and the 10 and 5 um switch over it, the worst in both orders, cases just inside and past 1 ns, garbled logs, and the resistance of one point against a dc sweep within 1 % |
 | tests/montecarlo.test | mean and sigma of known values, the worst of either sign in both orders, a wrong count, a gap in the samples and a garbled value |
 | tests/benches.test | the written decks (the coherent record, the steps through the circuit's inversion, the switch, the unity-gain wiring) and, at tt, the fft bench with its maximum step and reltol halved, within 0.5 dB |
+
+## CACE datasheet
+
+The engine writes the amplifier's CACE datasheet (build/cace/adc_driver.yaml, CACE's format 5.2) and its bench
+templates (build/cace/templates/, xschem schematics) from the same specification dict and sizes as the sign-off
+benches. Every corner of the locked limits file is a parameter of each bench (ac, loop, op, fft and settle, named
+BENCH_CORNER) with the corner's process and its res and cap states, and the benches of the rows held at combinations
+run at every temperature and supply of them. The offset runs at tt with 30 mismatch samples, sample N with seed N, as
+in sign-off. Each template loads the kit's section of the process and then the parameter files of the passives'
+corner, which the kit does not combine with a process in one section. make update-views copies the datasheet and the
+templates onto cace/, and [[rebuilt]] entries fail where a committed copy differs from the built one.
+
+make cace installs CACE 2.13.0 from the package registry into build/cace/venv with the Python of PYTHON_EXE (3.11,
+which has the tkinter that CACE imports), and runs the parameters of CACE_CORNERS on the schematic (tt and ss_hot in
+CI; `make cace CACE_CORNERS="tt ss_hot ss_cold ff_cold ff_hot sf_hot fs_cold"` runs them all). Nothing is installed
+outside build/. Where CACE does not install or start, make cace says so in one line and every template takes the plain
+ngspice path instead: the engine puts each run's conditions into the template as CACE would, xschem netlists it, and
+ngspice runs it. The common-mode and quiescent-current loops are closed inside the cell, where a template cannot place
+a probe, so they always run by the loop bench's own deck (benches/loop.tcl) at each corner's temperatures and supplies.
+
+The report (build/cace/report.md, copied by make update-views onto doc/adc_driver_cace.md) gives every row with its
+limit, its worst value, the point of the worst and the path that ran it (cace or ngspice), and the netlist. It also
+holds the dc gain and the main loop's unity-gain frequency at tt, 27 C, 3.0 V against the last whole sign-off run,
+within 0.5 dB and 5 %; a disagreement fails make cace unless the pending list holds it as rimfire:cace:dc_gain or
+rimfire:cace:unity_gain_freq. A row that fails its limit or has no value fails make cace. The settle template measures
+settling by ngspice's own measures (the last crossing of the band), a second method beside the settle bench's post
+script; the main-loop template reads the first unity crossing of Tian's loop gain, while the loop bench finds every
+crossing. tests/cace.test holds the parameters, the templates' conditions, the worst of each row in both orders with
+cases just past each limit, the cross-check just past both bounds, garbled result files, and one plain run of the op
+template against ngspice on the op bench's own deck.
 
 ## Planted faults
 
