@@ -10,8 +10,9 @@ XSCHEM_HOME := $(CURDIR)/build/home
 XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	--tcl 'set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/build/xschem'
 
-CELLS := input_pair
-GDS := $(CELLS:%=build/gds/%.gds)
+PASSIVES := cc rz rs rq cq ccm
+GROUPS := input_pair sinks output_1 output_2 mirror cmfb fold cascodes bias_p cm_tail bias_n iq_mirror
+GDS := $(GROUPS:%=build/gds/%.gds) $(PASSIVES:%=build/gds/%.gds)
 SIZES := build/design/adc_driver.sizes.tcl
 VIEWS := adc_driver.sch adc_driver.sym op.sch ac.sch fft.sch settle.sch offset.sch
 TEMPLATES := ac.sch loop.sch op.sch fft.sch settle.sch offset.sch spiceinit
@@ -19,8 +20,9 @@ CACE_FILES := build/cace/adc_driver.yaml $(TEMPLATES:%=build/cace/templates/%)
 CACE_VERSION := 2.13.0
 CACE_VENV := build/cace/venv
 CACE_CORNERS ?= tt ss_hot
-DESIGN := $(SIZES) build/design/adc_driver.predicted.tcl build/design/adc_driver.spice build/netlist/input_pair.spice \
-	$(VIEWS:%=build/xschem/%) $(CACE_FILES)
+DESIGN := $(SIZES) build/design/adc_driver.predicted.tcl build/design/adc_driver.spice \
+	$(VIEWS:%=build/xschem/%) $(CACE_FILES) $(GROUPS:%=build/netlist/groups/%.spice) \
+	$(PASSIVES:%=build/netlist/groups/%.spice)
 BENCHES := op ac fft settle offset
 ENGINE := $(wildcard engine/*.tcl) spec/adc_driver.tcl
 
@@ -40,7 +42,7 @@ $(DESIGN) &: $(ENGINE) $(TABLE_FILES) build/tables/pelgrom.tsv build/tables/pass
 	@mkdir -p build/design
 	tclsh engine/rimfire.tcl size adc_driver > build/design/adc_driver.table.txt
 
-schematics: build/netlist/adc_driver.spice build/netlist/input_pair.spice $(BENCHES:%=build/netlist/%.spice)
+schematics: build/netlist/adc_driver.spice $(BENCHES:%=build/netlist/%.spice)
 
 # xschem writes the top level as comments unless lvs_netlist is set, which drops mult, so the subckt lines are
 # restored here
@@ -97,16 +99,44 @@ mc500: schematics
 
 layout: $(GDS)
 
-build/gds/%.gds: layout/%.tcl $(SIZES)
+# the matched groups from one generator, and the passives, each group a cell of its own
+define draw
 	@mkdir -p $(@D) build/layout/$*
-	cd build/layout/$* && SIZES=$(CURDIR)/$(SIZES) GDS=$(CURDIR)/$@ \
+	cd build/layout/$* && SIZES=$(CURDIR)/$(SIZES) GROUP=$* GDS=$(CURDIR)/$@ \
 		magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > magic.log 2>&1 \
 		|| { tail -20 magic.log; exit 1; }
+	@grep -h '^$*:' build/layout/$*/magic.log
 	@test -s $@
+endef
 
-check-layout: $(GDS)
+$(GROUPS:%=build/gds/%.gds): build/gds/%.gds: layout/matched_group.tcl $(SIZES)
+	$(draw)
+
+$(PASSIVES:%=build/gds/%.gds): build/gds/%.gds: layout/passives.tcl $(SIZES)
+	$(draw)
+
+# the layout rules on every matched group whose two devices the rules can name, and the symmetry of the extraction
+check-layout: $(GDS) $(GROUPS:%=build/netlist/groups/%.spice)
 	@test -n "$(PYTHON)" || { echo "PYTHON_EXE is not set: no Python with the klayout module"; exit 1; }
-	$(PYTHON) checks/layout_rules.py build/gds/input_pair.gds --cell input_pair --group gate_a,gate_b
+	$(PYTHON) checks/layout_rules.py build/gds/input_pair.gds --cell input_pair --group vinp,vinn
+	$(PYTHON) checks/layout_rules.py build/gds/mirror.gds --cell mirror --group mirror_p,mirror_n --drains voutp,voutn
+	$(PYTHON) checks/layout_rules.py build/gds/cmfb.gds --cell cmfb --group cm_sense,vocm
+	$(PYTHON) checks/layout_rules.py build/gds/sinks.gds --cell sinks --drains first_p,first_n
+	$(PYTHON) checks/layout_rules.py build/gds/output_1.gds --cell output_1 --drains voutp,cascode_n
+	$(PYTHON) checks/layout_rules.py build/gds/output_2.gds --cell output_2 --drains voutn,cascode_p
+	$(PYTHON) checks/layout_rules.py build/gds/fold.gds --cell fold --drains cascode_p,cascode_n
+	$(PYTHON) checks/layout_rules.py build/gds/cascodes.gds --cell cascodes --drains mirror_n,mirror_p
+	$(PYTHON) checks/layout_rules.py build/gds/bias_p.gds --cell bias_p --drains tail,bias_p
+	$(PYTHON) checks/layout_rules.py build/gds/cm_tail.gds --cell cm_tail --drains cm_mid,bias_cm
+	$(PYTHON) checks/layout_rules.py build/gds/bias_n.gds --cell bias_n --drains bias_p,ibias
+	signoff extract signoff/adc_driver.toml input_pair sinks mirror fold cascodes
+	tclsh checks/symmetry.tcl build/extracted/input_pair.spice --gates vinp,vinn --drains first_p,first_n
+	tclsh checks/symmetry.tcl build/extracted/sinks.spice --drains first_p,first_n
+	tclsh checks/symmetry.tcl build/extracted/mirror.spice --gates mirror_p,mirror_n --drains voutp,voutn \
+		--name mirror --pending signoff/pending
+	tclsh checks/symmetry.tcl build/extracted/mirror.spice --drains mirror_p,mirror_n
+	tclsh checks/symmetry.tcl build/extracted/fold.spice --drains cascode_p,cascode_n
+	tclsh checks/symmetry.tcl build/extracted/cascodes.spice --drains mirror_p,mirror_n
 
 # every step runs, so one failure does not hide the others
 test:

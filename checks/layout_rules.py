@@ -1,4 +1,5 @@
 import argparse
+import collections
 import math
 import os
 import statistics
@@ -25,13 +26,19 @@ class CheckError(Exception):
 
 
 class Finger:
-    def __init__(self, polygon, nets):
+    def __init__(self, polygon, gate, terminals):
         self.polygon = polygon
-        self.nets = nets
+        self.gate = net_id(gate)
+        self.nets = names(gate)
+        self.terminals = {net_id(net): names(net) for net in terminals}
+        self.terminal_nets = set().union(set(), *self.terminals.values())
         self.area = polygon.area()
         self.x, self.y = centroid(polygon)
         box = polygon.bbox()
         self.width, self.height = box.width(), box.height()
+
+    def tied(self, drain):
+        return any(self.gate == terminal and drain not in nets for terminal, nets in self.terminals.items())
 
 
 def centroid(polygon):
@@ -43,6 +50,14 @@ def centroid(polygon):
         sx += (p.x + q.x) * cross
         sy += (p.y + q.y) * cross
     return sx / (3 * area), sy / (3 * area)
+
+
+def names(net):
+    return set(net.name.split(",")) if net is not None and net.name else set()
+
+
+def net_id(net):
+    return None if net is None else net.cluster_id
 
 
 def load(path, cell_name):
@@ -90,8 +105,18 @@ def extract_fingers(layout, cell):
     for gate in gates.each():
         inner = gate.decompose_trapezoids()[0].bbox().center()
         net = l2n.probe_net(layers["poly"], inner)
-        names = set(net.name.split(",")) if net is not None and net.name else set()
-        fingers.append(Finger(gate, names))
+
+        # source and drain lie on the two sides of the gate that diffusion crosses
+        box = gate.bbox()
+        middle = box.center()
+        sides = [db.Point(box.left - 2, middle.y), db.Point(box.right + 2, middle.y),
+                 db.Point(middle.x, box.bottom - 2), db.Point(middle.x, box.top + 2)]
+        terminals = []
+        for point in sides:
+            terminal = l2n.probe_net(source_drain, point)
+            if terminal is not None:
+                terminals.append(terminal)
+        fingers.append(Finger(gate, net, terminals))
     return fingers
 
 
@@ -110,31 +135,34 @@ def split_rows(fingers):
     return rows, tolerance
 
 
-def check_dummies(group_fingers, others):
+def check_dummies(group_fingers, others, active):
     rows, tolerance = split_rows(group_fingers)
     steps = []
     for row in rows:
-        xs = sorted(f.x for f in row)
+        row_y = statistics.mean(f.y for f in row)
+        xs = sorted(f.x for f in row + [f for f in active if abs(f.y - row_y) <= tolerance])
         steps += [b - a for a, b in zip(xs, xs[1:])]
     pitch = statistics.median(steps) if steps else 2 * max(f.width for f in group_fingers)
     reach = DUMMY_REACH_PITCHES * pitch
 
-    dummies, missing = [], []
+    # a third device on the group's gate lengthens the row, and its dummy sits beyond it
+    dummies, spanned, missing = [], [], []
     for number, row in enumerate(rows, 1):
         row_y = statistics.mean(f.y for f in row)
         near = [f for f in others if abs(f.y - row_y) <= tolerance]
-        left = min(f.x for f in row)
-        right = max(f.x for f in row)
-        ends = {
-            "left": (left, [f for f in near if left - reach <= f.x < left]),
-            "right": (right, [f for f in near if right < f.x <= right + reach]),
-        }
-        for side, (edge, candidates) in ends.items():
-            if candidates:
-                dummies.append(min(candidates, key=lambda f: abs(f.x - edge)))
-            else:
-                missing.append(f"row {number} {side} end has no dummy")
-    return dummies, missing
+        for side, sign, edge in (("left", -1, min(f.x for f in row)), ("right", 1, max(f.x for f in row))):
+            while True:
+                candidates = [f for f in near if 0 < sign * (f.x - edge) <= reach]
+                if not candidates:
+                    missing.append(f"row {number} {side} end has no dummy")
+                    break
+                nearest = min(candidates, key=lambda f: abs(f.x - edge))
+                if nearest not in active:
+                    dummies.append(nearest)
+                    break
+                spanned.append(nearest)
+                edge = nearest.x
+    return dummies + spanned, missing
 
 
 def check_ring(layout, cell, group_fingers, members):
@@ -172,11 +200,17 @@ def weighted_centre(fingers):
             sum(f.y * f.area for f in fingers) / area)
 
 
-def check_group(layout, cell, fingers, group):
+def pair(group, what):
     names = group.split(",")
     if len(names) != 2 or not all(names):
-        raise CheckError(f"group {group}: give two gate nets as A,B")
-    net_a, net_b = names
+        raise CheckError(f"group {group}: give two {what} nets as A,B")
+    if names[0] == names[1]:
+        raise CheckError(f"group {group}: A and B name one net")
+    return names
+
+
+def gate_sides(fingers, group):
+    net_a, net_b = pair(group, "gate")
     side_a = [f for f in fingers if net_a in f.nets]
     side_b = [f for f in fingers if net_b in f.nets]
     for net, side in ((net_a, side_a), (net_b, side_b)):
@@ -186,11 +220,52 @@ def check_group(layout, cell, fingers, group):
     if shorted:
         raise CheckError(f"group {group}: nets {net_a} and {net_b} are shorted "
                          f"on {shorted} of {len(fingers)} fingers")
+    return side_a, side_b
+
+
+def drain_side(fingers, group, drain, gate):
+    touching = [f for f in fingers if drain in f.terminal_nets]
+    if gate:
+        side = [f for f in touching if gate in f.nets]
+        if not side:
+            raise CheckError(f"group {group}: no finger has its drain on net {drain} and its gate on {gate}")
+        return side
+    if not touching:
+        raise CheckError(f"group {group}: no finger has its drain on net {drain}")
+
+    # a dummy may share its diffusion with the drain: the side's devices are the fingers on the most common gate
+    counts = collections.Counter(f.gate for f in touching)
+    most = max(counts.values())
+    leaders = [net for net, count in counts.items() if count == most]
+    if len(leaders) > 1:
+        untied = [net for net in leaders if not any(f.tied(drain) for f in touching if f.gate == net)]
+        if len(untied) != 1:
+            raise CheckError(f"group {group}: the fingers on drain {drain} split evenly over "
+                             f"{len(leaders)} gate nets, name the gate as A,B,GATE")
+        leaders = untied
+    return [f for f in touching if f.gate == leaders[0]]
+
+
+def drain_sides(fingers, group):
+    names = group.split(",")
+    gate = names.pop() if len(names) == 3 and names[2] else None
+    net_a, net_b = pair(",".join(names), "drain")
+    side_a = drain_side(fingers, group, net_a, gate)
+    shorted = sum(1 for f in side_a if net_b in f.terminal_nets)
+    if shorted:
+        raise CheckError(f"group {group}: drains {net_a} and {net_b} are shorted "
+                         f"on {shorted} of {len(fingers)} fingers")
+    return side_a, drain_side(fingers, group, net_b, gate)
+
+
+def check_group(layout, cell, fingers, side_a, side_b):
     group_fingers = side_a + side_b
     others = [f for f in fingers if f not in group_fingers]
+    gates = {f.gate for f in group_fingers}
+    active = [f for f in others if f.gate in gates]
 
-    dummies, missing = check_dummies(group_fingers, others)
-    ring_error = check_ring(layout, cell, group_fingers, group_fingers + dummies)
+    members, missing = check_dummies(group_fingers, others, active)
+    ring_error = check_ring(layout, cell, group_fingers, group_fingers + members)
 
     (xa, ya), (xb, yb) = weighted_centre(side_a), weighted_centre(side_b)
     distance_nm = math.hypot(xa - xb, ya - yb) * layout.dbu * 1000
@@ -207,20 +282,27 @@ def check_group(layout, cell, fingers, group):
 
 def main():
     parser = argparse.ArgumentParser(
-        usage="layout_rules.py GDS --cell CELL --group NET_A,NET_B [--group ...]")
+        usage="layout_rules.py GDS --cell CELL --group GATE_A,GATE_B | --drains DRAIN_A,DRAIN_B [...]")
     parser.add_argument("gds")
     parser.add_argument("--cell", required=True)
-    parser.add_argument("--group", action="append", required=True)
+    parser.add_argument("--group", action="append", default=[], help="a group named by the gates of A and B")
+    parser.add_argument("--drains", action="append", default=[],
+                        help="a group named by the drains of A and B, and optionally their gate as a third net")
     parser.add_argument("--verbose", action="store_true", help="print every rule, not only failures")
     args = parser.parse_args()
+    if not args.group and not args.drains:
+        parser.error("one --group or --drains is required")
+    groups = [(group, gate_sides) for group in args.group]
+    groups += [(f"drains {group}", drain_sides) for group in args.drains]
 
     # a rule's name is printed only with its failure, so that a fault's word never shows on a clean layout
     try:
         layout, cell = load(args.gds, args.cell)
         fingers = extract_fingers(layout, cell)
         lines, failures = [], 0
-        for group in args.group:
-            rules, distance_nm = check_group(layout, cell, fingers, group)
+        for group, sides in groups:
+            side_a, side_b = sides(fingers, group.split()[-1])
+            rules, distance_nm = check_group(layout, cell, fingers, side_a, side_b)
             for rule, error in rules:
                 if error:
                     failures += 1

@@ -22,7 +22,7 @@ test belongs to a part that is not built yet names that part and stays open ther
      - The loop is broken at cm_sense inside the cell. The loop bench is a command bench that moves the cm_sense
        terminals of Rs1 and Rs2 onto a new node in a copy of the netlist and places the probe there.
      - benches/loop.tcl, the loop bench, on the schematic at all 42 combinations in the whole sign-off run
-       (cm_phase_margin/schematic met, 63.5 deg at worst). tests/loop.test: loop-3.1 holds the DC point of the
+       (cm_phase_margin/schematic met, 63.4 deg at worst). tests/loop.test: loop-3.1 holds the DC point of the
        amplifier within 1 mV at every node with the probes at rest, and loop-1.1 measures a two-pole loop within 1 deg
        of its hand calculation.
    * - R2
@@ -31,7 +31,7 @@ test belongs to a part that is not built yet names that part and stays open ther
        probe can be inserted there, and a probe drawn into the cell is an ideal element that fails LVS.
      - The filter resistor Rq (res_high_po, iq_ctrl to sink_gate) is the break point. The loop bench finds it by its
        nets and model and moves its sink_gate terminal onto the probe.
-     - The loop bench at all 42 combinations of the whole sign-off run (iq_phase_margin/schematic met, 64.6 deg at
+     - The loop bench at all 42 combinations of the whole sign-off run (iq_phase_margin/schematic met, 64.5 deg at
        worst), and tests/loop.test,
        loop-2.1 (Rq missing), loop-2.2 (cm_sense missing) and loop-2.3 (a garbled netlist), each of which must fail.
    * - R3
@@ -44,7 +44,7 @@ test belongs to a part that is not built yet names that part and stays open ther
        headroom-1.2 of tests/engine.test for a supply too low), and ngspice's operating point of the op bench at every
        sign-off corner, -40 and 125 C, 3.0 and 3.6 V, outputs at 0.4 and 1.4 V (headroom-1.1, least margin above vdsat
        87 mV, the common-mode tail's cascode). op.vocm_err_mv and loop.cm_pm_deg on the schematic at
-       all 42 combinations in the whole sign-off run: the loop holds (63.5 deg at worst) and the common-mode error
+       all 42 combinations in the whole sign-off run: the loop holds (63.4 deg at worst) and the common-mode error
        meets its stretch row (12.2 mV at worst, finding C1).
    * - R4
      - high
@@ -141,7 +141,7 @@ test belongs to a part that is not built yet names that part and stays open ther
        into the NMOS diode at iq_ctrl, which drives the first-stage sinks through Rq, and the loop settles where the
        sinks carry the pair current, which ibias sets. The quiescent current follows from the finger ratios.
      - op.iq_err_pct and loop.iq_pm_deg at all 42 combinations of the whole sign-off run (iq_error met on the
-       schematic, 6.4 % at worst; iq_phase_margin met, 64.6 deg at worst), and make compare of quiescent_current
+       schematic, 6.4 % at worst; iq_phase_margin met, 64.5 deg at worst), and make compare of quiescent_current
        against the op bench's iq_ua.
    * - E2
      - medium

@@ -14,8 +14,8 @@ make size runs it on spec/adc_driver.tcl and prints the table of predicted figur
    * - File
      - Contents
    * - build/design/adc_driver.sizes.tcl
-     - every device (W, L, fingers of 5 um), the passives, the currents and ratios, and the input_pair entry that the
-       pair's layout script reads
+     - every device (W, L, fingers of 5 um), the passives, the currents and ratios, and the groups of devices and of
+       passives that the layout scripts draw, each with its devices, nets and fingers
    * - build/design/adc_driver.predicted.tcl
      - the points (corner, temperature and supply of each label), the figures at every point, the worst point of
        each, and the design targets
@@ -25,8 +25,8 @@ make size runs it on spec/adc_driver.tcl and prints the table of predicted figur
      - the amplifier as a subcircuit of kit devices, each with mult beside an equal m
    * - build/xschem/adc_driver.sch, adc_driver.sym, op.sch, ac.sch, fft.sch, settle.sch, offset.sch
      - the schematic, symbol and benches, netlisted by xschem into build/netlist/
-   * - build/netlist/input_pair.spice
-     - the matched pair as drawn by layout/input_pair.tcl, for LVS
+   * - build/netlist/groups/
+     - each layout group as a subcircuit of its devices on the amplifier's nets, for its LVS
 
 The specification dict holds the load, the closed-loop gain, the input resistor of the gain-of-2 circuit, vocm, the
 source common mode, ibias, the supply and temperature ranges, the output swing and every row of the locked limits
@@ -79,7 +79,9 @@ quiescent-current loop and a folded reduced-current common-mode loop. Names are 
      - NMOS cascodes between the mirror nodes and the drains of Ms and Mf
      - mirror_n/bias_nc/cascode_n, mirror_p/bias_nc/cascode_p
    * - md1, md2, mp1, mp2
-     - mirror diodes on vdd, output PMOS on vddo at M times Md
+     - mirror diodes with their sources on vdd and their bulk on vddo, output PMOS on vddo at M times Md; the four
+       share one n-well on vddo in the layout (vddo and vdd are always at the same voltage, so vddo also biases the
+       diodes' well and its current still measures the quiescent current, apart from well leakage)
      - mirror_p, mirror_n; voutp/mirror_p, voutn/mirror_n
    * - mq1, mq2, mqd, mqm, mqx
      - quiescent-current loop: replica sense devices, PMOS mirror, NMOS diode at iq_ctrl
@@ -131,8 +133,11 @@ The tables are swept on one finger of 5 um, the engine's own finger (finding E5)
    the pair grow together, and rounded widths can step up a group of fingers at each pass and run away. The step
    shrinks from pass to pass, and a pass limit of 20 reached stops the engine. gm1 = 2 pi UGF Cc at every corner
    and temperature with the corner's cap state, the pair current is gm1 over a gm/ID of 14 (at least the slew
-   target times Cc, since a slewing side takes the whole tail current less its own sink), and the pair width is the larger of the one that reaches gm1 at each point and the one whose area holds
-   0.75 of the offset target.
+   target times Cc, since a slewing side takes the whole tail current less its own sink), and the pair width is the
+   larger of the one that reaches gm1 at each point and the one whose area holds 0.75 of the offset target. The kit's
+   generator draws a MIM square of at most 30 um a side, so each Cc is written as an array of equal square units
+   (finding L1), n by n units with n the least that keeps a unit within 30 um, each unit the square that holds 1/n^2
+   of Cc (four units of 18.94 um today).
 3. The output NMOS takes the gm that puts the second pole at 2.5 times each point's unity-gain frequency, at a
    gm/ID of 11 at its worst point, which sets Iq. Ms is Mn over ks = 4, and Md is the largest of the gm/ID choices
    (from 8 down) whose mirror pole clears 3 times the fastest unity-gain frequency. Mp is M = 2 times Md.
@@ -237,23 +242,23 @@ come from make size in the fresh-clone .ci/run of this release, and the loop ben
      - 66 or more
    * - unity-gain frequency (MHz)
      - 61.3
-     - 65.0
-     - 45.1 (ss_hot, 125 C, 3.0 V)
+     - 64.9
+     - 44.9 (ss_hot, 125 C, 3.0 V)
      - 30 or more
    * - phase margin (deg)
      - 79.1
      - 79.4
-     - 69.3 (ss_cold, 125 C, 3.6 V)
+     - 69.1 (ss_cold, 125 C, 3.6 V)
      - 50 or more
    * - CM phase margin (deg)
      - 74.1
      - 72.6
-     - 66.5 (sf_hot, -40 C, 3.6 V)
+     - 66.4 (sf_hot, -40 C, 3.6 V)
      - 50 or more
    * - IQ phase margin (deg)
      - 73.8
      - 72.3
-     - 67.4 (sf_hot, -40 C, 3.6 V)
+     - 67.3 (sf_hot, -40 C, 3.6 V)
      - 50 or more
    * - supply current of vdd and vddo (mA)
      - 1.313
@@ -261,9 +266,9 @@ come from make size in the fresh-clone .ci/run of this release, and the loop ben
      - 1.385 (fs_cold, 125 C, 3.6 V)
      - 2 or less
    * - settling (ns)
-     - 59.9
+     - 60.0
      - 56.7
-     - 77.9 (ss_hot, 125 C, 3.0 V)
+     - 78.4 (ss_hot, 125 C, 3.0 V)
      - 120 or less
    * - SFDR (dB)
      - 101.1
@@ -287,8 +292,8 @@ come from make size in the fresh-clone .ci/run of this release, and the loop ben
      - within 30 % (stretch)
 
 make compare holds these against the simulation at the same points. At the worst points of the three loops, the loop
-bench of the same run gives 65.8 deg (main, ss_cold, 125 C, 3.6 V), 63.5 deg (common mode, sf_hot, -40 C, 3.6 V) and
-64.6 deg (quiescent current, the same point). The op bench gives the output common-mode error at 12.2 mV at worst
+bench of the same run gives 65.7 deg (main, ss_cold, 125 C, 3.6 V), 63.4 deg (common mode, sf_hot, -40 C, 3.6 V) and
+64.5 deg (quiescent current, the same point). The op bench gives the output common-mode error at 12.2 mV at worst
 (sf_hot, 125 C, 3.0 V), and make compare holds the engine's error against it at every one of the 42 combinations
 within 5 mV: the two differ by 1.6 mV at most (sf_hot, -40 C, 3.0 V).
 
@@ -371,8 +376,9 @@ tests/engine.test holds the engine's own checks:
        evaluated at 125 C with low res and cap, and the worst of each figure is the least or greatest of all points
    * - schematic
      - xschem's netlist of the generated schematic holds the same devices, nets and parameters as the engine's own, and
-       every device and passive at the W, L and fingers of the sizes file, with the input pair entry that the layout
-       reads; a drawn device one finger short and a pair entry of other fingers are both found
+       every device and passive at the W, L and fingers of the sizes file, with the groups that the layout reads; a
+       drawn device one finger short and a group entry of other fingers are both found, and a group of two lengths
+       stops the engine
    * - operating point
      - ngspice on the op bench's netlist at tt, 27 C, 3.0 V finds every device but the power-down switches in
        saturation and a supply current within 30 % of the prediction

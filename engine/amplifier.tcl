@@ -21,6 +21,7 @@ namespace eval amplifier {
         slew_fraction 0.15
         cc_min 1.0e-12
         cc_over_c1 3.5
+        mim_side_max 30
         cc_passes 20
         pair_gm_id 14.0
         offset_share 0.75
@@ -47,6 +48,7 @@ namespace eval amplifier {
         rz_width 2.85
         rs_ohms 100e3
         rs_width 0.69
+        rs_segments 4
         rq_ohms 5e3
         rq_width 0.69
         feedback_width 1.41

@@ -10,7 +10,7 @@ proc amplifier::passive_values {sizes point} {
         if {[dict get $passive model] eq "res_high_po"} {
             dict set values $name [passives::resistance $res $temp $w $l]
         } else {
-            dict set values $name [passives::capacitance $cap $temp $w $l]
+            dict set values $name [passives::value $cap $temp $passive]
         }
     }
     return $values
@@ -69,8 +69,8 @@ proc amplifier::circuit {sizes op values load mode} {
     apply $mos sense cascode_p $stage_n vss vss
     apply $mos mirror_cascode mirror_n bias_nc cascode_n vss
     apply $mos mirror_cascode mirror_p bias_nc cascode_p vss
-    apply $mos mirror_diode mirror_p mirror_p vdd vdd
-    apply $mos mirror_diode mirror_n mirror_n vdd vdd
+    apply $mos mirror_diode mirror_p mirror_p vdd vddo
+    apply $mos mirror_diode mirror_n mirror_n vdd vddo
     apply $mos output_p voutp mirror_p vddo vddo
     apply $mos output_p voutn mirror_n vddo vddo
     apply $mos iq_sense iq_sense $stage_p vss vss

@@ -103,6 +103,12 @@ proc passives::capacitance {state temp width length} {
     return [expr {$area * $width * $length + $perimeter * 2.0 * ($width + $length)}]
 }
 
+# capacitance of a cap_mim_m3_1 entry, all its units
+proc passives::value {state temp entry} {
+    set units [expr {[dict exists $entry units] ? [dict get $entry units] : 1}]
+    return [expr {$units * [capacitance $state $temp [dict get $entry w] [dict get $entry l]]}]
+}
+
 # side of the smallest square, on a 0.01 um grid, with at least the capacitance asked for
 proc passives::side {state temp farads} {
     lassign [capacitor_terms $state $temp] area perimeter

@@ -93,7 +93,9 @@ if {[catch {
         writer::sizes [file join $out design $block.sizes.tcl] $block $sizes
         writer::predicted [file join $out design $block.predicted.tcl] $block $design
         writer::netlist [file join $out design $block.spice] $sizes
-        writer::input_pair [file join $out netlist input_pair.spice] $sizes
+        dict for {group entry} [dict merge [writer::layout_groups $sizes] [writer::passive_groups $sizes]] {
+            writer::group_netlist [file join $out netlist groups $group.spice] $group $entry
+        }
         writer::schematic [file join $out xschem $block.sch] $sizes
         writer::symbol [file join $out xschem $block.sym]
         writer::bench_op [file join $out xschem op.sch] $spec $sizes

@@ -303,13 +303,16 @@ proc amplifier::size {spec corners combinations} {
     if {!$converged} {
         error "Cc has not settled in [choice cc_passes] passes: [format %.3g $cc] F asks for [format %.3g $cc_need] F"
     }
+    # the kit's generator draws a MIM square of at most 30 um a side, so a larger Cc is an array of equal units
     set cc_side [passives::side nominal 27 $cc]
-    dict set sizes passives cc [square cc $cc_side]
+    set per_side [expr {int(ceil($cc_side / [choice mim_side_max] - 1e-9))}]
+    set units [expr {$per_side * $per_side}]
+    dict set sizes passives cc [dict merge [square cc [passives::side nominal 27 [expr {$cc / $units}]]] [dict create units $units]]
 
     # 4 Rz puts the zero on the second pole at tt
     set gmn [device_point output_n $nmos tt 27 $length(output) $vocm 0 id [expr {$iq_target / [width output_n $sizes]}]]
     set gm2 [expr {[dict get $gmn gm] * [width output_n $sizes] * (1.0 + double($mirror_ratio) / $sense_ratio)}]
-    set cc_value [passives::capacitance nominal 27 $cc_side $cc_side]
+    set cc_value [passives::value nominal 27 [dict get $sizes passives cc]]
     set rz [expr {(1.0 + $c2 / $cc_value) / $gm2}]
     dict set sizes passives rz [dict create model res_high_po w [choice rz_width] l [passives::length nominal 27 [choice rz_width] $rz]]
 
@@ -389,6 +392,11 @@ proc amplifier::size {spec corners combinations} {
         set w [choice $width_key]
         dict set sizes passives $name [dict create model res_high_po w $w l [passives::length nominal 27 $w [choice $ohms_key]]]
     }
+
+    # Rs is drawn as equal interleaved segments on the 0.01 um grid, so its length is rounded up to a multiple of them
+    set segments [choice rs_segments]
+    set l [dict get $sizes passives rs l]
+    dict set sizes passives rs l [expr {ceil($l * 100.0 / $segments - 1e-6) * $segments / 100.0}]
     dict set sizes passives cq [square cq [lindex [choice cap_sides] 0]]
     dict set sizes passives ccm [square ccm [lindex [choice cap_sides] 0]]
     set w [choice feedback_width]

@@ -21,9 +21,8 @@ proc writer::save {path text} {
 proc writer::sizes {path block sizes} {
     set text "written_by {engine/rimfire.tcl size $block}\n"
     append text "$block [list $sizes]\n"
-    set pair [dict get $sizes pair]
-    append text "input_pair [list [dict create device [dict get $pair device] w [format %g [dict get $pair w]] \
-        l [dict get $pair l] fingers [dict get $pair fingers] id_ua [format %.2f [expr {[dict get $sizes currents ipair] * 1e6}]]]]\n"
+    append text "groups [list [layout_groups $sizes]]\n"
+    append text "passive_groups [list [passive_groups $sizes]]\n"
     save $path $text
 }
 
@@ -56,9 +55,14 @@ proc writer::resistor {name a b entry} {
         [dict get $entry w] [dict get $entry l]]
 }
 
+proc writer::units {entry} {
+    return [expr {[dict exists $entry units] ? [dict get $entry units] : 1}]
+}
+
 proc writer::capacitor {name a b entry} {
-    return [format "X%s %s %s sky130_fd_pr__cap_mim_m3_1 W=%g L=%g MF=1 m=1" $name $a $b \
-        [dict get $entry w] [dict get $entry l]]
+    set units [units $entry]
+    return [format "X%s %s %s sky130_fd_pr__cap_mim_m3_1 W=%g L=%g MF=%d m=%d" $name $a $b \
+        [dict get $entry w] [dict get $entry l] $units $units]
 }
 
 proc writer::devices {} {
@@ -84,8 +88,8 @@ proc writer::devices {} {
         ms2 cascode_p first_n vss vss sense
         mc1 mirror_n bias_nc cascode_n vss mirror_cascode
         mc2 mirror_p bias_nc cascode_p vss mirror_cascode
-        md1 mirror_p mirror_p vdd vdd mirror_diode
-        md2 mirror_n mirror_n vdd vdd mirror_diode
+        md1 mirror_p mirror_p vdd vddo mirror_diode
+        md2 mirror_n mirror_n vdd vddo mirror_diode
         mp1 voutp mirror_p vddo vddo output_p
         mp2 voutn mirror_n vddo vddo output_p
         mq1 iq_sense first_p vss vss iq_sense
@@ -148,16 +152,6 @@ proc writer::netlist {path sizes} {
         }
     }
     lappend lines ".ends adc_driver"
-    save $path [join $lines \n]\n
-}
-
-proc writer::input_pair {path sizes} {
-    set pair [dict get $sizes pair]
-    set lines [list "* input_pair, written by engine/rimfire.tcl size adc_driver" \
-        ".subckt input_pair drain_a drain_b gate_a gate_b source well" \
-        [mos ma drain_a gate_a source well $pair] \
-        [mos mb drain_b gate_b source well $pair] \
-        ".ends input_pair"]
     save $path [join $lines \n]\n
 }
 
@@ -263,7 +257,8 @@ proc writer::schematic {path sizes} {
             set attributes [format "W=%g\nL=%g\nmodel=res_high_po\nspiceprefix=X\nmult=1" [dict get $entry w] [dict get $entry l]]
             lappend lines {*}[place res $name $x $y [list $a $b vss] $attributes sky130_fd_pr/res_high_po.sym]
         } else {
-            set attributes [format "model=cap_mim_m3_1 W=%g L=%g MF=1 spiceprefix=X" [dict get $entry w] [dict get $entry l]]
+            set attributes [format "model=cap_mim_m3_1 W=%g L=%g MF=%d spiceprefix=X" [dict get $entry w] [dict get $entry l] \
+                [units $entry]]
             lappend lines {*}[place cap $name $x $y [list $a $b] $attributes sky130_fd_pr/cap_mim_m3_1.sym]
         }
         incr column
@@ -503,4 +498,104 @@ let vos_mv = (v(voutp) - v(voutn)) * 1e3
 print vos_mv
 .endc} $vocm]
     bench $path "adc_driver offset bench" $parts $control
+}
+
+# the layout's groups: devices of one kind and length drawn together in one cell, each cell's ports the amplifier's
+# nets that its devices touch
+namespace eval writer {
+    variable groups {
+        input_pair {m1 m2}
+        sinks {msk1 msk2}
+        output_1 {mn1 ms1 mq1}
+        output_2 {mn2 ms2 mq2}
+        mirror {md1 md2 mp1 mp2}
+        cmfb {mcw mcn}
+        fold {mf0 mf1 mf2}
+        cascodes {mc1 mc2}
+        bias_p {mb2 mt mb7}
+        cm_tail {mb4 mct}
+        bias_n {mb0 mb1 mb3 mb5}
+        iq_mirror {mqd mqm}
+    }
+    variable passive_groups {
+        cc {cc1 cc2}
+        rz {rz1 rz2}
+        rs {rs1 rs2}
+        rq {rq}
+        cq {cq}
+        ccm {ccm}
+    }
+}
+
+# each group as {device l finger well devices {NAME {d g s fingers}}, ports}; a group of two kinds, lengths or finger
+# widths, or of two bulks, stops the engine
+proc writer::layout_groups {sizes} {
+    variable groups
+    set table [dict create]
+    foreach {name d g s b role} [devices] {
+        dict set table $name [list $d $g $s $b $role]
+    }
+    set result [dict create]
+    dict for {group members} $groups {
+        set entries [dict create]
+        set kinds {}
+        set nets {}
+        foreach member $members {
+            lassign [dict get $table $member] d g s b role
+            set entry [dict get $sizes $role]
+            lassign [finger $entry] w fingers
+            lappend kinds [list [dict get $entry device] [dict get $entry l] [format %g $w] $b]
+            dict set entries $member [dict create d $d g $g s $s fingers $fingers]
+            lappend nets $d $g $s $b
+        }
+        if {[llength [lsort -unique $kinds]] != 1} {
+            error "writer: group $group holds devices of other kinds, lengths, finger widths or bulks: [lsort -unique $kinds]"
+        }
+        lassign [lindex $kinds 0] device l w well
+        dict set result $group [dict create device $device l $l finger $w well $well devices $entries \
+            ports [lsort -unique $nets]]
+    }
+    return $result
+}
+
+# the passives' groups as {NAME {model a b w l units}} and ports
+proc writer::passive_groups {sizes} {
+    variable passive_groups
+    set table [dict create]
+    foreach {name kind a b entry} [passive_list [dict get $sizes passives]] {
+        dict set table $name [dict merge $entry [dict create a $a b $b units [units $entry]]]
+    }
+    set result [dict create]
+    dict for {group members} $passive_groups {
+        set entries [dict create]
+        set nets {}
+        foreach member $members {
+            set entry [dict get $table $member]
+            dict set entries $member $entry
+            lappend nets [dict get $entry a] [dict get $entry b]
+            if {[dict get $entry model] eq "res_high_po"} {
+                lappend nets vss
+            }
+        }
+        dict set result $group [dict create devices $entries ports [lsort -unique $nets]]
+    }
+    return $result
+}
+
+# a group's schematic for LVS, each kit device with mult beside m, or MF beside m
+proc writer::group_netlist {path name group} {
+    set lines [list "* $name, written by engine/rimfire.tcl size adc_driver" ".subckt $name [dict get $group ports]"]
+    dict for {member entry} [dict get $group devices] {
+        if {[dict exists $group device]} {
+            set size [dict create device [dict get $group device] l [dict get $group l] \
+                fingers [dict get $entry fingers] w [expr {[dict get $group finger] * [dict get $entry fingers]}]]
+            lappend lines [mos $member [dict get $entry d] [dict get $entry g] [dict get $entry s] [dict get $group well] $size]
+        } elseif {[dict get $entry model] eq "res_high_po"} {
+            lappend lines [resistor $member [dict get $entry a] [dict get $entry b] $entry]
+        } else {
+            lappend lines [capacitor $member [dict get $entry a] [dict get $entry b] $entry]
+        }
+    }
+    lappend lines ".ends $name"
+    save $path [join $lines \n]\n
 }

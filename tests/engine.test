@@ -177,7 +177,7 @@ tcltest::test hand-1.1 {unity-gain frequency against gm1 / (2 pi Cc), within a r
     # tail near 0.9 V plus |vgs| 1.35 V, first-stage outputs near 1.0 V
     set pair [gmid::lookup pfet_g5v0d10v5 tt 27 1 1.25 0.75 id [expr {$ipair / $width}]]
     set cc [dict get $sizes passives cc]
-    set c [passives::capacitance nominal 27 [dict get $cc w] [dict get $cc l]]
+    set c [passives::value nominal 27 $cc]
     set hand [expr {[dict get $pair gm] * $width / (2 * acos(-1) * $c) / 1e6}]
     set ratio [expr {[figure tt_27_3v0 unity_gain_freq] / $hand}]
     expr {$ratio >= 1 / 1.25 && $ratio <= 1.25 ? "within" : "ratio $ratio, hand $hand MHz"}
@@ -557,8 +557,8 @@ proc drawn_devices {path} {
     return $found
 }
 
-# every device and passive of a drawn netlist against the sizes, and the pair entry that the layout reads
-proc against_sizes {path sizes pair} {
+# every device and passive of a drawn netlist against the sizes, and the groups that the layout reads
+proc against_sizes {path sizes groups} {
     set drawn [drawn_devices $path]
     set bad {}
     foreach {name d g s b role} [writer::devices] {
@@ -584,21 +584,25 @@ proc against_sizes {path sizes pair} {
             lappend bad $name
         }
     }
-    set m1 [dict get $drawn m1]
-    if {[dict get $pair fingers] != [dict get $m1 mult] || [dict get $pair l] != [dict get $m1 l]
-            || abs([dict get $pair w] / ([dict get $m1 w] * [dict get $m1 mult]) - 1) > 1e-6} {
-        lappend bad input_pair
+    dict for {group entry} $groups {
+        dict for {member device} [dict get $entry devices] {
+            set found [dict get $drawn $member]
+            if {[dict get $device fingers] != [dict get $found mult] || [dict get $entry l] != [dict get $found l]
+                    || abs([dict get $entry finger] / [dict get $found w] - 1) > 1e-6} {
+                lappend bad $group
+            }
+        }
     }
-    return [list [dict size $drawn] $bad]
+    return [list [dict size $drawn] [lsort -unique $bad]]
 }
 
-set pair_entry [dict get [read_dict [file join $design_folder adc_driver.sizes.tcl]] input_pair]
+set groups_entry [dict get [read_dict [file join $design_folder adc_driver.sizes.tcl]] groups]
 
-tcltest::test writer-1.3 {xschem's netlist holds every device and passive at the engine's sizes, and the pair entry} -body {
-    against_sizes $netlist $sizes $pair_entry
+tcltest::test writer-1.3 {xschem's netlist holds every device and passive at the engine's sizes, and the layout's groups} -body {
+    against_sizes $netlist $sizes $groups_entry
 } -result {59 {}}
 
-tcltest::test writer-1.5 {a drawn output NMOS one finger short and a pair entry of other fingers are found} -body {
+tcltest::test writer-1.5 {a drawn output NMOS one finger short and a group entry of other fingers are found} -body {
     set in [open $netlist]
     set text [read $in]
     close $in
@@ -611,10 +615,16 @@ tcltest::test writer-1.5 {a drawn output NMOS one finger short and a pair entry 
     set out [open $path w]
     puts $out [join $cards \n]
     close $out
-    dict set pair_entry fingers [expr {[dict get $pair_entry fingers] + 4}]
-    list [lindex [against_sizes $path $sizes [dict get [read_dict [file join $design_folder adc_driver.sizes.tcl]] input_pair]] 1] \
-        [lindex [against_sizes $netlist $sizes $pair_entry] 1]
-} -result {mn1 input_pair}
+    set other $groups_entry
+    dict set other input_pair devices m1 fingers [expr {[dict get $groups_entry input_pair devices m1 fingers] + 4}]
+    list [lindex [against_sizes $path $sizes $groups_entry] 1] [lindex [against_sizes $netlist $sizes $other] 1]
+} -result {{mn1 output_1} input_pair}
+
+tcltest::test writer-1.6 {a group of two lengths stops the engine with its name} -body {
+    set other $sizes
+    dict set other sense l 2
+    writer::layout_groups $other
+} -returnCodes error -match glob -result {writer: group output_1 holds devices of other kinds, lengths, finger widths or bulks*}
 
 tcltest::test margin-1.1 {the smallest margin among the crossings is reported, in both orders} -body {
     list [amplifier::margin {{1e6 70.0} {2e7 40.0}} common-mode tt_27] \
@@ -763,5 +773,12 @@ tcltest::test passives-1.5 {a missing passives table fails} -setup {
     set passives::folder $saved
     unset -nocomplain passives::values
 } -returnCodes error -match glob -result {no passives table at *}
+
+tcltest::test passives-1.6 {a Cc over 30 um a side is an array of equal units whose sum is the Cc of one square} -body {
+    set cc [dict get $sizes passives cc]
+    set one [passives::capacitance nominal 27 38.02 38.02]
+    list [dict get $cc units] [expr {[dict get $cc w] <= 30}] [expr {abs([passives::value nominal 27 $cc] / $one - 1) < 0.01}] \
+        [expr {[passives::value nominal 27 {w 5 l 5}] == [passives::capacitance nominal 27 5 5]}]
+} -result {4 1 1 1}
 
 tcltest::cleanupTests

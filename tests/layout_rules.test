@@ -39,6 +39,13 @@ proc case {name args} {
     return [run [file join $cases $name.gds] {*}$arguments]
 }
 
+# a group on one gate net, named by its drains
+proc sinks {name args} {
+    global cases
+    set arguments [list --cell sinks --drains drain_a,drain_b {*}$args]
+    return [run [file join $cases $name.gds] {*}$arguments]
+}
+
 # passing groups
 tcltest::test pmos-pass {pmos group with every rule met} -body {
     case pmos_pass
@@ -102,6 +109,108 @@ tcltest::test centroid-y15 {A 15 nm off in -y} -body {
 } -match glob -result {1 input_pair gate_a,gate_b centroid: FAIL * 15.0 nm apart, limit 10 nm
 layout rules: FAIL (1)}
 
+# nmos pair: p-tap ring on the substrate
+tcltest::test nmos-ring-gap {nmos ring with a gap} -body {
+    case nmos_ring_gap
+} -match glob -result {1 input_pair gate_a,gate_b guard ring: FAIL no closed p-tap guard ring*
+layout rules: FAIL (1)}
+
+tcltest::test nmos-ring-type {n-tap ring in its own n-well around nmos} -body {
+    case nmos_ring_wrong_type
+} -match glob -result {1 input_pair gate_a,gate_b guard ring: FAIL guard ring around the group is n-tap, p-substrate needs p-tap
+layout rules: FAIL (1)}
+
+tcltest::test nmos-dummy-row1-right {nmos row 1 without its right dummy} -body {
+    case nmos_row1_right_dummy
+} -match glob -result {1 input_pair gate_a,gate_b dummy: FAIL row 1 right end has no dummy
+layout rules: FAIL (1)}
+
+tcltest::test nmos-centroid-10 {nmos A 10 nm off, on the limit} -body {
+    case nmos_centroid_10
+} -match glob -result {0 input_pair gate_a,gate_b: pass, centroids 10.0 nm apart
+layout rules: pass}
+
+tcltest::test nmos-centroid-11 {nmos A 11 nm off} -body {
+    case nmos_centroid_11
+} -match glob -result {1 input_pair gate_a,gate_b centroid: FAIL * 11.0 nm apart, limit 10 nm
+layout rules: FAIL (1)}
+
+# groups named by their drains
+tcltest::test drains-pmos-pass {pmos pair named by its drains} -body {
+    case pmos_pass --drains drain_a,drain_b
+} -match glob -result {0 input_pair gate_a,gate_b: pass, centroids 0.0 nm apart
+input_pair drains drain_a,drain_b: pass, centroids 0.0 nm apart
+layout rules: pass}
+
+tcltest::test drains-pass {sinks on one gate with every rule met} -body {
+    sinks sinks_pass --verbose
+} -match glob -result {0 sinks drains drain_a,drain_b guard ring: pass
+sinks drains drain_a,drain_b dummy: pass
+sinks drains drain_a,drain_b centroid: pass
+sinks drains drain_a,drain_b: pass, centroids 0.0 nm apart
+layout rules: pass}
+
+tcltest::test drains-gate-named {sinks with their gate named} -body {
+    run [file join $cases sinks_pass.gds] --cell sinks --drains drain_a,drain_b,sink_gate
+} -match glob -result {0 sinks drains drain_a,drain_b,sink_gate: pass, centroids 0.0 nm apart
+layout rules: pass}
+
+tcltest::test drains-dummy-on-drain {end dummies tied to the drains} -body {
+    sinks sinks_dummy_on_drain
+} -match glob -result {0 sinks drains drain_a,drain_b: pass, centroids 0.0 nm apart
+layout rules: pass}
+
+tcltest::test drains-ring-gap {sinks ring with a gap} -body {
+    sinks sinks_ring_gap
+} -match glob -result {1 sinks drains drain_a,drain_b guard ring: FAIL no closed p-tap guard ring*
+layout rules: FAIL (1)}
+
+tcltest::test drains-ring-type {n-tap ring around the sinks} -body {
+    sinks sinks_ring_wrong_type
+} -match glob -result {1 sinks drains drain_a,drain_b guard ring: FAIL guard ring around the group is n-tap*
+layout rules: FAIL (1)}
+
+tcltest::test drains-dummy-row2-left {sinks row 2 without its left dummy} -body {
+    sinks sinks_row2_left_dummy
+} -match glob -result {1 sinks drains drain_a,drain_b dummy: FAIL row 2 left end has no dummy
+layout rules: FAIL (1)}
+
+tcltest::test drains-centroid-10 {sinks A 10 nm off, on the limit} -body {
+    sinks sinks_centroid_10
+} -match glob -result {0 sinks drains drain_a,drain_b: pass, centroids 10.0 nm apart
+layout rules: pass}
+
+tcltest::test drains-centroid-11 {sinks A 11.3 nm off} -body {
+    sinks sinks_centroid_11
+} -match glob -result {1 sinks drains drain_a,drain_b centroid: FAIL * 11.3 nm apart, limit 10 nm
+layout rules: FAIL (1)}
+
+# a third device on the same gate at the row ends
+tcltest::test triple-pass {third device between the pair and the dummies} -body {
+    sinks triple_pass
+} -match glob -result {0 sinks drains drain_a,drain_b: pass, centroids 0.0 nm apart
+layout rules: pass}
+
+tcltest::test triple-third-off-centre {only A and B are held to the centroid} -body {
+    sinks triple_third_off_centre
+} -match glob -result {0 sinks drains drain_a,drain_b: pass, centroids 0.0 nm apart
+layout rules: pass}
+
+tcltest::test triple-dummy-row1-left {third device is no dummy} -body {
+    sinks triple_row1_left_dummy
+} -match glob -result {1 sinks drains drain_a,drain_b dummy: FAIL row 1 left end has no dummy
+layout rules: FAIL (1)}
+
+tcltest::test triple-ring-gap {three devices, ring with a gap} -body {
+    sinks triple_ring_gap
+} -match glob -result {1 sinks drains drain_a,drain_b guard ring: FAIL no closed p-tap guard ring*
+layout rules: FAIL (1)}
+
+tcltest::test triple-centroid-11 {three devices, A 11 nm off} -body {
+    sinks triple_centroid_11
+} -match glob -result {1 sinks drains drain_a,drain_b centroid: FAIL * 11.0 nm apart, limit 10 nm
+layout rules: FAIL (1)}
+
 # inputs that stop the check
 tcltest::test nets-absent {group whose nets are absent} -body {
     run [file join $cases pmos_pass.gds] --cell input_pair --group vinp,vinn
@@ -114,6 +223,22 @@ tcltest::test net-b-absent {group whose B net is absent} -body {
 tcltest::test nets-shorted {A and B on one net} -body {
     case shorted
 } -match glob -result {2 *cannot run: group gate_a,gate_b: nets gate_a and gate_b are shorted*}
+
+tcltest::test drain-absent {drain net absent} -body {
+    sinks sinks_pass --drains drain_a,vout
+} -match glob -result {2 *cannot run: group drain_a,vout: no finger has its drain on net vout*}
+
+tcltest::test drains-shorted {drain_b labelled on drain_a} -body {
+    sinks sinks_drains_shorted
+} -match glob -result {2 *cannot run: group drain_a,drain_b: drains drain_a and drain_b are shorted*}
+
+tcltest::test drains-one-net {A and B name one drain} -body {
+    sinks sinks_pass --drains drain_a,drain_a
+} -match glob -result {2 *cannot run: group drain_a,drain_a: A and B name one net*}
+
+tcltest::test no-group {neither --group nor --drains} -body {
+    run [file join $cases pmos_pass.gds] --cell input_pair
+} -match glob -result {2 *usage: layout_rules.py*one --group or --drains is required*}
 
 tcltest::test cell-missing {cell not in the file} -body {
     case pmos_pass --cell other

@@ -68,17 +68,17 @@ tcltest::test mult-1.6 {a file with no kit device fails} -body {
 
 tcltest::test mult-2.1 {every netlist that make writes for simulation carries mult beside m} -body {
     set paths [concat [glob -directory [file join $root build netlist] *.spice] \
-        [list [file join $root build design adc_driver.spice]]]
+        [glob -directory [file join $root build netlist groups] *.spice] [list [file join $root build design adc_driver.spice]]]
     list [llength $paths] [exec tclsh [file join $root tests check_mult.tcl] {*}$paths]
-} -result {9 {}}
+} -result {26 {}}
 
 tcltest::test mult-3.1 {the pair's line as written has the threshold sigma of one device of its full area, within 25 %} -body {
-    set path [file join $root build netlist input_pair.spice]
+    set path [file join $root build netlist groups input_pair.spice]
     set in [open $path]
     set text [read $in]
     close $in
-    if {![regexp -line {^Xma \S+ \S+ \S+ \S+ (sky130_fd_pr__pfet_g5v0d10v5 .*)$} $text -> line]} {
-        error "no device line of ma in $path"
+    if {![regexp -line {^Xm1 \S+ \S+ \S+ \S+ (sky130_fd_pr__pfet_g5v0d10v5 .*)$} $text -> line]} {
+        error "no device line of m1 in $path"
     }
     regexp {W=(\S+)} $line -> width
     regexp {mult=(\d+)} $line -> fingers

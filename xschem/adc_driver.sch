@@ -422,7 +422,7 @@ spiceprefix=X
 C {lab_pin.sym} 220 330 0 0 {name=l85 sig_type=std_logic lab=mirror_p}
 C {lab_pin.sym} 180 300 0 0 {name=l86 sig_type=std_logic lab=mirror_p}
 C {lab_pin.sym} 220 270 0 0 {name=l87 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 220 300 0 0 {name=l88 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 220 300 0 0 {name=l88 sig_type=std_logic lab=vddo}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 300 0 0 {name=md2
 W=5
 L=1
@@ -441,7 +441,7 @@ spiceprefix=X
 C {lab_pin.sym} 420 330 0 0 {name=l89 sig_type=std_logic lab=mirror_n}
 C {lab_pin.sym} 380 300 0 0 {name=l90 sig_type=std_logic lab=mirror_n}
 C {lab_pin.sym} 420 270 0 0 {name=l91 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 420 300 0 0 {name=l92 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 420 300 0 0 {name=l92 sig_type=std_logic lab=vddo}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 300 0 0 {name=mp1
 W=5
 L=1
@@ -956,12 +956,12 @@ C {lab_pin.sym} 1780 600 0 0 {name=l198 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 1820 630 0 0 {name=l199 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1820 600 0 0 {name=l200 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 900 0 0 {name=cc1
-model=cap_mim_m3_1 W=38.02 L=38.02 MF=1 spiceprefix=X
+model=cap_mim_m3_1 W=18.94 L=18.94 MF=4 spiceprefix=X
 }
 C {lab_pin.sym} 0 870 0 0 {name=l201 sig_type=std_logic lab=voutp}
 C {lab_pin.sym} 0 930 0 0 {name=l202 sig_type=std_logic lab=czp}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 900 0 0 {name=cc2
-model=cap_mim_m3_1 W=38.02 L=38.02 MF=1 spiceprefix=X
+model=cap_mim_m3_1 W=18.94 L=18.94 MF=4 spiceprefix=X
 }
 C {lab_pin.sym} 200 870 0 0 {name=l203 sig_type=std_logic lab=voutn}
 C {lab_pin.sym} 200 930 0 0 {name=l204 sig_type=std_logic lab=czn}
@@ -1002,7 +1002,7 @@ C {lab_pin.sym} 1000 870 0 0 {name=l214 sig_type=std_logic lab=sink_gate}
 C {lab_pin.sym} 1000 930 0 0 {name=l215 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1200 900 0 0 {name=rs1
 W=0.69
-L=211.21
+L=211.24
 model=res_high_po
 spiceprefix=X
 mult=1
@@ -1012,7 +1012,7 @@ C {lab_pin.sym} 1200 930 0 0 {name=l217 sig_type=std_logic lab=cm_sense}
 C {lab_pin.sym} 1180 900 0 0 {name=l218 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1400 900 0 0 {name=rs2
 W=0.69
-L=211.21
+L=211.24
 model=res_high_po
 spiceprefix=X
 mult=1

@@ -106,8 +106,12 @@ make tables, the size example (the input pair's point at tt, 27 C) gives 0.499 u
 
 ## Layout rules
 
-checks/layout_rules.py reads a GDS and checks each matched group, named by the gate nets of its two devices. LVS drops
-shorted dummies and the kit's DRC asks for no guard ring, so these rules are checked nowhere else.
+checks/layout_rules.py reads a GDS and checks each matched group, named by the gate nets of its two devices (--group)
+or, where they share a gate, by their drain nets (--drains, with the shared gate as an optional third net). A third
+device of a group lengthens its rows and must sit inside the ring too, while only the two named are held to the
+centroid rule. The ring's type follows the devices: an n-tap ring in the n-well of a PMOS group, a p-tap ring on the
+substrate of an NMOS group. LVS drops shorted dummies and the kit's DRC asks for no guard ring, so these rules are
+checked nowhere else.
 
 | rule | passes when |
 |---|---|
@@ -117,7 +121,14 @@ shorted dummies and the kit's DRC asks for no guard ring, so these rules are che
 
 The check prints a rule only when it fails (every rule with --verbose), so the word of a planted fault never shows
 on a clean layout. The tests in tests/layout_rules.test draw a passing case and a case just past each rule with
-tests/cases/make_layout_cases.py, and hold a missing and a garbled file, which must fail.
+tests/cases/make_layout_cases.py, for a PMOS and an NMOS group, by gates and by drains and with a third device, and
+hold a missing and a garbled file, which must fail.
+
+checks/symmetry.tcl measures a matched group's symmetry from its extracted netlist (signoff extract, with its
+parasitic capacitors): the coupling of each gate to the opposite drain, and each drain's capacitance to every net
+but the other drain (the drain-to-drain capacitance is shared by both sides), A against B within 10 %. Pieces of a
+net (NET__x) count as the net. tests/symmetry.test holds a symmetric case, cases just past and just inside 10 % in
+both directions for both figures, sums worked by hand, and missing or garbled netlists, which must fail.
 
 ## Sizing engine
 
@@ -138,11 +149,11 @@ and prints the medians of their CPU seconds (one core of this project's 8-core m
 
 | file | contents |
 |---|---|
-| build/design/adc_driver.sizes.tcl | W, L and fingers of every device, the passives, currents and ratios, and the input_pair entry |
+| build/design/adc_driver.sizes.tcl | W, L and fingers of every device, the passives, currents and ratios, and the layout's groups (groups, passive_groups) |
 | build/design/adc_driver.predicted.tcl | the points (corner, temperature, supply), the predicted figures at each and the worst point of each |
 | build/design/adc_driver.spice | the engine's own netlist of the amplifier, each kit device with mult beside an equal m |
 | build/xschem/ | the amplifier's schematic and symbol, and the op, ac, fft, settle and offset benches |
-| build/netlist/input_pair.spice | the matched pair, the schematic of its LVS |
+| build/netlist/groups/ | each layout group's schematic, for its LVS (doc/layout.rst) |
 
 The passives table (build/tables/passives.tsv, from tables/passives.tcl) holds res_high_po at widths of 0.69, 1.41 and
 2.85 um
