@@ -11,7 +11,8 @@ XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	--tcl 'set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/build/xschem'
 
 PASSIVES := cc rz rs rq cq ccm
-GROUPS := input_pair sinks output_1 output_2 mirror cmfb fold cascodes bias_p cm_tail bias_n iq_mirror
+GROUPS := input_pair sinks output_1 output_2 mirror cmfb fold cascodes bias_p cm_tail bias_n iq_mirror \
+	switches_n switches_p cm_cascode cm_cascode_diode cascode_bias iq_ref
 GDS := $(GROUPS:%=build/gds/%.gds) $(PASSIVES:%=build/gds/%.gds)
 SIZES := build/design/adc_driver.sizes.tcl
 VIEWS := adc_driver.sch adc_driver.sym op.sch ac.sch fft.sch settle.sch offset.sch
@@ -132,8 +133,7 @@ check-layout: $(GDS) $(GROUPS:%=build/netlist/groups/%.spice)
 	signoff extract signoff/adc_driver.toml input_pair sinks mirror fold cascodes
 	tclsh checks/symmetry.tcl build/extracted/input_pair.spice --gates vinp,vinn --drains first_p,first_n
 	tclsh checks/symmetry.tcl build/extracted/sinks.spice --drains first_p,first_n
-	tclsh checks/symmetry.tcl build/extracted/mirror.spice --gates mirror_p,mirror_n --drains voutp,voutn \
-		--name mirror --pending signoff/pending
+	tclsh checks/symmetry.tcl build/extracted/mirror.spice --gates mirror_p,mirror_n --drains voutp,voutn
 	tclsh checks/symmetry.tcl build/extracted/mirror.spice --drains mirror_p,mirror_n
 	tclsh checks/symmetry.tcl build/extracted/fold.spice --drains cascode_p,cascode_n
 	tclsh checks/symmetry.tcl build/extracted/cascodes.spice --drains mirror_p,mirror_n

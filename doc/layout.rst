@@ -26,6 +26,12 @@ tracks swapped in the mirrored rows, so that both gates see the same wiring. Its
 the extraction were 8.70 and 3.26 fF with the earlier script, whose gate_a ran on two tracks and gate_b on one, and are
 5.58 fF both now.
 
+Wherever exactly two devices of a group share a finger count (m1 and m2, md1 and md2, mp1 and mp2), the generator
+pairs their nets: each row below the middle takes the order of gates and tracks of its mirror row above with the
+pair swapped, and a middle row puts each net opposite its partner, so both sides see the same wiring. In the mirror
+group this brought the coupling of mirror_p to voutn and of mirror_n to voutp from 20.02 and 11.80 fF to 14.65 and
+14.61 fF.
+
 The mirror group holds Md1, Md2, Mp1 and Mp2 in one n-well on vddo. Md's sources are on vdd and its bulk on vddo, and
 the two pins are always at the same voltage, so vddo also biases the diodes' well (finding D2).
 
@@ -83,9 +89,35 @@ every row are left out. Sizes are the cells' bounding boxes, from make layout in
      - pfet, L = 4: A mqd (1), B mqm (1)
      - 1 row of 3, BAd, mqm not centred
      - 29.28 x 8.61
+   * - iq_ref
+     - nfet, L = 2: mqx (5)
+     - 3 rows of 3, dAA/dAd/AAd
+     - 17.28 x 22.08
+   * - cm_cascode
+     - pfet, L = 1: mcc (40)
+     - 4 rows of 10
+     - 29.48 x 29.52
+   * - cm_cascode_diode
+     - pfet, L = 4: mb6 (1)
+     - 1 row of 1
+     - 18.08 x 8.61
+   * - cascode_bias
+     - nfet, L = 1: A mb8 (1), B mb9 (1)
+     - 1 row of 3, BAd
+     - 13.48 x 8.30
+   * - switches_n
+     - nfet, W = 1 um, L = 0.5: the power-down switches mxj, mx0, mx10, mx2, mx3, mx6, mx7 (1 each)
+     - 7 rows of 1, F/D/B/A/C/E/G
+     - 15.18 x 20.40
+   * - switches_p
+     - pfet, W = 1 um, L = 0.5: mxi, mx1, mx8, mx9, mx4, mx5 (1 each)
+     - 6 rows of 3, dEd/dCd/dAd/dBd/dDd/dFd
+     - 17.78 x 18.92
 
 cm_tail is long rather than square because every finger of L = 4 um must stay within about 14 um of a tap. bias_n and
 iq_mirror hold odd counts of whole fingers that no common centroid can centre (rimfire:layout_centroid_bias_n_iq).
+The switches and the single devices are no matched groups. Each switch takes a row of its own between dummies, which
+wastes area (about 330 um2 a cell) that a one-row cell would save.
 
 Passives
 --------
@@ -143,15 +175,15 @@ mb0 and mb1). It then extracts the 1:1 groups (signoff extract) and runs checks/
      - pass
    * - sinks (first_p, first_n)
      - shared gate
-     - 54.297, 50.796 (ratio 1.069)
+     - 51.955, 52.298 (ratio 1.007)
      - pass
    * - mirror, Mp (mirror_p, mirror_n; voutp, voutn)
-     - 20.017, 11.801 (ratio 1.696)
-     - 97.476, 96.898
-     - fails, listed as rimfire:symmetry:mirror
+     - 14.652, 14.610 (ratio 1.003)
+     - 100.438, 100.435
+     - pass
    * - mirror, Md (mirror_p, mirror_n)
      - diodes
-     - 139.664, 133.222 (ratio 1.048)
+     - 139.518, 139.143 (ratio 1.003)
      - pass
    * - fold (cascode_p, cascode_n)
      - shared gate
@@ -159,7 +191,7 @@ mb0 and mb1). It then extracts the 1:1 groups (signoff extract) and runs checks/
      - pass
    * - cascodes (mirror_p, mirror_n)
      - shared gate
-     - 41.495, 42.836 (ratio 1.032)
+     - 42.181, 42.203 (ratio 1.001)
      - pass
 
 The figures are from make check-layout in the working tree of this release (signoff extract, capacitance only).

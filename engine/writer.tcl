@@ -516,6 +516,12 @@ namespace eval writer {
         cm_tail {mb4 mct}
         bias_n {mb0 mb1 mb3 mb5}
         iq_mirror {mqd mqm}
+        switches_n {mxj mx0 mx10 mx2 mx3 mx6 mx7}
+        switches_p {mxi mx1 mx8 mx9 mx4 mx5}
+        cm_cascode {mcc}
+        cm_cascode_diode {mb6}
+        cascode_bias {mb8 mb9}
+        iq_ref {mqx}
     }
     variable passive_groups {
         cc {cc1 cc2}

@@ -1,3 +1,5 @@
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
 set kinds {
     pfet_g5v0d10v5 {diffusion mvpdiff tap mvnsd tap_contact mvnsc well nwell ring n-tap}
     nfet_g5v0d10v5 {diffusion mvndiff tap mvpsd tap_contact mvpsc well {} ring p-tap}
@@ -13,55 +15,12 @@ set ring_clear 0.4
 set ring_width 0.29
 set contact_width 0.17
 set well_surround 0.4
-set via_size 0.26
-set via_metal 0.03
-set via_end 0.06
 set wire_width 0.32
 set track_pitch 0.5
 set tap_reach 14.0
 
-proc um {value} {
-    return [format %.3fum $value]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-proc on_grid {value step} {
-    return [expr {abs($value / $step - round($value / $step)) < 1e-6}]
-}
-
 proc to_grid {value} {
     return [expr {round($value * 200.0) / 200.0}]
-}
-
-# material of a layer inside an area of the edit cell, in um
-proc extent {layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    select clear
-    select area $layer
-    set saved [units]
-    units internal
-    set found [select bbox]
-    units {*}$saved
-    select clear
-    if {[lindex $found 2] <= [lindex $found 0]} {
-        error "no $layer found in the finger at $x1 $y1 $x2 $y2"
-    }
-    return [lmap value $found {magic::i2u $value}]
-}
-
-# via1 on a vertical metal1 wire and a horizontal metal2 wire
-proc via {x y} {
-    global via_size via_metal via_end
-    set half [expr {$via_size / 2.0}]
-    rect m1 [expr {$x - $half - $via_metal}] [expr {$y - $half - $via_end}] \
-        [expr {$x + $half + $via_metal}] [expr {$y + $half + $via_end}]
-    rect m2 [expr {$x - $half - $via_end}] [expr {$y - $half - $via_metal}] \
-        [expr {$x + $half + $via_end}] [expr {$y + $half + $via_metal}]
-    rect via1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
 proc vertical {x y1 y2} {
@@ -81,21 +40,7 @@ proc horizontal {y x1 x2} {
 }
 
 proc read_group {path name} {
-    set file [open $path]
-    set sizes [read $file]
-    close $file
-    if {[catch {dict size $sizes}] || ![dict exists $sizes groups]} {
-        error "$path holds no groups entry"
-    }
-    if {![dict exists $sizes groups $name]} {
-        error "$path has no group $name; it has [lsort [dict keys [dict get $sizes groups]]]"
-    }
-    set group [dict get $sizes groups $name]
-    foreach key {device l finger well devices ports} {
-        if {![dict exists $group $key]} {
-            error "group $name in $path has no $key"
-        }
-    }
+    set group [sizes_entry $path groups $name {device l finger well devices ports}]
     dict for {device terminals} [dict get $group devices] {
         foreach key {d g s fingers} {
             if {![dict exists $terminals $key]} {
@@ -381,7 +326,79 @@ proc inner_pads {row} {
     return [list $low [expr {$columns - 1 - $high}] $inner]
 }
 
-proc choose_arrangement {counts pitch row_pitch side_width} {
+# gates, then drains and sources, of a row in the order they first appear
+proc row_nets {group names ring_net row} {
+    set gates {}
+    set drains {}
+    set sources {}
+    foreach value $row {
+        if {$value eq "pad"} {
+            continue
+        }
+        set terminals [dict get $group devices [lindex $names $value]]
+        lappend gates [dict get $terminals g]
+        lappend drains [dict get $terminals d]
+        lappend sources [dict get $terminals s]
+    }
+    set gate_order {}
+    foreach net $gates {
+        if {$net ni $gate_order} {
+            lappend gate_order $net
+        }
+    }
+    set order {}
+    foreach net [concat $drains $sources] {
+        if {$net ni $order} {
+            lappend order $net
+        }
+    }
+    if {[llength [lindex [inner_pads $row] 2]] && $ring_net ni $order} {
+        lappend order $ring_net
+    }
+    return [list $gate_order $order]
+}
+
+proc rows_fit {group names ring_net capacity rows} {
+    foreach row $rows {
+        if {[llength [lindex [row_nets $group $names $ring_net $row] 1]] > $capacity} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# the two halves of a group: where exactly two devices share a finger count, each net of one maps to the
+# net of the other; nothing where a net would map two ways
+proc pairing {group} {
+    set buckets [dict create]
+    dict for {device_name terminals} [dict get $group devices] {
+        dict lappend buckets [dict get $terminals fingers] $terminals
+    }
+    set swap [dict create]
+    dict for {count members} $buckets {
+        if {[llength $members] != 2} {
+            continue
+        }
+        lassign $members one other
+        foreach key {d g s} {
+            set a [dict get $one $key]
+            set b [dict get $other $key]
+            foreach {from to} [list $a $b $b $a] {
+                if {[dict exists $swap $from] && [dict get $swap $from] ne $to} {
+                    return {}
+                }
+                dict set swap $from $to
+            }
+        }
+    }
+    return $swap
+}
+
+proc swapped {swap nets} {
+    return [lmap net $nets {expr {[dict exists $swap $net] ? [dict get $swap $net] : $net}}]
+}
+
+proc choose_arrangement {counts pitch row_pitch side_width {fits {}}} {
     global tap_reach
     set total [tcl::mathop::+ {*}$counts]
 
@@ -404,7 +421,7 @@ proc choose_arrangement {counts pitch row_pitch side_width} {
         for {set columns $least} {$columns <= $least + 2} {incr columns} {
             foreach centre_pad {0 1} {
                 set found [arrange $counts $rows $columns $centre_pad $pitch $row_pitch]
-                if {$found eq ""} {
+                if {$found eq "" || ($fits ne "" && ![{*}$fits [dict get $found rows]])} {
                     continue
                 }
                 set width [expr {($columns + 2) * $pitch + $side_width}]
@@ -483,7 +500,6 @@ proc draw {name group} {
 
     # placement
     set pitch [expr {ceil(($diffusion_x * 2 + $finger_space) * 100.0 - 1e-6) / 100.0}]
-    set gate_most 0
     set nets {}
     dict for {device_name terminals} [dict get $group devices] {
         foreach key {g d s} {
@@ -494,9 +510,16 @@ proc draw {name group} {
     set side_width [expr {2 * ($end_clear + [llength $nets] * $end_track + $ring_clear + $ring_width)}]
     set gate_nets [lsort -unique [lmap terminals [dict values [dict get $group devices]] {dict get $terminals g}]]
     set rough_pitch [expr {2 * $half_y + $channel_clear + ([llength $gate_nets] - 1) * $channel_track + $ring_clear}]
-    set arrangement [choose_arrangement $counts $pitch $rough_pitch $side_width]
+    if {$track_span < 0} {
+        error "finger width $width um is too narrow for a track over the row"
+    }
+
+    # a narrow finger holds few tracks, so only rows whose nets fit over it are taken
+    set capacity [expr {int(2 * $track_span / $track_pitch + 1e-6) + 1}]
+    set fits [list rows_fit $group $names $ring_net $capacity]
+    set arrangement [choose_arrangement $counts $pitch $rough_pitch $side_width $fits]
     if {$arrangement eq ""} {
-        error "group $name: no rows hold the finger counts $counts"
+        error "group $name: no rows of at most $capacity tracks hold the finger counts $counts"
     }
     set grid [dict get $arrangement rows]
     set rows [llength $grid]
@@ -506,51 +529,56 @@ proc draw {name group} {
     # nets of each row: gates in the channel on the far side from the middle, drains and sources over the row
     set row_gates {}
     set row_tracks {}
-    set most_tracks 0
     for {set k 0} {$k < $rows} {incr k} {
-        set gates {}
-        set drains {}
-        set sources {}
-        foreach value [lindex $grid $k] {
-            if {$value eq "pad"} {
-                continue
-            }
-            set terminals [dict get $group devices [lindex $names $value]]
-            lappend gates [dict get $terminals g]
-            lappend drains [dict get $terminals d]
-            lappend sources [dict get $terminals s]
-        }
-        set order {}
-        foreach net [concat $drains $sources] {
-            if {$net ni $order} {
-                lappend order $net
-            }
-        }
-        if {[llength [lindex [inner_pads [lindex $grid $k]] 2]] && $ring_net ni $order} {
-            lappend order $ring_net
-        }
-        set gate_order {}
-        foreach net $gates {
-            if {$net ni $gate_order} {
-                lappend gate_order $net
-            }
-        }
+        lassign [row_nets $group $names $ring_net [lindex $grid $k]] gate_order order
         lappend row_gates $gate_order
         lappend row_tracks $order
-        set gate_most [expr {max($gate_most, [llength $gate_order])}]
+    }
+
+    # a row below the middle takes the order of its mirror row above with the two halves swapped, and the
+    # middle row puts each net opposite its partner with the shared nets at the edges, so that the gates of
+    # one half see the same neighbours as those of the other
+    set swap [pairing $group]
+    if {[dict size $swap]} {
+        for {set k [expr {($rows + 1) / 2}]} {$k < $rows} {incr k} {
+            set above [expr {$rows - 1 - $k}]
+            foreach name_list {row_gates row_tracks} {
+                set image [swapped $swap [lindex [set $name_list] $above]]
+                if {[lsort $image] eq [lsort [lindex [set $name_list] $k]]} {
+                    lset $name_list $k $image
+                }
+            }
+        }
+        if {$middle_row >= 0} {
+            set order [lindex $row_tracks $middle_row]
+            if {[lsort [swapped $swap $order]] eq [lsort $order]} {
+                set shared {}
+                set halves {}
+                foreach net $order {
+                    if {[dict exists $swap $net] && [dict get $swap $net] ne $net} {
+                        if {[dict get $swap $net] ni $halves} {
+                            lappend halves $net
+                        }
+                    } else {
+                        lappend shared $net
+                    }
+                }
+                set cut [expr {([llength $shared] + 1) / 2}]
+                lset row_tracks $middle_row [concat [lrange $shared 0 $cut-1] $halves \
+                    [lreverse [swapped $swap $halves]] [lrange $shared $cut end]]
+            }
+        }
+    }
+    set gate_most 0
+    set most_tracks 0
+    foreach gates $row_gates order $row_tracks {
+        set gate_most [expr {max($gate_most, [llength $gates])}]
         set most_tracks [expr {max($most_tracks, [llength $order])}]
     }
     if {$most_tracks > 1} {
         set spacing [expr {floor(2 * $track_span / ($most_tracks - 1) * 100.0 + 1e-6) / 100.0}]
-        if {$spacing < $track_pitch} {
-            error "finger width $width um leaves room for [expr {int(2 * $track_span / $track_pitch) + 1}]\
-                tracks over a row, group $name needs $most_tracks"
-        }
     } else {
         set spacing 0
-    }
-    if {$track_span < 0} {
-        error "finger width $width um is too narrow for a track over the row"
     }
 
     # rows outside the middle take their gates from the side away from it; the middle row of an odd count from above

@@ -1,11 +1,10 @@
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
 set groups {cc rz rs rq cq ccm}
 set big 1000.0
 set grid 0.01
 set unit_limit 30.0
 set wire_width 0.32
-set via_size 0.26
-set via_metal 0.03
-set via_end 0.06
 set track_pitch 0.6
 set column_gap 1.2
 
@@ -13,31 +12,6 @@ set column_gap 1.2
 set segments 4
 if {[info exists env(SEGMENTS)]} {
     set segments $env(SEGMENTS)
-}
-
-proc um {value} {
-    return [format %.3fum $value]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-proc on_grid {value step} {
-    return [expr {abs($value / $step - round($value / $step)) < 1e-6}]
-}
-
-proc extent {layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    select clear
-    select area $layer
-    set found [select bbox]
-    select clear
-    if {[lindex $found 2] <= [lindex $found 0]} {
-        error "no $layer found at $x1 $y1 $x2 $y2"
-    }
-    return [lmap value $found {magic::i2u $value}]
 }
 
 proc to_grid {value} {
@@ -55,17 +29,6 @@ proc label_port {name layer area index} {
     port make $index
 }
 
-# via1 on a metal1 pad under a horizontal metal2 track
-proc via {x y} {
-    global via_size via_metal via_end
-    set half [expr {$via_size / 2.0}]
-    rect m1 [expr {$x - $half - $via_metal}] [expr {$y - $half - $via_end}] \
-        [expr {$x + $half + $via_metal}] [expr {$y + $half + $via_end}]
-    rect m2 [expr {$x - $half - $via_end}] [expr {$y - $half - $via_metal}] \
-        [expr {$x + $half + $via_end}] [expr {$y + $half + $via_metal}]
-    rect via1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
 # Magic writes no via1 cut for a via off the 10 nm grid, so snap the centres to it
 proc track {y xs} {
     global wire_width via_size via_end
@@ -81,21 +44,7 @@ proc track {y xs} {
 
 proc read_group {path group} {
     global grid
-    set file [open $path]
-    set sizes [read $file]
-    close $file
-    if {[catch {dict size $sizes}] || ![dict exists $sizes passive_groups]} {
-        error "$path holds no passive_groups entry"
-    }
-    if {![dict exists $sizes passive_groups $group]} {
-        error "passive_groups in $path has no group $group"
-    }
-    set entry [dict get $sizes passive_groups $group]
-    foreach key {devices ports} {
-        if {![dict exists $entry $key]} {
-            error "group $group in $path has no $key"
-        }
-    }
+    set entry [sizes_entry $path passive_groups $group {devices ports}]
     dict for {name device} [dict get $entry devices] {
         foreach key {model w l units a b} {
             if {![dict exists $device $key]} {

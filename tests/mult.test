@@ -70,7 +70,7 @@ tcltest::test mult-2.1 {every netlist that make writes for simulation carries mu
     set paths [concat [glob -directory [file join $root build netlist] *.spice] \
         [glob -directory [file join $root build netlist groups] *.spice] [list [file join $root build design adc_driver.spice]]]
     list [llength $paths] [exec tclsh [file join $root tests check_mult.tcl] {*}$paths]
-} -result {26 {}}
+} -result {32 {}}
 
 tcltest::test mult-3.1 {the pair's line as written has the threshold sigma of one device of its full area, within 25 %} -body {
     set path [file join $root build netlist groups input_pair.spice]

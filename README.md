@@ -44,8 +44,8 @@ on the pending list, and CI accepts it. SIGNOFF FAIL fails CI.
 | make size | the sizing engine on spec/adc_driver.tcl into build/design/ and build/netlist/, then the table of predicted figures |
 | make schematics | xschem netlists of the engine's schematic and benches into build/netlist/, and the input pair's netlist |
 | make update-views | copies the built schematics, symbol and benches from build/xschem/ onto xschem/, the CACE datasheet and templates onto cace/, and the last report of make cace onto doc/adc_driver_cace.md; never run in CI |
-| make layout | runs the Magic layout scripts on the engine's sizes file into build/gds/ |
-| make check-layout | the project's layout rules on the built GDS |
+| make layout | the Magic layout scripts on the engine's sizes file, one cell for each group of devices and of passives, into build/gds/ (doc/layout.rst) |
+| make check-layout | the project's layout rules on every matched group, then the symmetry of the extracted 1:1 groups |
 | make test-own | the tcltest suites in tests/ |
 | make test-engine | the engine's suite alone (tests/engine.test) |
 | make signoff | both sign-off runs, then prints signoff/pending |
@@ -127,8 +127,10 @@ hold a missing and a garbled file, which must fail.
 checks/symmetry.tcl measures a matched group's symmetry from its extracted netlist (signoff extract, with its
 parasitic capacitors): the coupling of each gate to the opposite drain, and each drain's capacitance to every net
 but the other drain (the drain-to-drain capacitance is shared by both sides), A against B within 10 %. Pieces of a
-net (NET__x) count as the net. tests/symmetry.test holds a symmetric case, cases just past and just inside 10 % in
-both directions for both figures, sums worked by hand, and missing or garbled netlists, which must fail.
+net (NET__x) count as the net. With --name and --pending, a failure that the pending list holds as
+rimfire:symmetry:NAME is reported and passes, and a pass that it still holds fails. tests/symmetry.test holds a
+symmetric case, cases just past and just inside 10 % in both directions for both figures, sums worked by hand, the
+listed forms, and missing or garbled netlists, which must fail.
 
 ## Sizing engine
 
