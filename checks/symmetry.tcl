@@ -136,9 +136,7 @@ proc compare {label name_a value_a name_b value_b} {
     global limit
     set larger [expr {max($value_a, $value_b)}]
     set smaller [expr {min($value_a, $value_b)}]
-    if {$larger == 0.0} {
-        set ratio 1.0
-    } elseif {$smaller <= 0.0} {
+    if {$smaller <= 0.0} {
         set ratio Inf
     } else {
         set ratio [expr {$larger / $smaller}]
@@ -200,17 +198,25 @@ proc main {arguments} {
         }
     }
 
+    # two absent couplings are equal, but that says nothing of the layout
+    if {[dict exists $options --gates] && [between $caps $gate_a $drain_b] == 0.0 &&
+        [between $caps $gate_b $drain_a] == 0.0} {
+        stop "$path: no capacitor from $gate_a to $drain_b nor from $gate_b to $drain_a, no coupling to compare"
+    }
+
+    set load_a [load $caps $drain_a $drain_b]
+    set load_b [load $caps $drain_b $drain_a]
+    set bare [lmap {drain farad} [list $drain_a $load_a $drain_b $load_b] {
+        expr {$farad <= 0.0 ? $drain : [continue]}
+    }]
+    if {[llength $bare]} {
+        stop "$path: no capacitor on drain [join $bare { nor on drain }]"
+    }
+
     set failures 0
     if {[dict exists $options --gates]} {
         incr failures [compare coupling "$gate_a-$drain_b" [between $caps $gate_a $drain_b] \
             "$gate_b-$drain_a" [between $caps $gate_b $drain_a]]
-    }
-    set load_a [load $caps $drain_a $drain_b]
-    set load_b [load $caps $drain_b $drain_a]
-    foreach {drain farad} [list $drain_a $load_a $drain_b $load_b] {
-        if {$farad <= 0.0} {
-            stop "$path: no capacitor on drain $drain"
-        }
     }
     incr failures [compare load $drain_a $load_a $drain_b $load_b]
 

@@ -136,6 +136,24 @@ tcltest::test one-side-zero {coupling on one side only} -body {
     run [scratch_netlist one_side "C0 ga db 1f\nC1 da vss 5f\nC2 db vss 5f\nC3 gb vss 2f\n"] --gates ga,gb --drains da,db
 } -match glob -result {1 *ratio inf: FAIL past 1.10*}
 
+# one coupling absent
+tcltest::test coupling-a-alone {vinp to first_n 5 fF, vinn to first_p none} -body {
+    pair coupling_a_alone
+} -result {1 coupling vinp-first_n 5.000 fF, vinn-first_p 0.000 fF, ratio inf: FAIL past 1.10
+load first_p 95.000 fF, first_n 100.000 fF, ratio 1.053: pass
+symmetry: FAIL (1)}
+
+tcltest::test coupling-b-alone {vinn to first_p 5 fF, vinp to first_n none} -body {
+    pair coupling_b_alone
+} -result {1 coupling vinp-first_n 0.000 fF, vinn-first_p 5.000 fF, ratio inf: FAIL past 1.10
+load first_p 100.000 fF, first_n 95.000 fF, ratio 1.053: pass
+symmetry: FAIL (1)}
+
+# a negative coupling against none is no match
+tcltest::test coupling-negative {ga to db -1 fF, gb to da none} -body {
+    run [scratch_netlist negative "C0 ga db -1f\nC1 da vss 5f\nC2 db vss 5f\nC3 gb vss 2f\n"] --gates ga,gb --drains da,db
+} -match glob -result {1 coupling ga-db -1.000 fF, gb-da 0.000 fF, ratio inf: FAIL past 1.10*}
+
 # inputs that stop the check
 tcltest::test file-missing {netlist not written} -body {
     run [file join $scratch absent.spice] --drains first_p,first_n
@@ -161,9 +179,30 @@ tcltest::test no-capacitors {schematic netlist with no parasitics} -body {
     pair no_caps
 } -match glob -result {1 symmetry: cannot run: *no capacitor in the netlist*}
 
+tcltest::test no-couplings {capacitors, but none from a gate to the opposite drain} -body {
+    pair no_couplings
+} -match glob -result {1 symmetry: cannot run: *symmetry_no_couplings.spice: no capacitor from vinp to first_n nor from vinn to first_p, no coupling to compare}
+
+tcltest::test no-couplings-drains-only {the same netlist judged on its loads alone} -body {
+    run [file join $cases symmetry_no_couplings.spice] --drains first_p,first_n
+} -result {0 load first_p 95.000 fF, first_n 95.000 fF, ratio 1.000: pass
+symmetry: pass}
+
 tcltest::test drain-bare {a drain with no capacitor} -body {
     run [scratch_netlist bare "X0 s g da b nfet\nX1 s g db b nfet\nC0 da vss 5f\n"] --drains da,db
 } -match glob -result {1 symmetry: cannot run: *no capacitor on drain db}
+
+tcltest::test drain-bare-first {the first drain with no capacitor} -body {
+    run [scratch_netlist bare_first "X0 s g da b nfet\nX1 s g db b nfet\nC0 db vss 5f\n"] --drains da,db
+} -match glob -result {1 symmetry: cannot run: *no capacitor on drain da}
+
+tcltest::test no-loads {each drain's only capacitor is the one to the other drain} -body {
+    run [file join $cases symmetry_no_loads.spice] --drains first_p,first_n
+} -match glob -result {1 symmetry: cannot run: *symmetry_no_loads.spice: no capacitor on drain first_p nor on drain first_n}
+
+tcltest::test drain-bare-gates {a bare drain stops the check before any coupling is shown} -body {
+    run [scratch_netlist bare_gates "X0 s ga da b nfet\nC0 ga db 1f\nC1 db vss 5f\nC2 gb vss 2f\n"] --gates ga,gb --drains da,db
+} -match glob -result {1 symmetry: cannot run: *no capacitor on drain da}
 
 tcltest::test continuation-first {continuation with nothing before it} -body {
     run [scratch_netlist continuation "+ 1f\nC0 da vss 5f\n"] --drains da,vss
@@ -181,7 +220,6 @@ tcltest::test no-arguments {no arguments} -body {
     run
 } -match glob -result {1 symmetry: cannot run: usage: *}
 
-set failed $tcltest::numTests(Failed)
 # a listed miss
 
 proc pending {name text} {
@@ -208,5 +246,6 @@ tcltest::test symmetry-listed-3 {a listed row without a reason, a missing list a
         [string match "1 *go together*" [pair pass --name pair]]
 } -result {1 1 1}
 
+set failed $tcltest::numTests(Failed)
 tcltest::cleanupTests
 exit [expr {$failed > 0}]

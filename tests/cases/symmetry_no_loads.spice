@@ -1,0 +1,10 @@
+* input pair, each drain's only capacitor is the one to the other drain
+.subckt pair first_p first_n vinp vinn tail vss
+X0 tail vinp first_p vss sky130_fd_pr__pfet_g5v0d10v5 ad=1.45 pd=10.58 as=1.45 ps=10.58 w=5 l=1
+X1 tail vinn first_n vss sky130_fd_pr__pfet_g5v0d10v5 ad=1.45 pd=10.58 as=1.45 ps=10.58 w=5 l=1
+C0 first_p first_n 1e-14
+C1 vinp vinn 3e-14
+C2 vinp vss 2.5e-14
+C3 vinn vss 2.5e-14
+C4 tail vss 4e-14
+.ends pair
