@@ -70,8 +70,10 @@ update-views: $(VIEWS:%=build/xschem/%) $(CACE_FILES)
 	cp build/cace/report.md doc/adc_driver_cace.md
 
 # the datasheet's benches at CACE_CORNERS: CACE where it installs into build/cace/venv from the package registry,
-# else the plain ngspice path, then the report and its cross-check with the last sign-off run
+# else the plain ngspice path, then the report and its cross-check with the last whole sign-off run, which must exist
 cace: $(CACE_FILES) schematics
+	@test -s build/signoff/adc_driver/spec/values.csv || \
+		{ echo "make cace: no whole sign-off run to cross-check against, run make signoff first"; exit 1; }
 	@rm -f build/cace/install.txt
 	@if [ ! -x $(CACE_VENV)/bin/cace ]; then \
 		if [ -z "$(PYTHON)" ]; then \

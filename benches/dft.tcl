@@ -1,4 +1,5 @@
 source [file join [file dirname [file dirname [file normalize [info script]]]] engine spice.tcl]
+source [file join [file dirname [file normalize [info script]]] live.tcl]
 
 namespace eval dft {
     variable specification [file join [file dirname [file dirname [file normalize [info script]]]] spec adc_driver.tcl]
@@ -160,6 +161,7 @@ proc dft::main {} {
         puts stderr "dft: SIGNOFF_DIR is not set"
         exit 2
     }
+    set lines [live::main]
     if {[catch {
         set record [dft::specification $specification]
         set values [samples [file join $env(SIGNOFF_DIR) fft.txt] [dict get $record points]]
@@ -168,6 +170,7 @@ proc dft::main {} {
         puts stderr $message
         exit 1
     }
+    puts [join $lines \n]
     puts [format "sfdr_dft_db = %.3f" $figure]
     exit 0
 }

@@ -1,9 +1,11 @@
-foreach library {spice loopgain} {
+foreach library {spice loopgain compare live} {
     source [file join [file dirname [file dirname [file normalize [info script]]]] engine $library.tcl]
 }
 
 namespace eval loop {
     variable specification [file join [file dirname [file dirname [file normalize [info script]]]] spec adc_driver.tcl]
+    variable predicted [file join [file dirname [file dirname [file normalize [info script]]]] build design \
+        adc_driver.predicted.tcl]
 }
 
 # the bench values of the adc_driver specification: vocm in V, ibias_ua and load_pf
@@ -99,11 +101,14 @@ proc loop::broken {text} {
     return [join $cards \n]\n
 }
 
-# unity-gain feedback with the specified load per side, antiphase probes in both feedback paths, then six ac runs
+# unity-gain feedback with the specified load per side, antiphase probes in both feedback paths, the active point,
+# then six ac runs
 # In unity-gain feedback the amplifier also rests with every current off (outputs near vdd, the pmos pair cut off),
-# so the DC solution starts from the outputs and inputs at vocm.
-proc loop::deck {header netlist bench} {
+# so the DC solution starts from the outputs and inputs at vocm. With powerup, every DC solution is taken by ngspice's
+# transient from all nodes at zero with no Newton start, which reaches the state of a power-up.
+proc loop::deck {header netlist bench {powerup 0}} {
     dict with bench {}
+    set start [expr {$powerup ? [list "optran 0 0 0 100n 300u 0"] : {}}]
     set lines [list "loop gain of adc_driver" ".include $header" ".include $netlist" \
         ".param adm=0 idm=0 acm=0 icm=0 aiq=0 iiq=0" \
         "vdd vdd 0 {vdd}" "vddo vddo 0 {vdd}" "vss vss 0 0" "vocm vocm 0 $vocm" "vpd pd 0 0" \
@@ -113,14 +118,14 @@ proc loop::deck {header netlist bench} {
         "cl1 voutp 0 ${load_pf}p" "cl2 voutn 0 ${load_pf}p" \
         "x1 fbn fbp voutp voutn vocm ibias pd vdd vddo vss adc_driver" \
         ".nodeset v(voutp)=$vocm v(voutn)=$vocm" \
-        ".control" "set wr_singlescale"]
+        ".control" {*}$start {*}[split [live::control] \n] "set wr_singlescale"]
     foreach {loop voltage current driver branch} {
         main adm idm {(v(voutp) - v(voutn)) / 2} {(i(vdp) - i(vdn)) / 2}
         cm acm icm v(x1.cm_break) i(v.x1.vcmprobe)
         iq aiq iiq v(x1.iq_break) i(v.x1.viqprobe)
     } {
         foreach run {a b} on [list $voltage $current] off [list $current $voltage] {
-            lappend lines "alterparam $on=1" "alterparam $off=0" "reset" "ac dec 40 1k 1g" \
+            lappend lines "alterparam $on=1" "alterparam $off=0" "reset" {*}$start "ac dec 40 1k 1g" \
                 "let vx = $driver" "let ix = $branch" \
                 "wrdata ${loop}_$run.txt real(vx) imag(vx) real(ix) imag(ix)"
         }
@@ -187,7 +192,7 @@ proc loop::figures {found name} {
 }
 
 # runs the three loops on a netlist in folder; returns figures and the messages of loops that failed
-proc loop::measure {folder header text} {
+proc loop::measure {folder header text {powerup 0}} {
     variable specification
     set values [bench $specification]
     file mkdir $folder
@@ -196,11 +201,12 @@ proc loop::measure {folder header text} {
     puts -nonewline $out $copy
     close $out
     set out [open [file join $folder loop.spice] w]
-    puts -nonewline $out [deck $header [file join $folder broken.spice] $values]
+    puts -nonewline $out [deck $header [file join $folder broken.spice] $values $powerup]
     close $out
     set out [open [file join $folder .spiceinit] w]
     puts $out "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
     close $out
+    file delete [file join $folder live.txt]
     foreach loop {main cm iq} {
         foreach run {a b} {
             file delete [file join $folder ${loop}_$run.txt]
@@ -235,6 +241,7 @@ proc loop::measure {folder header text} {
 
 proc loop::main {} {
     global env
+    variable predicted
     foreach name {SIGNOFF_NETLIST SIGNOFF_HEADER SIGNOFF_DIR} {
         if {![info exists env($name)]} {
             puts stderr "loop: $name is not set"
@@ -244,9 +251,21 @@ proc loop::main {} {
     set in [open $env(SIGNOFF_NETLIST)]
     set text [read $in]
     close $in
-    if {[catch {measure $env(SIGNOFF_DIR) $env(SIGNOFF_HEADER) $text} result]} {
-        puts stderr $result
-        exit 1
+    # a DC solution from vocm that lands in the dead state is taken again from a power-up, and only a live one is
+    # measured
+    foreach powerup {0 1} {
+        if {[catch {measure $env(SIGNOFF_DIR) $env(SIGNOFF_HEADER) $text $powerup} result]} {
+            puts stderr $result
+            exit 1
+        }
+        if {![catch {live::gate $env(SIGNOFF_DIR) [array get env] $predicted 0} message]} {
+            break
+        }
+        puts stderr $message
+        if {$powerup || ![string match "live: the amplifier is dead at *" $message]} {
+            exit 1
+        }
+        puts stderr "loop: the DC solution is taken again from a power-up transient"
     }
     lassign $result figures messages
     dict for {name value} $figures {

@@ -2,7 +2,8 @@ namespace eval montecarlo {
     variable number {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$}
 }
 
-# vos_mv of every sample run under folder, as {sample value}; the folders are CORNER_sample_N, one value each
+# vos_mv of every sample run under folder, as {sample value}; the folders are CORNER_sample_N, one value each in
+# the post log, which prints the figures of a live run
 proc montecarlo::samples {folder count} {
     variable number
     if {![file isdirectory $folder]} {
@@ -13,9 +14,9 @@ proc montecarlo::samples {folder count} {
         if {![regexp {_sample_([0-9]+)$} [file tail $run] -> sample]} {
             error "montecarlo: [file tail $run] in $folder is not a sample run"
         }
-        set log [file join $run run.log]
+        set log [file join $run post.log]
         if {![file readable $log]} {
-            error "montecarlo: sample $sample has no run log"
+            error "montecarlo: sample $sample has no post log"
         }
         set in [open $log]
         set text [read $in]

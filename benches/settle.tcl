@@ -1,4 +1,5 @@
 source [file join [file dirname [file dirname [file normalize [info script]]]] engine spice.tcl]
+source [file join [file dirname [file normalize [info script]]] live.tcl]
 
 namespace eval settle {
     variable specification [file join [file dirname [file dirname [file normalize [info script]]]] spec adc_driver.tcl]
@@ -277,6 +278,7 @@ proc settle::main {} {
         puts stderr "settle: SIGNOFF_DIR is not set"
         exit 2
     }
+    live::main 0
     if {[catch {
         set spec [specification $specification]
         set rows [record [file join $env(SIGNOFF_DIR) settle.txt]]

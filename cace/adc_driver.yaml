@@ -93,13 +93,18 @@ parameters:
         unit: MHz
         typical:
           value: any
+      iq_a:
+        display: iq_ua
+        unit: uA
+        typical:
+          value: any
     tool:
       ngspice:
         template: ac.sch
         format: ascii
         suffix: .data
         spiceinit_path: templates/spiceinit
-        variables: [gain_db, ugf_hz]
+        variables: [gain_db, ugf_hz, iq_a]
     conditions:
       corner:
         enumerate: [tt]
@@ -130,13 +135,18 @@ parameters:
           value: 50
         typical:
           value: any
+      iq_a:
+        display: iq_ua
+        unit: uA
+        typical:
+          value: any
     tool:
       ngspice:
         template: loop.sch
         format: ascii
         suffix: .data
         spiceinit_path: templates/spiceinit
-        variables: [ugf_hz, pm_deg]
+        variables: [ugf_hz, pm_deg, iq_a]
     conditions:
       corner:
         enumerate: [tt]
@@ -160,13 +170,18 @@ parameters:
           value: 2
         typical:
           value: any
+      iq_a:
+        display: iq_ua
+        unit: uA
+        typical:
+          value: any
     tool:
       ngspice:
         template: op.sch
         format: ascii
         suffix: .data
         spiceinit_path: templates/spiceinit
-        variables: [idd_a]
+        variables: [idd_a, iq_a]
     conditions:
       corner:
         enumerate: [tt]
@@ -190,13 +205,18 @@ parameters:
           value: 66
         typical:
           value: any
+      iq_a:
+        display: iq_ua
+        unit: uA
+        typical:
+          value: any
     tool:
       ngspice:
         template: fft.sch
         format: ascii
         suffix: .data
         spiceinit_path: templates/spiceinit
-        variables: [sfdr_db]
+        variables: [sfdr_db, iq_a]
     conditions:
       corner:
         enumerate: [tt]
@@ -220,13 +240,18 @@ parameters:
           value: 120
         typical:
           value: any
+      iq_a:
+        display: iq_ua
+        unit: uA
+        typical:
+          value: any
     tool:
       ngspice:
         template: settle.sch
         format: ascii
         suffix: .data
         spiceinit_path: templates/spiceinit
-        variables: [settle_s]
+        variables: [settle_s, iq_a]
     conditions:
       corner:
         enumerate: [tt]
@@ -248,13 +273,18 @@ parameters:
         unit: mV
         typical:
           value: any
+      iq_a:
+        display: iq_ua
+        unit: uA
+        typical:
+          value: any
     tool:
       ngspice:
         template: offset.sch
         format: ascii
         suffix: .data
         spiceinit_path: templates/spiceinit
-        variables: [vos_v]
+        variables: [vos_v, iq_a]
         collate: iterations
     conditions:
       corner:
@@ -286,13 +316,18 @@ parameters:
         unit: MHz
         typical:
           value: any
+      iq_a:
+        display: iq_ua
+        unit: uA
+        typical:
+          value: any
     tool:
       ngspice:
         template: ac.sch
         format: ascii
         suffix: .data
         spiceinit_path: templates/spiceinit
-        variables: [gain_db, ugf_hz]
+        variables: [gain_db, ugf_hz, iq_a]
     conditions:
       corner:
         enumerate: [ss]
@@ -323,13 +358,18 @@ parameters:
           value: 50
         typical:
           value: any
+      iq_a:
+        display: iq_ua
+        unit: uA
+        typical:
+          value: any
     tool:
       ngspice:
         template: loop.sch
         format: ascii
         suffix: .data
         spiceinit_path: templates/spiceinit
-        variables: [ugf_hz, pm_deg]
+        variables: [ugf_hz, pm_deg, iq_a]
     conditions:
       corner:
         enumerate: [ss]
@@ -353,13 +393,18 @@ parameters:
           value: 2
         typical:
           value: any
+      iq_a:
+        display: iq_ua
+        unit: uA
+        typical:
+          value: any
     tool:
       ngspice:
         template: op.sch
         format: ascii
         suffix: .data
         spiceinit_path: templates/spiceinit
-        variables: [idd_a]
+        variables: [idd_a, iq_a]
     conditions:
       corner:
         enumerate: [ss]
@@ -383,13 +428,18 @@ parameters:
           value: 66
         typical:
           value: any
+      iq_a:
+        display: iq_ua
+        unit: uA
+        typical:
+          value: any
     tool:
       ngspice:
         template: fft.sch
         format: ascii
         suffix: .data
         spiceinit_path: templates/spiceinit
-        variables: [sfdr_db]
+        variables: [sfdr_db, iq_a]
     conditions:
       corner:
         enumerate: [ss]
@@ -413,13 +463,18 @@ parameters:
           value: 120
         typical:
           value: any
+      iq_a:
+        display: iq_ua
+        unit: uA
+        typical:
+          value: any
     tool:
       ngspice:
         template: settle.sch
         format: ascii
         suffix: .data
         spiceinit_path: templates/spiceinit
-        variables: [settle_s]
+        variables: [settle_s, iq_a]
     conditions:
       corner:
         enumerate: [ss]
@@ -448,13 +503,18 @@ parameters:
         unit: MHz
         typical:
           value: any
+      iq_a:
+        display: iq_ua
+        unit: uA
+        typical:
+          value: any
     tool:
       ngspice:
         template: ac.sch
         format: ascii
         suffix: .data
         spiceinit_path: templates/spiceinit
-        variables: [gain_db, ugf_hz]
+        variables: [gain_db, ugf_hz, iq_a]
     conditions:
       corner:
         enumerate: [ss]
@@ -485,13 +545,18 @@ parameters:
           value: 50
         typical:
           value: any
+      iq_a:
+        display: iq_ua
+        unit: uA
+        typical:
+          value: any
     tool:
       ngspice:
         template: loop.sch
         format: ascii
         suffix: .data
         spiceinit_path: templates/spiceinit
-        variables: [ugf_hz, pm_deg]
+        variables: [ugf_hz, pm_deg, iq_a]
     conditions:
       corner:
         enumerate: [ss]
@@ -515,13 +580,18 @@ parameters:
           value: 2
         typical:
           value: any
+      iq_a:
+        display: iq_ua
+        unit: uA
+        typical:
+          value: any
     tool:
       ngspice:
         template: op.sch
         format: ascii
         suffix: .data
         spiceinit_path: templates/spiceinit
-        variables: [idd_a]
+        variables: [idd_a, iq_a]
     conditions:
       corner:
         enumerate: [ss]
@@ -545,13 +615,18 @@ parameters:
           value: 66
         typical:
           value: any
+      iq_a:
+        display: iq_ua
+        unit: uA
+        typical:
+          value: any
     tool:
       ngspice:
         template: fft.sch
         format: ascii
         suffix: .data
         spiceinit_path: templates/spiceinit
-        variables: [sfdr_db]
+        variables: [sfdr_db, iq_a]
     conditions:
       corner:
         enumerate: [ss]
@@ -575,13 +650,18 @@ parameters:
           value: 120
         typical:
           value: any
+      iq_a:
+        display: iq_ua
+        unit: uA
+        typical:
+          value: any
     tool:
       ngspice:
         template: settle.sch
         format: ascii
         suffix: .data
         spiceinit_path: templates/spiceinit
-        variables: [settle_s]
+        variables: [settle_s, iq_a]
     conditions:
       corner:
         enumerate: [ss]
@@ -610,13 +690,18 @@ parameters:
         unit: MHz
         typical:
           value: any
+      iq_a:
+        display: iq_ua
+        unit: uA
+        typical:
+          value: any
     tool:
       ngspice:
         template: ac.sch
         format: ascii
         suffix: .data
         spiceinit_path: templates/spiceinit
-        variables: [gain_db, ugf_hz]
+        variables: [gain_db, ugf_hz, iq_a]
     conditions:
       corner:
         enumerate: [ff]
@@ -647,13 +732,18 @@ parameters:
           value: 50
         typical:
           value: any
+      iq_a:
+        display: iq_ua
+        unit: uA
+        typical:
+          value: any
     tool:
       ngspice:
         template: loop.sch
         format: ascii
         suffix: .data
         spiceinit_path: templates/spiceinit
-        variables: [ugf_hz, pm_deg]
+        variables: [ugf_hz, pm_deg, iq_a]
     conditions:
       corner:
         enumerate: [ff]
@@ -677,13 +767,18 @@ parameters:
           value: 2
         typical:
           value: any
+      iq_a:
+        display: iq_ua
+        unit: uA
+        typical:
+          value: any
     tool:
       ngspice:
         template: op.sch
         format: ascii
         suffix: .data
         spiceinit_path: templates/spiceinit
-        variables: [idd_a]
+        variables: [idd_a, iq_a]
     conditions:
       corner:
         enumerate: [ff]
@@ -707,13 +802,18 @@ parameters:
           value: 66
         typical:
           value: any
+      iq_a:
+        display: iq_ua
+        unit: uA
+        typical:
+          value: any
     tool:
       ngspice:
         template: fft.sch
         format: ascii
         suffix: .data
         spiceinit_path: templates/spiceinit
-        variables: [sfdr_db]
+        variables: [sfdr_db, iq_a]
     conditions:
       corner:
         enumerate: [ff]
@@ -737,13 +837,18 @@ parameters:
           value: 120
         typical:
           value: any
+      iq_a:
+        display: iq_ua
+        unit: uA
+        typical:
+          value: any
     tool:
       ngspice:
         template: settle.sch
         format: ascii
         suffix: .data
         spiceinit_path: templates/spiceinit
-        variables: [settle_s]
+        variables: [settle_s, iq_a]
     conditions:
       corner:
         enumerate: [ff]
@@ -772,13 +877,18 @@ parameters:
         unit: MHz
         typical:
           value: any
+      iq_a:
+        display: iq_ua
+        unit: uA
+        typical:
+          value: any
     tool:
       ngspice:
         template: ac.sch
         format: ascii
         suffix: .data
         spiceinit_path: templates/spiceinit
-        variables: [gain_db, ugf_hz]
+        variables: [gain_db, ugf_hz, iq_a]
     conditions:
       corner:
         enumerate: [ff]
@@ -809,13 +919,18 @@ parameters:
           value: 50
         typical:
           value: any
+      iq_a:
+        display: iq_ua
+        unit: uA
+        typical:
+          value: any
     tool:
       ngspice:
         template: loop.sch
         format: ascii
         suffix: .data
         spiceinit_path: templates/spiceinit
-        variables: [ugf_hz, pm_deg]
+        variables: [ugf_hz, pm_deg, iq_a]
     conditions:
       corner:
         enumerate: [ff]
@@ -839,13 +954,18 @@ parameters:
           value: 2
         typical:
           value: any
+      iq_a:
+        display: iq_ua
+        unit: uA
+        typical:
+          value: any
     tool:
       ngspice:
         template: op.sch
         format: ascii
         suffix: .data
         spiceinit_path: templates/spiceinit
-        variables: [idd_a]
+        variables: [idd_a, iq_a]
     conditions:
       corner:
         enumerate: [ff]
@@ -869,13 +989,18 @@ parameters:
           value: 66
         typical:
           value: any
+      iq_a:
+        display: iq_ua
+        unit: uA
+        typical:
+          value: any
     tool:
       ngspice:
         template: fft.sch
         format: ascii
         suffix: .data
         spiceinit_path: templates/spiceinit
-        variables: [sfdr_db]
+        variables: [sfdr_db, iq_a]
     conditions:
       corner:
         enumerate: [ff]
@@ -899,13 +1024,18 @@ parameters:
           value: 120
         typical:
           value: any
+      iq_a:
+        display: iq_ua
+        unit: uA
+        typical:
+          value: any
     tool:
       ngspice:
         template: settle.sch
         format: ascii
         suffix: .data
         spiceinit_path: templates/spiceinit
-        variables: [settle_s]
+        variables: [settle_s, iq_a]
     conditions:
       corner:
         enumerate: [ff]
@@ -934,13 +1064,18 @@ parameters:
         unit: MHz
         typical:
           value: any
+      iq_a:
+        display: iq_ua
+        unit: uA
+        typical:
+          value: any
     tool:
       ngspice:
         template: ac.sch
         format: ascii
         suffix: .data
         spiceinit_path: templates/spiceinit
-        variables: [gain_db, ugf_hz]
+        variables: [gain_db, ugf_hz, iq_a]
     conditions:
       corner:
         enumerate: [sf]
@@ -971,13 +1106,18 @@ parameters:
           value: 50
         typical:
           value: any
+      iq_a:
+        display: iq_ua
+        unit: uA
+        typical:
+          value: any
     tool:
       ngspice:
         template: loop.sch
         format: ascii
         suffix: .data
         spiceinit_path: templates/spiceinit
-        variables: [ugf_hz, pm_deg]
+        variables: [ugf_hz, pm_deg, iq_a]
     conditions:
       corner:
         enumerate: [sf]
@@ -1001,13 +1141,18 @@ parameters:
           value: 2
         typical:
           value: any
+      iq_a:
+        display: iq_ua
+        unit: uA
+        typical:
+          value: any
     tool:
       ngspice:
         template: op.sch
         format: ascii
         suffix: .data
         spiceinit_path: templates/spiceinit
-        variables: [idd_a]
+        variables: [idd_a, iq_a]
     conditions:
       corner:
         enumerate: [sf]
@@ -1031,13 +1176,18 @@ parameters:
           value: 66
         typical:
           value: any
+      iq_a:
+        display: iq_ua
+        unit: uA
+        typical:
+          value: any
     tool:
       ngspice:
         template: fft.sch
         format: ascii
         suffix: .data
         spiceinit_path: templates/spiceinit
-        variables: [sfdr_db]
+        variables: [sfdr_db, iq_a]
     conditions:
       corner:
         enumerate: [sf]
@@ -1061,13 +1211,18 @@ parameters:
           value: 120
         typical:
           value: any
+      iq_a:
+        display: iq_ua
+        unit: uA
+        typical:
+          value: any
     tool:
       ngspice:
         template: settle.sch
         format: ascii
         suffix: .data
         spiceinit_path: templates/spiceinit
-        variables: [settle_s]
+        variables: [settle_s, iq_a]
     conditions:
       corner:
         enumerate: [sf]
@@ -1096,13 +1251,18 @@ parameters:
         unit: MHz
         typical:
           value: any
+      iq_a:
+        display: iq_ua
+        unit: uA
+        typical:
+          value: any
     tool:
       ngspice:
         template: ac.sch
         format: ascii
         suffix: .data
         spiceinit_path: templates/spiceinit
-        variables: [gain_db, ugf_hz]
+        variables: [gain_db, ugf_hz, iq_a]
     conditions:
       corner:
         enumerate: [fs]
@@ -1133,13 +1293,18 @@ parameters:
           value: 50
         typical:
           value: any
+      iq_a:
+        display: iq_ua
+        unit: uA
+        typical:
+          value: any
     tool:
       ngspice:
         template: loop.sch
         format: ascii
         suffix: .data
         spiceinit_path: templates/spiceinit
-        variables: [ugf_hz, pm_deg]
+        variables: [ugf_hz, pm_deg, iq_a]
     conditions:
       corner:
         enumerate: [fs]
@@ -1163,13 +1328,18 @@ parameters:
           value: 2
         typical:
           value: any
+      iq_a:
+        display: iq_ua
+        unit: uA
+        typical:
+          value: any
     tool:
       ngspice:
         template: op.sch
         format: ascii
         suffix: .data
         spiceinit_path: templates/spiceinit
-        variables: [idd_a]
+        variables: [idd_a, iq_a]
     conditions:
       corner:
         enumerate: [fs]
@@ -1193,13 +1363,18 @@ parameters:
           value: 66
         typical:
           value: any
+      iq_a:
+        display: iq_ua
+        unit: uA
+        typical:
+          value: any
     tool:
       ngspice:
         template: fft.sch
         format: ascii
         suffix: .data
         spiceinit_path: templates/spiceinit
-        variables: [sfdr_db]
+        variables: [sfdr_db, iq_a]
     conditions:
       corner:
         enumerate: [fs]
@@ -1223,13 +1398,18 @@ parameters:
           value: 120
         typical:
           value: any
+      iq_a:
+        display: iq_ua
+        unit: uA
+        typical:
+          value: any
     tool:
       ngspice:
         template: settle.sch
         format: ascii
         suffix: .data
         spiceinit_path: templates/spiceinit
-        variables: [settle_s]
+        variables: [settle_s, iq_a]
     conditions:
       corner:
         enumerate: [fs]

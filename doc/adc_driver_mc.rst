@@ -1,10 +1,13 @@
 Offset under mismatch
 =====================
 
-The input offset of the amplifier is measured by the offset bench: unity-gain feedback with each output wired to the
-opposite input, the inputs at vocm (0.9 V, the source common mode), the load on each side and the kit's mismatch
-models on. The differential output is then the input-referred offset with its sign (vos_mv). Every kit device of the
-simulated netlist carries mult beside m, so the kit scales its mismatch by the whole device.
+The input offset of the amplifier is measured by the offset bench: the gain-of-2 circuit of the op bench with its
+sources at the source common mode (0.9 V), the load on each side and the kit's mismatch models on. A second operating
+point of the same sample, with the sources 10 mV above and below the common mode, gives the circuit's gain, and the
+differential output over the noise gain (one plus that gain, about 3) is the input-referred offset with its sign
+(vos_mv). The bench also prints the signed output common-mode error (cm_err_mv) and the quiescent output current
+(iq_ua) of each sample, and a sample whose current is under 10 % of the engine's value is a failed run. Every kit
+device of the simulated netlist carries mult beside m, so the kit scales its mismatch by the whole device.
 
 The stretch row offset_sigma (2 mV or less) is held by the sigma of 30 fixed-seed samples at tt, 27 C, 3.3 V in the
 whole sign-off run. make mc500 runs 500 samples of the same bench on the schematic with signoff sim, sample N with
@@ -18,11 +21,24 @@ seed N, and benches/montecarlo.tcl prints their mean, sigma and worst.
      - Mean (mV)
      - Sigma (mV)
      - Worst (mV)
-   * - make mc500 on the schematic of this release, 24 December 2026
+   * - make mc500 on the schematic, gain-of-2 offset bench, 24 December 2026
+     - 500 (1 to 500)
+     - -0.0185
+     - 1.1020
+     - -4.2292 (sample 231)
+   * - make mc500 with the unity-gain offset bench that it replaced, on the schematic of commit 3a0c4c1 (before the
+       Cc array), 24 December 2026
      - 500 (1 to 500)
      - -0.018
      - 1.102
      - -4.219 (sample 231)
+
+The two benches agree at tt, where every sample of the unity-gain bench was live. On today's schematic the 30 samples of
+CI (seeds 1 to 30) give a sigma of 1.0254 mV in the gain-of-2 bench (the whole sign-off run) and 1.0229 mV in the
+unity-gain bench (signoff sim of that bench with 30 samples before it was replaced). The same 500 samples of the gain-of-2
+bench give a signed output common-mode error of mean -1.26 mV and sigma 22.6 mV (worst -69.2 mV), with 184 samples
+beyond 20 mV, and a quiescent output current of mean 351.7 uA and sigma 18.0 uA. No row holds the common-mode error
+under mismatch yet.
 
 The engine predicts an offset sigma of 1.07 mV at tt, 27 C, 3.3 V from the Pelgrom fit of the input pair and the
 first-stage sinks referred to the input, within 3 % of the 500-sample sigma. make compare holds the prediction against

@@ -5,6 +5,10 @@ The table holds the faults found in the plan of the amplifier and the level shif
 concrete case at its worst corner, with the change made to the plan and the test or run that covers it. A finding whose
 test belongs to a part that is not built yet names that part and stays open there, with a row on the pending list.
 
+Unless a row names another run, "the whole sign-off run" below is signoff run signoff/adc_driver.toml on the schematic
+netlists of 24 December 2026, made after the repair of the benches (findings M2 and M3), and every figure of a row that
+cites it comes from its report.
+
 .. list-table::
    :header-rows: 1
    :widths: 5 7 36 32 20
@@ -22,7 +26,7 @@ test belongs to a part that is not built yet names that part and stays open ther
      - The loop is broken at cm_sense inside the cell. The loop bench is a command bench that moves the cm_sense
        terminals of Rs1 and Rs2 onto a new node in a copy of the netlist and places the probe there.
      - benches/loop.tcl, the loop bench, on the schematic at all 42 combinations in the whole sign-off run
-       (cm_phase_margin/schematic met, 63.4 deg at worst). tests/loop.test: loop-3.1 holds the DC point of the
+       (cm_phase_margin/schematic met, 63.37 deg at worst, sf_hot, -40 C, 3.6 V). tests/loop.test: loop-3.1 holds the DC point of the
        amplifier within 1 mV at every node with the probes at rest, and loop-1.1 measures a two-pole loop within 1 deg
        of its hand calculation.
    * - R2
@@ -31,8 +35,8 @@ test belongs to a part that is not built yet names that part and stays open ther
        probe can be inserted there, and a probe drawn into the cell is an ideal element that fails LVS.
      - The filter resistor Rq (res_high_po, iq_ctrl to sink_gate) is the break point. The loop bench finds it by its
        nets and model and moves its sink_gate terminal onto the probe.
-     - The loop bench at all 42 combinations of the whole sign-off run (iq_phase_margin/schematic met, 64.5 deg at
-       worst), and tests/loop.test,
+     - The loop bench at all 42 combinations of the whole sign-off run (iq_phase_margin/schematic met, 64.46 deg at
+       worst, sf_hot, -40 C, 3.6 V), and tests/loop.test,
        loop-2.1 (Rq missing), loop-2.2 (cm_sense missing) and loop-2.3 (a garbled netlist), each of which must fail.
    * - R3
      - high
@@ -44,8 +48,8 @@ test belongs to a part that is not built yet names that part and stays open ther
        headroom-1.2 of tests/engine.test for a supply too low), and ngspice's operating point of the op bench at every
        sign-off corner, -40 and 125 C, 3.0 and 3.6 V, outputs at 0.4 and 1.4 V (headroom-1.1, least margin above vdsat
        87 mV, the common-mode tail's cascode). op.vocm_err_mv and loop.cm_pm_deg on the schematic at
-       all 42 combinations in the whole sign-off run: the loop holds (63.4 deg at worst) and the common-mode error
-       meets its stretch row (12.2 mV at worst, finding C1).
+       all 42 combinations in the whole sign-off run: the loop holds (63.37 deg at worst) and the common-mode error
+       meets its stretch row (12.17 mV at worst, finding C1).
    * - R4
      - high
      - A Cc halved in the engine before gm1 is derived halves gm1 too, so the margin moves by about 2 deg and
@@ -54,7 +58,7 @@ test belongs to a part that is not built yet names that part and stays open ther
      - Size faults patch the final value in the engine's writer, and their build remakes the schematics and the layout.
      - The engine's writer applies the final Cc and Mn in one procedure (writer::final), after the predictions. The
        cc_halved fault patches it and remakes the schematics. The whole sign-off run catches it by
-       phase_margin/schematic (36.1 deg at ss_cold, 125 C, 3.6 V, 24 of 42 combinations under 50 deg).
+       phase_margin/schematic (35.93 deg at ss_cold, 125 C, 3.6 V, 24 of 42 combinations under 50 deg).
    * - R5
      - medium
      - The quiescent-current loop restores the Ms current, so a halved Mn can only lower the supply current, and a fault
@@ -63,8 +67,9 @@ test belongs to a part that is not built yet names that part and stays open ther
        miss and nothing is resized.
      - The output_nmos_halved fault halves Mn's fingers and width in the engine's writer and remakes the
        schematics. Held against sfdr, the whole sign-off run does not catch it: the SFDR rises at all seven corners
-       (finding F1), so the entry stays listed as adc_driver:faults:output_nmos_halved. The second entry,
-       output_nmos_halved_ugf, catches it by unity_gain_freq.
+       (finding F1), so the entry stays listed as adc_driver:faults:output_nmos_halved. The entry against
+       unity_gain_freq does not catch it either once every run is live (finding M3) and is listed too. The third
+       entry, output_nmos_halved_iq, catches it by iq_phase_margin.
    * - R6
      - medium
      - Sized for a margin of 1.5 at its cold corner, the level shifter has a ratio of about 1.8 to 2.1 at 1.62 V, 3.6 V,
@@ -100,7 +105,8 @@ test belongs to a part that is not built yet names that part and stays open ther
      - make writes only under build/, make update-views copies views onto their committed paths outside CI, and the
        rebuilt check compares the committed view with the built one.
      - The [[rebuilt]] entries of the schematics, symbol and benches, and the stale_schematic fault, which leaves the
-       committed schematic with 24 fingers of mn1, four fewer than the engine writes, and must fail the rebuilt check.
+       committed schematic with 36 fingers of mn1, four fewer than the 40 that the engine writes, and must fail the
+       rebuilt check. tests/faults.test holds every planted patch to apply with no offset and no fuzz.
    * - S1
      - high
      - Phase margin is read at the first unity crossing. With N = 4 the CMFB pair's gain rises five times between its
@@ -141,7 +147,7 @@ test belongs to a part that is not built yet names that part and stays open ther
        into the NMOS diode at iq_ctrl, which drives the first-stage sinks through Rq, and the loop settles where the
        sinks carry the pair current, which ibias sets. The quiescent current follows from the finger ratios.
      - op.iq_err_pct and loop.iq_pm_deg at all 42 combinations of the whole sign-off run (iq_error met on the
-       schematic, 6.4 % at worst; iq_phase_margin met, 64.5 deg at worst), and make compare of quiescent_current
+       schematic, 6.37 % at worst; iq_phase_margin met, 64.46 deg at worst), and make compare of quiescent_current
        against the op bench's iq_ua.
    * - E2
      - medium
@@ -167,9 +173,9 @@ test belongs to a part that is not built yet names that part and stays open ther
        loop bench finds the least main-loop margin (65.9 deg), and reported 75.4 deg at sf, 125 C, 3.6 V as its worst.
      - The engine reads the corners (process, res and cap) and the combinations from the locked limits file and
        predicts at every corner at every combination and at the tt corner's own point, 43 points. make compare holds
-       each figure at tt, at the simulation's worst point and at the engine's worst point. After the change the engine's
-       worst main-loop margin is 70.2 deg at ss_cold, 125 C, 3.6 V, the point where the loop bench of the same sign-off
-       run gives 65.9 deg. The sizes did not change.
+       each figure at tt, at the simulation's worst point and at the engine's worst point. The sizes did not change.
+       With today's sizes (make size of this release) the engine's worst main-loop margin is 69.14 deg at ss_cold,
+       125 C, 3.6 V, the point where the loop bench of the whole sign-off run gives its least, 65.71 deg.
      - tests/engine.test, points-1.1 to points-1.4; make compare of the whole sign-off run in CI.
    * - C1
      - medium
@@ -186,10 +192,11 @@ test belongs to a part that is not built yet names that part and stays open ther
        output path would take the swing; the engine models that drift and centres the error by the ratio of the tail to
        its reference. N stays 4: a probe with N = 2 met the row by a larger transconductance and lost about 12 deg of
        common-mode and quiescent-current margin. doc/sizing_engine.rst, "The output common mode", gives the reasons.
-     - op.vocm_err_mv at all 42 combinations of the whole sign-off run: 12.2 mV at worst (sf_hot, 125 C, 3.0 V), with
-       cm_phase_margin 63.5 deg and iq_phase_margin 64.6 deg at worst and the supply current 1.39 mA at worst (1.32
-       before). make compare of cm_error at every combination, within 5 mV: 1.6 mV apart at most. Thirty fixed-seed
-       samples at tt, 27 C, 3.3 V give 0.3 mV mean and 21 mV sigma (finding C3). tests/engine.test, cm-1.1 to cm-1.5.
+     - op.vocm_err_mv at all 42 combinations of the whole sign-off run: 12.17 mV at worst (sf_hot, 125 C, 3.0 V), with
+       cm_phase_margin 63.37 deg and iq_phase_margin 64.46 deg at worst and the supply current 1.386 mA at worst (1.32
+       before the change, in the run of its issue). make compare of cm_error at every combination, within 5 mV. The
+       30 samples of the offset bench in the whole sign-off run give 0.33 mV mean and 21.2 mV sigma (finding C3).
+       tests/engine.test, cm-1.1 to cm-1.5.
    * - E5
      - high
      - The gm/ID tables were swept on a finger of 10 um, while every device of the design is drawn in fingers of
@@ -215,20 +222,21 @@ test belongs to a part that is not built yet names that part and stays open ther
        from the outputs at 2.8 V stays there for 10 us at tt, 27 C, 3.3 V and at ss, 125 C, 3.0 V, and at ss, 125 C
        it did so with the sizes before finding C1 as well. The DC solution of the ac and loop benches fell into that
        state at ss_hot and ss_cold, 125 C (gain_db -45 dB, no crossing of any loop).
-     - The ac and loop benches start their DC solution with the outputs and inputs at vocm. A start-up circuit is not
-       built; the gain-of-2 circuit of the specification pulls the inputs toward the source common mode and finds the
-       working state at all 42 combinations.
+     - The ac and loop benches start their DC solution with the outputs and inputs at vocm, and every bench proves a
+       live operating point before it prints a figure (finding M2). A start-up circuit is not built; the gain-of-2
+       circuit of the specification pulls the inputs toward the source common mode and finds the working state at all
+       42 combinations.
      - tests/engine.test: start-1.1 (from vocm the outputs settle within 20 mV of vocm) and start-1.2, the listed miss
        rimfire:unity_gain_start, which fails once a start-up brings the outputs back.
    * - C3
      - medium
-     - The common-mode error is judged without mismatch. Thirty fixed-seed samples of the op bench at tt, 27 C, 3.3 V
-       (signoff sim of the op bench with 30 samples, its sample decks run again to print the error with its sign) give
-       0.3 mV mean and 21 mV sigma, against 0.1 mV predicted without mismatch: the CMFB pair's offset and the mismatch
-       of the current ratios that set the fold current, over the pair's transconductance.
+     - The common-mode error is judged without mismatch. Thirty fixed-seed samples at tt, 27 C, 3.3 V give 0.33 mV
+       mean and 21.2 mV sigma (the signed cm_err_mv of the offset bench in the whole sign-off run, seeds 1 to 30),
+       against 0.1 mV predicted without mismatch: the mismatch of the currents that the CMFB pair must balance, over
+       the pair's transconductance (finding M1 of the plan's review).
      - None yet. The split of that sigma among the devices, and the area it would take, are the next study of the
        common-mode loop.
-     - The 30-sample run above; it is not a gate.
+     - The offset bench's cm_err_mv of the whole sign-off run; it is not a gate.
    * - T1
      - medium
      - A sampling switch of nfet 10 um and pfet 5 um (L = 0.15 um) on 2 pF leaves the sampling capacitor 1 mV behind
@@ -240,7 +248,7 @@ test belongs to a part that is not built yet names that part and stays open ther
        thresholds with their body effect add up to about the rail.
      - checks/sampling_switch.tcl and tests/switch.test: the worst on-resistance is 458 ohm (0.916 ns) at ss_cold,
        1.0 V, 0.9 of the widths gives 1.017 ns and the switch of 10 and 5 um 46 ns. The settle bench at the seven
-       corners of the whole sign-off run, with centred, rising and falling steps (settling/schematic met, 91.7 ns at
+       corners of the whole sign-off run, with centred, rising and falling steps (settling/schematic met, 91.99 ns at
        worst, sf_hot).
    * - F1
      - medium
@@ -248,11 +256,11 @@ test belongs to a part that is not built yet names that part and stays open ther
        never caught. The quiescent output current falls by about half, but that row is a stretch row, which judges
        nothing. The output common mode rises, and in unity-gain feedback the main loop loses its unity crossing.
      - The fault keeps its entry against sfdr, listed as a miss, and has a second entry against unity_gain_freq.
-       Nothing is resized.
-     - The two [[fault]] entries of output_nmos_halved in the whole sign-off run on the schematic: with the fault the
-       SFDR is 108.2 to 118.5 dB at the seven corners (92.3 to 104.7 dB without it), so the sfdr entry catches
-       nothing and is the listed miss adc_driver:faults:output_nmos_halved. The main loop has no unity crossing at 20
-       of the 42 combinations, so unity_gain_freq/schematic fails and the second entry catches it.
+       Nothing is resized. The lost crossing was the dead state of finding M3, and a third entry holds the fault
+       against iq_phase_margin.
+     - The [[fault]] entries of output_nmos_halved. With the fault the SFDR is 108.2 to 118.5 dB at the seven
+       corners (92.3 to 104.7 dB without it, in the run of the fft bench's issue), so the sfdr entry catches nothing
+       and is the listed miss adc_driver:faults:output_nmos_halved. For the second and third entries see M3.
    * - D5
      - medium
      - A CACE datasheet and templates written in place by make are compared by [[rebuilt]] with themselves, so a stale
@@ -262,3 +270,40 @@ test belongs to a part that is not built yet names that part and stays open ther
      - The [[rebuilt]] entries of cace/adc_driver.yaml and cace/templates/, and the planted fault
        stale_datasheet, a committed datasheet whose limit of the dc gain differs from the built one, which the
        rebuilt check must fail.
+   * - M2
+     - high
+     - In unity-gain feedback the amplifier also rests with every current off (finding C2): the tail node at vdd, the
+       Mn gates low, the outputs at 2.8 to 3.4 V and about 135 uA left in the bias and the common-mode tail. The
+       runs of the plan's later review (its finding M2) saw a transient from the outputs at 2.8 V stay there at 21 of
+       the 28 points of the seven corners at -40 and 125 C and 3.0 and 3.6 V, and, with mismatch at ss, res and cap
+       high, 125 C, 3.0 V, the unity-gain offset bench solve into that state for 19 of 50 samples despite its nodeset
+       and print offsets near zero for them (a sigma of 0.78 mV against 1.18 mV from a live start). Nothing in a
+       bench noticed a dead amplifier.
+     - The offset bench is the gain-of-2 circuit at the source common mode, where no such state exists, and refers the
+       differential output to the input by one plus the gain of the same sample, measured by a second solution with
+       the sources 10 mV apart on each side. Every bench starts its DC solution from vocm on the outputs and opens with
+       an active point whose quiescent output current the post script, or the loop bench itself, holds against 10 %
+       of the engine's value at the run's point; under it the run stops, names the point and prints no figure, so
+       sign-off counts a failed run. The op bench's pd point is not judged. The CACE templates write the same current
+       and make cace reports a dead run as a run without results.
+     - tests/live.test: the threshold just either side of 10 %, a missing or garbled current, a live mismatch sample
+       of the offset bench and the same sample with pd asserted, which fails naming its point and prints no figure,
+       and the offset against the output over a noise gain of 3; tests/benches.test, the start and active point of
+       every deck; tests/cace.test, cace-4.3. Thirty samples at tt, seeds 1 to 30, give an offset sigma of 1.025 mV
+       in the gain-of-2 bench (the whole sign-off run) against 1.023 mV in the unity-gain bench that it replaced
+       (signoff sim of that bench with 30 samples on the same schematic, 24 December 2026). The unity-gain state
+       stays the listed row rimfire:unity_gain_start.
+   * - M3
+     - medium
+     - With Mn halved (the output_nmos_halved fault), the loop bench's DC solution from vocm lands in the dead state
+       at 20 of the 42 combinations (0.0005 uA at tt, -40 C, 3.0 V against the engine's 337 uA), while a transient from
+       power-up reaches a live state there (144 uA, outputs near 1.55 V). The entry against unity_gain_freq caught
+       the fault only because those 20 runs, measured dead, had no crossing.
+     - Where the loop bench's first DC solution is dead, it takes every DC solution again by ngspice's transient from
+       power-up (optran, 300 us) and measures only a live one. Measured live, the faulty copy keeps its main loop
+       (40.9 to 80.3 MHz, phase margin 49.98 to 73.6 deg) but loses the common-mode loop's crossing and has 23.4 to
+       30.4 deg of quiescent-current margin at all 42 combinations, so a third entry, output_nmos_halved_iq, holds the
+       fault against iq_phase_margin, and the entry against unity_gain_freq is listed as a miss.
+     - The fault entries of the whole sign-off run: output_nmos_halved_iq catches the fault, output_nmos_halved_ugf
+       is the listed miss adc_driver:faults:output_nmos_halved_ugf. tests/loop.test: loop-5.1, the power-up deck, and
+       loop-5.2, which measures the clean amplifier at tt, 27 C, 3.0 V from vocm and from power-up within 0.1 deg.

@@ -297,10 +297,10 @@ bench of the same run gives 65.7 deg (main, ss_cold, 125 C, 3.6 V), 63.4 deg (co
 (sf_hot, 125 C, 3.0 V), and make compare holds the engine's error against it at every one of the 42 combinations
 within 5 mV: the two differ by 1.6 mV at most (sf_hot, -40 C, 3.0 V).
 
-Mismatch is not in these figures. Thirty fixed-seed samples of the op bench at tt, 27 C, 3.3 V (signoff sim of the op
-bench with 30 samples, whose sample decks were run again to print the error with its sign) give the output common mode
-0.3 mV above vocm on average with a sigma of 21 mV, so the stretch row holds for the nominal design and not for every
-sample.
+Mismatch is not in these figures. The 30 fixed-seed samples of the offset bench at tt, 27 C, 3.3 V in the whole
+sign-off run of 24 December 2026 (the repair of the benches) print the signed error: the output common mode sits
+0.33 mV above vocm on average with a sigma of 21.2 mV, so the stretch row holds for the nominal design and not for
+every sample.
 
 Speed
 -----
@@ -406,9 +406,12 @@ tests/engine.test holds the engine's own checks:
    * - corner reduction
      - unequal widths and figures in both orders, values just past each limit, a missing corner and a garbled value
    * - predictions against the fixture
-     - every figure at every point is within 0.1 deg, 0.1 dB or 0.1 % (of the figure) of the committed fixture
-       tests/cases/adc_driver.predicted.tcl, written by the engine (make update-fixture); a missing or garbled fixture
-       fails, and tests/compare.test holds cases just inside and just past each bound
+     - a regression guard: every figure at every point is within 0.1 deg, 0.1 dB or 0.1 % (of the figure) of the
+       committed fixture tests/cases/adc_driver.predicted.tcl, written by an earlier build of the engine (make
+       update-fixture). It detects a change and says nothing of whether a figure is right, which make compare judges
+       against the simulation. The fixture is renewed only in a commit of its own that gives the reason, never in the
+       commit that changes the engine. A missing or garbled fixture fails, and tests/compare.test holds cases just
+       inside and just past each bound
    * - nodal solver
      - a compiled elimination whose pivot falls below a tenth of its column is compiled again from new pivots, and a
        source's row, whose diagonal is zero, takes another row's pivot, each within 1e-12 of the circuit's closed form

@@ -73,7 +73,7 @@ proc benchmark::main {} {
             [file join $folder engine.log]]
         set log [file join $folder loop.log]
         lappend simulation_runs [run "SIGNOFF_NETLIST=[list $netlist] SIGNOFF_HEADER=[list $header] \
-            SIGNOFF_DIR=[list [file join $folder loop]] tclsh benches/loop.tcl" $log]
+            SIGNOFF_DIR=[list [file join $folder loop]] SIGNOFF_CORNER=tt SIGNOFF_TEMP=27 SIGNOFF_VDD=3.0 tclsh benches/loop.tcl" $log]
         set in [open $log]
         set printed [read $in]
         close $in

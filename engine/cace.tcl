@@ -6,18 +6,24 @@ namespace eval cace {
     variable benches {
         ac {held combinations figures {
             gain_db {row dc_gain unit dB scale 1}
-            ugf_mhz {row none unit MHz scale 1e6}}}
+            ugf_mhz {row none unit MHz scale 1e6}
+            iq_ua {row none unit uA scale 1e-6}}}
         loop {held combinations figures {
             ugf_mhz {row unity_gain_freq unit MHz scale 1e6}
-            pm_deg {row phase_margin unit deg scale 1}}}
+            pm_deg {row phase_margin unit deg scale 1}
+            iq_ua {row none unit uA scale 1e-6}}}
         op {held combinations figures {
-            idd_ma {row supply_current unit mA scale 1e-3}}}
+            idd_ma {row supply_current unit mA scale 1e-3}
+            iq_ua {row none unit uA scale 1e-6}}}
         fft {held corners figures {
-            sfdr_db {row sfdr unit dB scale 1}}}
+            sfdr_db {row sfdr unit dB scale 1}
+            iq_ua {row none unit uA scale 1e-6}}}
         settle {held corners figures {
-            settle_ns {row settling unit ns scale 1e-9}}}
+            settle_ns {row settling unit ns scale 1e-9}
+            iq_ua {row none unit uA scale 1e-6}}}
         offset {held samples figures {
-            vos_mv {row none unit mV scale 1e-3}}}
+            vos_mv {row none unit mV scale 1e-3}
+            iq_ua {row none unit uA scale 1e-6}}}
     }
 
     # the loops that no bench of the datasheet can break inside the cell, run by the loop bench's own deck
@@ -47,9 +53,16 @@ proc cace::header {process} {
     return [join $lines \n]
 }
 
-# the result file of a run, one line of values
+# the result file of a run, one line of values; the quiescent output current of the active point ends each line, so
+# that a dead run is judged before its figures are read
 proc cace::result {values} {
-    return "echo [join [lmap value $values {string cat {$&} $value}]] > CACE\\{simpath\\}/CACE\\{filename\\}_CACE\\{N\\}.data"
+    lappend values iq_a
+    return "let iq_a = op1.iq_a\necho [join [lmap value $values {string cat {$&} $value}]] > CACE\\{simpath\\}/CACE\\{filename\\}_CACE\\{N\\}.data"
+}
+
+# the active point of a template, as the sign-off benches take it
+proc cace::active {} {
+    return "op\nlet iq_a = -i(vddo) / 2"
 }
 
 proc cace::template_ac {path spec sizes} {
@@ -59,17 +72,18 @@ proc cace::template_ac {path spec sizes} {
         {capa cinp {src_p vinp} {value=1}} {capa cinn {src_n vinn} {value=1}} \
         {ind lfp {voutp vinn} {value=1G}} {ind lfn {voutn vinp} {value=1G}}]]
     set control [format {%1$s
-.nodeset v(voutp)=%2$g v(voutn)=%2$g v(vinp)=%2$g v(vinn)=%2$g
+%2$s
 .control
 set num_threads=1
+%3$s
 ac dec 20 1 1g
 let gain = v(voutp) - v(voutn)
 let gain_db = -1000
 let ugf_hz = -1
 meas ac gain_db find vdb(gain) at=1
 meas ac ugf_hz when vdb(gain)=0 fall=1
-%3$s
-.endc} [header {CACE\{corner\}}] [dict get $spec vocm] [result {gain_db ugf_hz}]]
+%4$s
+.endc} [header {CACE\{corner\}}] [writer::nodeset $spec 1] [active] [result {gain_db ugf_hz}]]
     writer::bench $path "adc_driver ac template of the CACE datasheet" $parts $control
 }
 
@@ -80,9 +94,10 @@ proc cace::template_loop {path spec sizes} {
         {isource idp {0 voutp} {value="dc 0 ac \{idm\}"}} {isource idn {0 voutn} {value="dc 0 ac \{-idm\}"}}]]
     set control [format {%1$s
 .param adm=0 idm=0
-.nodeset v(voutp)=%2$g v(voutn)=%2$g v(vinp)=%2$g v(vinn)=%2$g
+%2$s
 .control
 set num_threads=1
+%3$s
 alterparam adm=1
 alterparam idm=0
 reset
@@ -95,8 +110,7 @@ reset
 ac dec 40 1k 1g
 let vb = (v(voutp) - v(voutn)) / 2
 let ib = (i(vdp) - i(vdn)) / 2
-let d = 2 * (ac1.ia * vb - ac1.va * ib) + ac1.va + ib
-let t = -1 / (1 - 1 / d)
+%4$s
 let tdb = db(t)
 let tph = 180 / pi * cph(t)
 let ugf_hz = -1
@@ -104,64 +118,37 @@ let phase = -1000
 meas ac ugf_hz when tdb=0 fall=1
 meas ac phase find tph when tdb=0 fall=1
 let pm_deg = 180 + phase
-%3$s
-.endc} [header {CACE\{corner\}}] [dict get $spec vocm] [result {ugf_hz pm_deg}]]
+%5$s
+.endc} [header {CACE\{corner\}}] [writer::nodeset $spec 1] [active] [loopgain::tian_spice ac1.va ac1.ia vb ib t] \
+        [result {ugf_hz pm_deg}]]
     writer::bench $path "adc_driver main-loop template of the CACE datasheet" $parts $control
 }
 
 proc cace::template_op {path spec sizes} {
-    set cm [dict get $spec source_cm]
-    set parts [concat [writer::supplies $spec] [list [list vsource vsp {src_p 0} value=$cm] [list vsource vsn {src_n 0} value=$cm]] \
-        [writer::feedback_parts [dict get $sizes passives]]]
     set control [format {%s
+%s
 .control
 set num_threads=1
-op
+%s
 let idd_a = -i(vdd) - i(vddo)
 %s
-.endc} [header {CACE\{corner\}}] [result idd_a]]
-    writer::bench $path "adc_driver op template of the CACE datasheet" $parts $control
+.endc} [header {CACE\{corner\}}] [writer::nodeset $spec] [active] [result idd_a]]
+    writer::bench $path "adc_driver op template of the CACE datasheet" [writer::gain_circuit $spec $sizes] $control
 }
 
 # the fft bench's sine and coherent record, and the same ratio of the fundamental to the largest other bin
 proc cace::template_fft {path spec sizes} {
-    set text [fft_control $spec]
-    set cm [dict get $spec source_cm]
-    set frequency [expr {[dict get $spec tone_khz] * 1e3}]
-    set amplitude [expr {[dict get $spec output_vppd] / 4.0 / [dict get $spec gain]}]
-    set parts [concat [writer::supplies $spec] [list \
-        [list vsource vsp {src_p 0} [format "value=\"sin(%g %g %g)\"" $cm $amplitude $frequency]] \
-        [list vsource vsn {src_n 0} [format "value=\"sin(%g %g %g)\"" $cm [expr {-$amplitude}] $frequency]]] \
-        [writer::feedback_parts [dict get $sizes passives]]]
+    set parts [concat [writer::supplies $spec] [writer::fft_sources $spec] [writer::feedback_parts [dict get $sizes passives]]]
     set control [format {%s
+%s
 .control
 set num_threads=1
 %s
 let sfdr_db = -1000
-let sfdr_db = 20 * log10(fundamental / vecmax(magnitude))
 %s
-.endc} [header {CACE\{corner\}}] $text [result sfdr_db]]
+%s
+.endc} [header {CACE\{corner\}}] [writer::nodeset $spec] [active] [writer::fft_record $spec] [result sfdr_db]]
     writer::bench $path "adc_driver fft template of the CACE datasheet" $parts $control
-}
-
-proc cace::fft_control {spec} {
-    set fft [dict get $spec fft]
-    set frequency [expr {[dict get $spec tone_khz] * 1e3}]
-    set points [dict get $fft points]
-    set periods [dict get $fft periods]
-    set interval [expr {$periods / ($points * $frequency)}]
-    set start [expr {[dict get $fft settle_us] * 1e-6}]
-    return [format {option reltol=%g
-tran %.10g %.10g %.10g %.10g
-let vd = v(voutp) - v(voutn)
-linearize vd
-set specwindow=rectangular
-fft vd
-let magnitude = mag(vd)
-let fundamental = magnitude[%d]
-let magnitude[0] = 0
-let magnitude[%d] = 0} [dict get $fft reltol] $interval [expr {$start + ($points - 1) * $interval}] $start \
-        [expr {$interval * [dict get $fft step_fraction]}] $periods $periods]
 }
 
 # settling of each measured step by ngspice's own measures: the last time that the error on the sampling capacitors
@@ -194,13 +181,15 @@ proc cace::template_settle {path spec sizes} {
     close $in
     set record [dict get $settle record_us]
     set control [format {%s
+%s
 .control
 set num_threads=1
+%s
 option reltol=1e-5
 tran 0.1n %gu 0 0.2n
 let vcap = v(capp) - v(capn)
 %s
-.endc} [header {CACE\{corner\}}] $record [join $lines \n]]
+.endc} [header {CACE\{corner\}}] [writer::nodeset $spec] [active] $record [join $lines \n]]
     set lines [split $text \n]
     set index [lsearch -regexp $lines {^C \{code_shown.sym\} }]
     if {$index < 0} {
@@ -221,19 +210,20 @@ let vcap = v(capp) - v(capn)
     writer::save $path $text
 }
 
-# offset under mismatch, one sample a run, the sample's number its seed
+# offset under mismatch in the gain-of-2 circuit of the offset bench, one sample a run, the sample's number its seed
 proc cace::template_offset {path spec sizes} {
-    set parts [concat [writer::supplies $spec] [list {vsource vfp {voutp vinn} {value=0}} {vsource vfn {voutn vinp} {value=0}}]]
-    set control [format {%1$s
+    set control [format {%s
 .option seed=CACE\{iterations\}
-.nodeset v(voutp)=%2$g v(voutn)=%2$g v(vinp)=%2$g v(vinn)=%2$g
+%s
 .control
 set num_threads=1
-op
-let vos_v = v(voutp) - v(voutn)
-%3$s
-.endc} [header {CACE\{corner\}}] [dict get $spec vocm] [result vos_v]]
-    writer::bench $path "adc_driver offset template of the CACE datasheet" $parts $control
+%s
+let iq_ua = iq_a * 1e6
+%s
+let vos_v = vos_mv / 1e3
+%s
+.endc} [header {CACE\{corner\}}] [writer::nodeset $spec] [active] [writer::offset_measure $spec] [result vos_v]]
+    writer::bench $path "adc_driver offset template of the CACE datasheet" [writer::gain_circuit $spec $sizes] $control
 }
 
 # the parameters of the datasheet: every sign-off corner a parameter of each bench, with the corner's process and
@@ -339,6 +329,9 @@ proc cace::datasheet {path parameters limits} {
 
 # the name of a figure in the result file, in its base unit
 proc cace::result_name {bench figure} {
+    if {$figure eq "iq_ua"} {
+        return iq_a
+    }
     return [dict get {
         ac,gain_db gain_db ac,ugf_mhz ugf_hz loop,ugf_mhz ugf_hz loop,pm_deg pm_deg op,idd_ma idd_a
         fft,sfdr_db sfdr_db settle,settle_ns settle_s offset,vos_mv vos_v
@@ -426,29 +419,37 @@ proc cace::data {path count} {
 
 # rows {parameter figure corner temp vdd sample value path} of one run folder of a parameter, each value turned from
 # the base unit of the result file into the figure's unit; a failed measure leaves its template's value, which fails
-# its limit
-proc cace::rows_of {parameter folder path} {
+# its limit. With the engine's predictions, a run whose active point is dead gives no rows but an error.
+proc cace::rows_of {parameter folder path {predicted ""}} {
     variable benches
     set bench [dict get $parameter bench]
     set figures [dict get $benches $bench figures]
     set conditions [conditions [file join $folder conditions.yaml]]
     set lines [data [file join $folder ${bench}_[dict get $conditions N].data] [dict size $figures]]
+    set sample [expr {[dict exists $conditions iterations] && [llength [dict get $parameter samples]] ? [dict get $conditions iterations] : ""}]
+    set corner [dict get $parameter corner]
+    set temp [dict get $conditions temperature]
+    set vdd [dict get $conditions vdd]
     set rows {}
     foreach line $lines {
+        set values [dict create]
         foreach {figure about} $figures value $line {
-            set scale [dict get $about scale]
-            lappend rows [list [dict get $parameter name] $figure [dict get $parameter corner] \
-                [dict get $conditions temperature] [dict get $conditions vdd] \
-                [expr {[dict exists $conditions iterations] && [llength [dict get $parameter samples]] ? [dict get $conditions iterations] : ""}] \
-                [expr {$value / $scale}] $path]
+            dict set values $figure [expr {$value / [dict get $about scale]}]
+        }
+        if {$predicted ne ""} {
+            set point "$corner, $temp C, $vdd V[expr {$sample eq "" ? "" : ", sample $sample"}] ([dict get $parameter name])"
+            live::judge [dict get $values iq_ua] [live::expected $predicted $corner $temp $vdd] $point
+        }
+        dict for {figure value} $values {
+            lappend rows [list [dict get $parameter name] $figure $corner $temp $vdd $sample $value $path]
         }
     }
     return $rows
 }
 
-# every row of the parameters from a run folder of either path; a parameter or run without results is named in
-# missing
-proc cace::read_runs {folder parameters path} {
+# every row of the parameters from a run folder of either path; a parameter or run without results, or dead at its
+# active point, is named in missing
+proc cace::read_runs {folder parameters path {predicted ""}} {
     set rows {}
     set missing {}
     foreach parameter $parameters {
@@ -464,7 +465,13 @@ proc cace::read_runs {folder parameters path} {
             continue
         }
         foreach run $runs {
-            if {[catch {rows_of $parameter $run $path} found]} {
+            # the plain path leaves the shell's status of xschem and ngspice beside each run
+            set status [file join $run status]
+            if {[file exists $status] && [string trim [read_file $status]] ne "0"} {
+                lappend missing "$name: [file tail $run] ended with status [string trim [read_file $status]]"
+                continue
+            }
+            if {[catch {rows_of $parameter $run $path $predicted} found]} {
                 lappend missing "$name: $found"
             } else {
                 lappend rows {*}$found
@@ -551,8 +558,8 @@ proc cace::loop_jobs {folder corners combinations dut root} {
                 set lines [spice::section [dict get $corner process] [dict get $corner res] [dict get $corner cap]]
                 lappend lines ".temp $temp" ".param vdd=$vdd"
                 writer::save [file join $path header.spice] [join $lines \n]\n
-                lappend jobs [format {cd %1$s && SIGNOFF_NETLIST=%2$s SIGNOFF_HEADER=%3$s SIGNOFF_DIR=%4$s tclsh benches/loop.tcl > %4$s/figures.txt 2> %4$s/errors.txt; echo $? > %4$s/status} \
-                    [list $root] [list $dut] [list [file join $path header.spice]] [list $path]]
+                lappend jobs [format {cd %1$s && SIGNOFF_NETLIST=%2$s SIGNOFF_HEADER=%3$s SIGNOFF_DIR=%4$s SIGNOFF_CORNER=%5$s SIGNOFF_TEMP=%6$s SIGNOFF_VDD=%7$s tclsh benches/loop.tcl > %4$s/figures.txt 2> %4$s/errors.txt; echo $? > %4$s/status} \
+                    [list $root] [list $dut] [list [file join $path header.spice]] [list $path] [dict get $corner name] $temp $vdd]
             }
         }
     }
@@ -668,13 +675,12 @@ proc cace::summary {rows limits} {
             set where "$corner temp=$temp vdd=$vdd, sigma of $count samples"
             set path [lindex $found 0 7]
         } else {
-            set best ""
+            set values [dict create]
+            set index 0
             foreach row $found {
-                set value [lindex $row 6]
-                if {$best eq "" || ($sense eq "min" ? $value < [lindex $best 6] : $value > [lindex $best 6])} {
-                    set best $row
-                }
+                dict set values [incr index] [lindex $row 6]
             }
+            set best [lindex $found [expr {[compare::worst [dict keys $values] $values $sense] - 1}]]
             lassign $best - - corner temp vdd - worst path
             set where "$corner temp=$temp vdd=$vdd"
             set count [llength $found]
@@ -740,6 +746,18 @@ proc cace::report {summary corners paths netlist check} {
     return [join $lines \n]\n
 }
 
+# CACE on the datasheet's parameters, its output in runs/cace.log; returns its exit status, or why it did not end
+proc cace::run_cace {executable yaml runs jobs names} {
+    set home [file join $runs home]
+    file mkdir $home
+    if {[catch {exec env HOME=$home COLUMNS=160 $executable $yaml -s schematic --run-path [file join $runs cace] \
+            --no-progress-bar -j $jobs -p {*}$names > [file join $runs cace.log] 2>@1} message options]} {
+        set code [dict get $options -errorcode]
+        return [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : "'$message'"}]
+    }
+    return 0
+}
+
 # make cace: the datasheet's parameters at some corners by CACE where it runs, else by the plain ngspice path, the
 # common-mode and quiescent-current loops by the loop bench's deck, then the report and the cross-check
 proc cace::main {root names executable jobs values pending} {
@@ -752,6 +770,10 @@ proc cace::main {root names executable jobs values pending} {
         }
     }
     set folder [file join $root build cace]
+    if {![file readable $values]} {
+        error "cace: no whole sign-off run at $values to cross-check against; run make signoff first"
+    }
+    set predicted [compare::prediction [file join $root build design adc_driver.predicted.tcl]]
     set limits_file [file join $root signoff adc_driver.limits.toml]
     set limits [limits::read $limits_file]
     set all [limits::corners $limits_file]
@@ -774,15 +796,15 @@ proc cace::main {root names executable jobs values pending} {
     }
     set names_run [lmap parameter $parameters {dict get $parameter name}]
     if {$reason eq ""} {
-        set home [file join $runs home]
-        file mkdir $home
-        set status [catch {exec env HOME=$home COLUMNS=160 $executable [file join $folder adc_driver.yaml] -s schematic \
-            --run-path [file join $runs cace] --no-progress-bar -j $jobs -p {*}$names_run > [file join $runs cace.log] 2>@1}]
+        set status [run_cace $executable [file join $folder adc_driver.yaml] $runs $jobs $names_run]
         set found [glob -nocomplain -type d -directory [file join $runs cace] RUN_*]
         if {[llength $found] != 1} {
             error "cace: CACE left [llength $found] run folders under [file join $runs cace], see [file join $runs cace.log]"
         }
-        lassign [read_runs [lindex $found 0] $parameters cace] rows missing
+        lassign [read_runs [lindex $found 0] $parameters cace $predicted] rows missing
+        if {$status ne "0"} {
+            lappend missing "CACE exited with status $status, see [file join $runs cace.log]"
+        }
         set netlist "schematic ([file join build cace netlist schematic adc_driver.spice], netlisted by CACE from the engine's xschem schematic)"
         set paths [list "CACE $version ran every bench of the datasheet (path cace, its run [file tail [lindex $found 0]]), with exit status $status; the plain ngspice path ran the common-mode and quiescent-current loops, which no bench of the datasheet can break inside the cell (path ngspice, the loop bench's own deck)."]
     } else {
@@ -790,7 +812,7 @@ proc cace::main {root names executable jobs values pending} {
         set jobs_list [plain $plain [file join $folder templates] $parameters [file join $root build netlist adc_driver.spice] \
             [file join $root build xschem adc_driver.sym]]
         spread $jobs_list $jobs $runs
-        lassign [read_runs $plain $parameters ngspice] rows missing
+        lassign [read_runs $plain $parameters ngspice $predicted] rows missing
         set netlist "schematic ([file join build netlist adc_driver.spice], the xschem netlist of make schematics)"
         set paths [list "CACE did not run: $reason. Every bench of the datasheet took the plain ngspice path (path ngspice): each template with its conditions in place, netlisted by xschem and run by ngspice, as CACE would."]
     }

@@ -19,7 +19,7 @@ namespace eval compare {
     # predicted figures that are not rows of the specification, with the bench figure each is compared with and the
     # log of each run that prints it (a post script's figures go to post.log)
     variable benches {
-        quiescent_current {bench op name iq_ua unit uA sense min held combinations log run.log}
+        quiescent_current {bench op name iq_ua unit uA sense min held combinations log post.log}
         slew_rate {bench settle name slew_v_us unit V/us sense min held corners log post.log}
     }
 }

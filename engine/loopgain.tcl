@@ -21,6 +21,12 @@ proc loopgain::tian {va ia vb ib} {
     return [list [expr {-$innerre / $norm}] [expr {$innerim / $norm}]]
 }
 
+# the same loop gain in ngspice's control language, of complex vectors, into the vector named by result
+proc loopgain::tian_spice {va ia vb ib result} {
+    return [format {let tian_d = 2 * (%2$s * %3$s - %1$s * %4$s) + %1$s + %4$s
+let %5$s = -1 / (1 - 1 / tian_d)} $va $ia $vb $ib $result]
+}
+
 proc loopgain::degrees {re im} {
     return [expr {atan2($im, $re) * 180.0 / acos(-1)}]
 }

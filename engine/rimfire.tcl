@@ -1,6 +1,6 @@
 set engine [file dirname [file normalize [info script]]]
 set root [file dirname $engine]
-foreach library {gmid passives loopgain mna reduce amplifier operate loops distortion predict sizing writer limits compare spice cace} {
+foreach library {gmid passives loopgain mna reduce amplifier operate loops distortion predict sizing writer limits compare live spice cace} {
     source [file join $engine $library.tcl]
 }
 
@@ -62,7 +62,7 @@ set settings [dict create --spec [file join $root spec $block.tcl] --out [file j
     --runs [file join $root build signoff $block spec] \
     --values [file join $root build signoff $block spec values.csv] \
     --pending [file join $root signoff pending] --netlist schematic \
-    --ac-log [file join $root build signoff $block spec ac tt_temp_27_vdd_3.0 run.log] \
+    --ac-log [file join $root build signoff $block spec ac tt_temp_27_vdd_3.0 post.log] \
     --fft-log [file join $root build signoff $block spec fft tt post.log] \
     --corners {tt ss_hot} --cace [file join $root build cace venv bin cace] --jobs 8]
 foreach {option value} $options {

@@ -354,26 +354,40 @@ proc writer::supplies {spec {load 1}} {
     return $parts
 }
 
+# every DC solution starts from vocm on the outputs, because in unity-gain feedback the amplifier also rests with
+# every current off (outputs near vdd, the pmos pair cut off); a bench in unity-gain feedback starts its inputs there too
+proc writer::nodeset {spec {inputs 0}} {
+    set nodes {voutp voutn}
+    if {$inputs} {
+        lappend nodes vinp vinn
+    }
+    return ".nodeset [join [lmap node $nodes {format "v(%s)=%g" $node [dict get $spec vocm]}]]"
+}
+
+# the gain-of-2 circuit at the source common mode: sources, feedback resistors and the load
+proc writer::gain_circuit {spec sizes} {
+    set cm [dict get $spec source_cm]
+    return [concat [supplies $spec] [list [list vsource vsp {src_p 0} value=$cm] [list vsource vsn {src_n 0} value=$cm]] \
+        [feedback_parts [dict get $sizes passives]]]
+}
+
 # op: gain-of-2 circuit at the source common mode, then pd asserted
 proc writer::bench_op {path spec sizes} {
     set iq [dict get $sizes currents iq]
-    set cm [dict get $spec source_cm]
-    set parts [concat [supplies $spec] [list [list vsource vsp {src_p 0} value=$cm] [list vsource vsn {src_n 0} value=$cm]] \
-        [feedback_parts [dict get $sizes passives]]]
-    set control [format {.control
-op
+    set control [format {%s
+.control
+%s
 let idd_ma = (-i(vdd) - i(vddo)) * 1e3
 let vocm_err_mv = abs((v(voutp) + v(voutn)) / 2 - v(vocm)) * 1e3
-let iq_ua = -i(vddo) / 2 * 1e6
 let iq_err_pct = abs(iq_ua / %g - 1) * 100
-print idd_ma vocm_err_mv iq_ua iq_err_pct
+print idd_ma vocm_err_mv iq_ua iq_err_pct > figures.txt
 let high = v(vdd)
 alter vpd $&high
 op
 let idd_pd_ua = (-i(vdd) - i(vddo)) * 1e6
-print idd_pd_ua
-.endc} [format %.6g [expr {$iq * 1e6}]]]
-    bench $path "adc_driver op bench" $parts $control
+print idd_pd_ua >> figures.txt
+.endc} [nodeset $spec] [live::control] [format %.6g [expr {$iq * 1e6}]]]
+    bench $path "adc_driver op bench" [gain_circuit $spec $sizes] $control
 }
 
 # ac: open loop, the DC point held by 1 GH in each feedback path and the input coupled by 1 F
@@ -383,37 +397,29 @@ proc writer::bench_ac {path spec sizes} {
         [list vsource vsp {src_p 0} "value=\"dc $cm ac 0.5\""] [list vsource vsn {src_n 0} "value=\"dc $cm ac -0.5\""] \
         {capa cinp {src_p vinp} {value=1}} {capa cinn {src_n vinn} {value=1}} \
         {ind lfp {voutp vinn} {value=1G}} {ind lfn {voutn vinp} {value=1G}}]]
-    # in unity-gain feedback the amplifier also rests with every current off (outputs near vdd, the pmos pair cut
-    # off), so the DC solution starts from the outputs and inputs at vocm
-    set vocm [dict get $spec vocm]
-    set control [format {.nodeset v(voutp)=%1$g v(voutn)=%1$g v(vinp)=%1$g v(vinn)=%1$g
+    set control [format {%s
 .control
+%s
 ac dec 20 1 1g
 let gain = v(voutp) - v(voutn)
-meas ac gain_db find vdb(gain) at=1
-meas ac ugf_hz when vdb(gain)=0 fall=1
+meas ac gain_db find vdb(gain) at=1 > measures.txt
+meas ac ugf_hz when vdb(gain)=0 fall=1 >> measures.txt
 let ugf_mhz = ugf_hz / 1e6
-print ugf_mhz
-.endc} $vocm]
+print gain_db ugf_mhz > figures.txt
+.endc} [nodeset $spec 1] [live::control]]
     bench $path "adc_driver ac bench" $parts $control
 }
 
-# fft: gain of 2, a differential sine for the specified output swing, read at N coherent instants over M periods
-proc writer::bench_fft {path spec sizes} {
-    set cm [dict get $spec source_cm]
+# the coherent record of the fft bench and its ratio of the fundamental to the largest other bin, DC left out; the
+# CACE template holds the same lines
+proc writer::fft_record {spec} {
     set fft [dict get $spec fft]
     set frequency [expr {[dict get $spec tone_khz] * 1e3}]
-    set amplitude [expr {[dict get $spec output_vppd] / 4.0 / [dict get $spec gain]}]
-    set parts [concat [supplies $spec] [list \
-        [list vsource vsp {src_p 0} [format "value=\"sin(%g %g %g)\"" $cm $amplitude $frequency]] \
-        [list vsource vsn {src_n 0} [format "value=\"sin(%g %g %g)\"" $cm [expr {-$amplitude}] $frequency]]] \
-        [feedback_parts [dict get $sizes passives]]]
     set points [dict get $fft points]
     set periods [dict get $fft periods]
     set interval [expr {$periods / ($points * $frequency)}]
     set start [expr {[dict get $fft settle_us] * 1e-6}]
-    set control [format {.control
-option reltol=%g
+    return [format {option reltol=%g
 tran %.10g %.10g %.10g %.10g
 let vd = v(voutp) - v(voutn)
 linearize vd
@@ -426,10 +432,28 @@ let magnitude = mag(vd)
 let fundamental = magnitude[%d]
 let magnitude[0] = 0
 let magnitude[%d] = 0
-let sfdr_db = 20 * log10(fundamental / vecmax(magnitude))
-print sfdr_db
-.endc} [dict get $fft reltol] $interval [expr {$start + ($points - 1) * $interval}] $start \
-        [expr {$interval * [dict get $fft step_fraction]}] $periods $periods]
+let sfdr_db = 20 * log10(fundamental / vecmax(magnitude))} [dict get $fft reltol] $interval \
+        [expr {$start + ($points - 1) * $interval}] $start [expr {$interval * [dict get $fft step_fraction]}] $periods $periods]
+}
+
+# the differential sine of the fft bench, for the specified output swing through the gain
+proc writer::fft_sources {spec} {
+    set cm [dict get $spec source_cm]
+    set frequency [expr {[dict get $spec tone_khz] * 1e3}]
+    set amplitude [expr {[dict get $spec output_vppd] / 4.0 / [dict get $spec gain]}]
+    return [list [list vsource vsp {src_p 0} [format "value=\"sin(%g %g %g)\"" $cm $amplitude $frequency]] \
+        [list vsource vsn {src_n 0} [format "value=\"sin(%g %g %g)\"" $cm [expr {-$amplitude}] $frequency]]]
+}
+
+# fft: gain of 2, a differential sine for the specified output swing, read at N coherent instants over M periods
+proc writer::bench_fft {path spec sizes} {
+    set parts [concat [supplies $spec] [fft_sources $spec] [feedback_parts [dict get $sizes passives]]]
+    set control [format {%s
+.control
+%s
+%s
+print sfdr_db > figures.txt
+.endc} [nodeset $spec] [live::control] [fft_record $spec]]
     bench $path "adc_driver fft bench" $parts $control
 }
 
@@ -473,7 +497,9 @@ proc writer::bench_settle {path spec sizes} {
         [list nfet_01v8 mnn {voutn rail capn 0} $nfet] [list pfet_01v8 mpn {capn 0 voutn rail} $pfet] \
         [list capa csp {capp 0} value=$load] [list capa csn {capn 0} value=$load]] \
         [feedback_parts [dict get $sizes passives]]]
-    set control [format {.control
+    set control [format {%s
+.control
+%s
 option reltol=1e-5
 tran 0.1n %gu 0 0.2n
 let vin = v(src_p) - v(src_n)
@@ -482,22 +508,37 @@ let vcap = v(capp) - v(capn)
 set wr_singlescale
 set wr_vecnames
 wrdata settle.txt vin vout vcap
-.endc} [dict get $settle record_us]]
+.endc} [nodeset $spec] [live::control] [dict get $settle record_us]]
     bench $path "adc_driver settle bench" $parts $control
 }
 
-# offset: unity-gain feedback, so the differential output is the input offset with its sign
+# offset: the gain-of-2 circuit at the source common mode with mismatch on. The differential output is the input
+# offset times the noise gain, which is one plus the circuit's gain measured on the same sample by a second solution
+# with the sources apart by twice the probe step.
 proc writer::bench_offset {path spec sizes} {
-    set vocm [dict get $spec vocm]
-    set parts [concat [supplies $spec] [list {vsource vfp {voutp vinn} {value=0}} {vsource vfn {voutn vinp} {value=0}}]]
-    # in unity-gain feedback the amplifier also rests with every current off, so the solution starts at vocm
-    set control [format {.nodeset v(voutp)=%1$g v(voutn)=%1$g v(vinp)=%1$g v(vinn)=%1$g
+    set control [format {%s
 .control
+%s
+%s
+print vos_mv cm_err_mv iq_ua > figures.txt
+.endc} [nodeset $spec] [live::control] [offset_measure $spec]]
+    bench $path "adc_driver offset bench" [gain_circuit $spec $sizes] $control
+}
+
+# from the first solution with iq_ua in it: vos_mv, cm_err_mv (signed) and iq_ua in the last plot; the CACE template
+# holds the same lines
+proc writer::offset_measure {spec} {
+    set cm [dict get $spec source_cm]
+    set step [expr {[dict get $spec offset_probe_mv] * 1e-3}]
+    return [format {let vod = v(voutp) - v(voutn)
+let cm_err_mv = ((v(voutp) + v(voutn)) / 2 - v(vocm)) * 1e3
+alter vsp dc = %.6g
+alter vsn dc = %.6g
 op
-let vos_mv = (v(voutp) - v(voutn)) * 1e3
-print vos_mv
-.endc} $vocm]
-    bench $path "adc_driver offset bench" $parts $control
+let gain = (op1.vod - (v(voutp) - v(voutn))) / %.6g
+let vos_mv = op1.vod / (1 + gain) * 1e3
+let cm_err_mv = op1.cm_err_mv
+let iq_ua = op1.iq_ua} [expr {$cm + $step}] [expr {$cm - $step}] [expr {2 * $step}]]
 }
 
 # the layout's groups: devices of one kind and length drawn together in one cell, each cell's ports the amplifier's

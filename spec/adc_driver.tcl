@@ -10,6 +10,7 @@ adc_driver {
     swing {0.4 1.4}
     step_vppd 1.0
     settle_band 0.001
+    offset_probe_mv 10
     tone_khz 200
     output_vppd 2.0
     fft {points 512 periods 3 settle_us 3 step_fraction 0.05 reltol 1e-5}

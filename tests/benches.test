@@ -5,6 +5,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 set scratch [file join $root build tests benches]
 source [file join $root engine spice.tcl]
 source [file join $root benches dft.tcl]
+source [file join $root engine live.tcl]
 file delete -force $scratch
 file mkdir $scratch
 
@@ -56,8 +57,11 @@ tcltest::test fft-2.1 {at tt, a maximum step and reltol both halved move the SFD
     set figures {}
     foreach {name deck} [list written $text tighter $tighter] {
         set folder [file join $scratch fft_$name]
-        set log [spice::run $folder fft [at_tt $deck]]
-        if {![regexp -line {^sfdr_db\s*=\s*(\S+)} $log -> sfdr]} {
+        spice::run $folder fft [at_tt $deck]
+        set in [open [file join $folder figures.txt]]
+        set printed [read $in]
+        close $in
+        if {![regexp -line {^sfdr_db\s*=\s*(\S+)} $printed -> sfdr]} {
             error "no sfdr_db in the $name run"
         }
         set record [dft::specification [file join $root spec adc_driver.tcl]]
@@ -92,12 +96,40 @@ tcltest::test settle-bench-1.2 {the switch is the specification's, on its own ra
         [lsearch -all -inline -regexp [spice::cards $text] {^c}]
 } -result {4 {{0.15 320 8}} {{csp capp 0 2p m=1} {csn capn 0 2p m=1}}}
 
-# offset: unity-gain feedback
+# offset: the gain-of-2 circuit at the source common mode
 
-tcltest::test offset-bench-1.1 {each output is wired to the opposite input and the solution starts at vocm} -body {
+tcltest::test offset-bench-1.1 {the offset bench is the gain-of-2 circuit of the op bench, and its sources step apart by twice the probe} -body {
     set text [deck offset]
-    list [lsearch -all -inline -regexp [spice::cards $text] {^vf[pn] }] \
-        [regexp -line {^\.nodeset v\(voutp\)=0.9 v\(voutn\)=0.9} $text]
-} -result {{{vfp voutp vinn 0} {vfn voutn vinp 0}} 1}
+    set circuit [lmap card [spice::cards $text] {expr {[regexp {^(x|v|i|c)} $card] && ![string match x1* $card] ? $card : [continue]}}]
+    set op [lmap card [spice::cards [deck op]] {expr {[regexp {^(x|v|i|c)} $card] && ![string match x1* $card] ? $card : [continue]}}]
+    list [expr {$circuit eq $op}] [lsearch -all -inline -regexp [spice::cards $text] {^alter vs[pn] }]
+} -result {1 {{alter vsp dc = 0.91} {alter vsn dc = 0.89}}}
+
+# every bench proves a live operating point before any figure: its solution starts from vocm on the outputs, and
+# its control block opens with the active point, whose current the post script judges
+
+tcltest::test live-bench-1.1 {every deck starts from vocm on the outputs and opens its control block with the active point} -body {
+    set result {}
+    foreach name {op ac fft settle offset} {
+        set cards [spice::cards [deck $name]]
+        set start [lsearch -exact $cards .control]
+        lappend result $name [llength [lsearch -all -regexp $cards {^\.nodeset v\(voutp\)=0.9 v\(voutn\)=0.9}]] \
+            [expr {[lrange $cards [expr {$start + 1}] [expr {$start + 3}]] eq [split [live::control] \n]}] \
+            [llength [lsearch -all -regexp $cards {^print .*> figures.txt$}]]
+    }
+    set result
+} -result {op 1 1 2 ac 1 1 1 fft 1 1 1 settle 1 1 0 offset 1 1 1}
+
+tcltest::test live-bench-1.2 {no deck prints a figure to the run log, only to figures.txt} -body {
+    set result {}
+    foreach name {op ac fft settle offset} {
+        foreach card [spice::cards [deck $name]] {
+            if {[regexp {^(print|echo|meas)\M} $card] && ![regexp {> ?\S+\.txt$} $card]} {
+                lappend result "$name: $card"
+            }
+        }
+    }
+    set result
+} -result {}
 
 tcltest::cleanupTests

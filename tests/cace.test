@@ -3,7 +3,7 @@ tcltest::configure {*}$argv
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set scratch [file join $root build tests cace]
-foreach library {spice limits compare writer cace} {
+foreach library {spice limits compare live loopgain writer cace} {
     source [file join $root engine $library.tcl]
 }
 file delete -force $scratch
@@ -131,11 +131,90 @@ tcltest::test cace-4.2 {a run of a parameter without its result is named, the ot
         file mkdir [file join $folder parameters op_tt run_$set]
         written [file join runs parameters op_tt run_$set conditions.yaml] "N: $set\ntemperature: '$temp'\nvdd: '3.0'\n"
     }
-    written [file join runs parameters op_tt run_0 op_0.data] "0.001334\n"
+    written [file join runs parameters op_tt run_0 op_0.data] "0.001334 0.000341\n"
     lassign [cace::read_runs $folder [list $parameter] cace] rows missing
-    lset rows 0 6 [format %.6g [lindex $rows 0 6]]
+    set rows [lmap row $rows {lreplace $row 6 6 [format %.6g [lindex $row 6]]}]
     list $rows [llength $missing] [string match "op_tt: cace: no result file at *" [lindex $missing 0]]
-} -result {{{op_tt idd_ma tt 27 3.0 {} 1.334 cace}} 1 1}
+} -result {{{op_tt idd_ma tt 27 3.0 {} 1.334 cace} {op_tt iq_ua tt 27 3.0 {} 341 cace}} 1 1}
+
+tcltest::test cace-4.3 {a run dead at its active point gives no rows, a live one does, just past 10 % of the engine's} -body {
+    set predicted [compare::prediction [file join $root build design adc_driver.predicted.tcl]]
+    set expected [live::expected $predicted tt 27 3.0]
+    set parameter [dict create name op_tt bench op corner tt states {} temps 27 supplies 3.0 samples {}]
+    set result {}
+    foreach {name share} {dead 0.099 live 0.101} {
+        set folder [file join $scratch $name]
+        file mkdir [file join $folder parameters op_tt run_0]
+        written [file join $name parameters op_tt run_0 conditions.yaml] "N: 0\ntemperature: '27'\nvdd: '3.0'\n"
+        written [file join $name parameters op_tt run_0 op_0.data] [format "0.001334 %.9g\n" [expr {$share * $expected * 1e-6}]]
+        lassign [cace::read_runs $folder [list $parameter] cace $predicted] rows missing
+        lappend result [llength $rows] [string match "op_tt: live: the amplifier is dead at tt, 27 C, 3.0 V (op_tt): *" [lindex $missing 0]]
+    }
+    set result
+} -result {0 1 2 0}
+
+tcltest::test cace-4.4 {a plain run whose shell status is not zero is named, though it left a result file} -body {
+    set folder [file join $scratch status]
+    set parameter [dict create name op_tt bench op corner tt states {} temps 27 supplies 3.0 samples {}]
+    file mkdir [file join $folder parameters op_tt run_0]
+    written [file join status parameters op_tt run_0 conditions.yaml] "N: 0\ntemperature: '27'\nvdd: '3.0'\n"
+    written [file join status parameters op_tt run_0 op_0.data] "0.001334 0.000341\n"
+    written [file join status parameters op_tt run_0 status] "1\n"
+    lassign [cace::read_runs $folder [list $parameter] ngspice] rows missing
+    list [llength $rows] $missing
+} -result {0 {{op_tt: run_0 ended with status 1}}}
+
+tcltest::test cace-4.5 {CACE's exit status is returned, zero or not, and a CACE that does not start is named} -body {
+    set result {}
+    foreach code {0 3} {
+        set executable [written cace_$code.sh "#!/bin/sh\necho fake CACE\nexit $code\n"]
+        file attributes $executable -permissions 0755
+        set runs [file join $scratch runs_$code]
+        file mkdir $runs
+        lappend result [cace::run_cace $executable adc_driver.yaml $runs 1 op_tt]
+    }
+    lappend result [expr {[cace::run_cace [file join $scratch no_cace] adc_driver.yaml $runs 1 op_tt] ne "0"}]
+} -result {0 3 1}
+
+# one text in the sign-off bench and the CACE template
+
+proc control_block {path} {
+    set in [open $path]
+    set text [read $in]
+    close $in
+    regexp {code_shown.sym\} \S+ \S+ \S+ \S+ \{name=control only_toplevel=false value="(.*)"\}} $text -> block
+    return $block
+}
+
+tcltest::test cace-6.1 {the fft bench and its template hold the same coherent record and ratio} -body {
+    set bench [control_block [file join $root build xschem fft.sch]]
+    set template [control_block [file join $root build cace templates fft.sch]]
+    set record [writer::fft_record $spec]
+    list [expr {[string first $record $bench] >= 0}] [expr {[string first $record $template] >= 0}] \
+        [llength [split $record \n]]
+} -result {1 1 14}
+
+tcltest::test cace-6.2 {the offset bench and its template measure with the same lines} -body {
+    set measure [writer::offset_measure $spec]
+    list [expr {[string first $measure [control_block [file join $root build xschem offset.sch]]] >= 0}] \
+        [expr {[string first $measure [control_block [file join $root build cace templates offset.sch]]] >= 0}]
+} -result {1 1}
+
+# Tian's formula in ngspice, evaluated on constant complex vectors, against the loop bench's own in Tcl
+tcltest::test cace-6.3 {the loop template's Tian formula equals loopgain::tian within 1e-9 at two points} -body {
+    set result {}
+    foreach point {{0.3 0.2 -0.01 0.004 1.2 -0.5 0.07 0.02} {-2.0 1.5 0.3 -0.1 0.5 0.25 -0.6 1.1}} {
+        lassign $point var vai iar iai vbr vbi ibr ibi
+        set deck "tian\nr1 a 0 1\n.control\nset numdgt=12\nop\nlet va = $var + j($vai)\nlet ia = $iar + j($iai)\nlet vb = $vbr + j($vbi)\nlet ib = $ibr + j($ibi)\n"
+        append deck "[loopgain::tian_spice va ia vb ib t]\nlet tr = real(t)\nlet ti = imag(t)\nprint tr ti > tian.txt\n.endc\n.end\n"
+        set folder [file join $scratch tian]
+        spice::run $folder tian $deck
+        set printed [live::printed [file join $folder tian.txt]]
+        lassign [loopgain::tian [list $var $vai] [list $iar $iai] [list $vbr $vbi] [list $ibr $ibi]] re im
+        lappend result [expr {abs([dict get $printed tr] - $re) < 1e-9 * max(1, abs($re)) && abs([dict get $printed ti] - $im) < 1e-9 * max(1, abs($im))}]
+    }
+    set result
+} -result {1 1}
 
 # the plain path against a second simulation: the op template at tt, 27 C, 3.0 V by substitution, xschem and
 # ngspice, beside ngspice on the sign-off op bench's own deck
@@ -151,8 +230,8 @@ tcltest::test cace-5.1 {the plain path's supply current equals the op bench's wi
     set in [open [file join $root build netlist op.spice]]
     set deck "* op bench at tt\n.lib [spice::library] tt\n.temp 27\n.param vdd=3.0\n[read $in]"
     close $in
-    set log [spice::run [file join $scratch op] op $deck]
-    regexp -line {^idd_ma\s*=\s*(\S+)} $log -> bench
+    spice::run [file join $scratch op] op $deck
+    set bench [lindex [dict get [live::printed [file join $scratch op figures.txt]] idd_ma] 0]
     set plain [lindex $rows 0 6]
     list $missing [expr {abs($plain / $bench - 1) < 1e-6 ? "agree" : "plain $plain mA, bench $bench mA"}]
 } -result {{} agree}

@@ -18,7 +18,7 @@ proc runs {name source} {
     foreach log [glob -nocomplain -directory [file join $cases $source] *.txt] {
         set run [file join $folder op [file rootname [file tail $log]]]
         file mkdir $run
-        file copy $log [file join $run run.log]
+        file copy $log [file join $run post.log]
     }
     return $folder
 }
@@ -218,7 +218,7 @@ tcltest::test compare-2.12 {op runs in a misnamed folder fail} -body {
 
 tcltest::test compare-2.13 {an op run log without iq_ua fails} -body {
     compare::runs [runs without_iq op_without_iq] $corners schematic
-} -returnCodes error -match glob -result {compare: 0 iq_ua lines in *tt_temp_27_vdd_3.0/run.log, one expected}
+} -returnCodes error -match glob -result {compare: 0 iq_ua lines in *tt_temp_27_vdd_3.0/post.log, one expected}
 
 tcltest::test compare-2.14 {an op run log with iq_ua twice fails} -body {
     compare::runs [runs twice op_twice] $corners schematic
@@ -231,7 +231,7 @@ tcltest::test compare-2.15 {a garbled iq_ua fails} -body {
 tcltest::test compare-2.16 {an op run without its log fails} -body {
     file mkdir [file join $scratch no_log op tt_temp_27_vdd_3.0]
     compare::runs [file join $scratch no_log] $corners schematic
-} -returnCodes error -match glob -result {compare: no op run log at *no_log/op/tt_temp_27_vdd_3.0/run.log}
+} -returnCodes error -match glob -result {compare: no op run log at *no_log/op/tt_temp_27_vdd_3.0/post.log}
 
 tcltest::test compare-2.17 {no runs of a bench are no rows, a missing runs folder fails} -body {
     file mkdir [file join $scratch empty]

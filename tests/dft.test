@@ -176,18 +176,41 @@ tcltest::test dft-5.1 {on ngspice's linearized record both the DFT and ngspice's
     list [near $ours 70.0 0.1] [near $theirs 70.0 0.1] [near $ours $theirs 0.05]
 } -result {near near near}
 
-tcltest::test dft-6.1 {run as a script on the ngspice folder it prints the figure} -body {
-    set env(SIGNOFF_DIR) $folder
-    set output [exec tclsh [file join $root benches dft.tcl]]
-    regexp {^sfdr_dft_db = (\d+\.\d{3})$} $output -> figure
-    near $figure 70.0 0.1
-} -result near
+# the post script runs where signoff runs it: a live point at tt, 27 C, 3.3 V and the deck's figure beside the record
+proc post_run {folder {iq ""}} {
+    global root env
+    set predicted [compare::prediction [file join $root build design adc_driver.predicted.tcl]]
+    if {$iq eq ""} {
+        set iq [live::expected $predicted tt 27 3.3]
+    }
+    set out [open [file join $folder live.txt] w]
+    puts $out "iq_ua = $iq"
+    close $out
+    set out [open [file join $folder figures.txt] w]
+    puts $out "sfdr_db = 7.000000e+01"
+    close $out
+    array set env [list SIGNOFF_DIR $folder SIGNOFF_CORNER tt SIGNOFF_TEMP 27 SIGNOFF_VDD 3.3]
+    set status [catch {exec tclsh [file join $root benches dft.tcl]} output]
+    unset env(SIGNOFF_DIR) env(SIGNOFF_CORNER) env(SIGNOFF_TEMP) env(SIGNOFF_VDD)
+    return [list $status $output]
+}
 
-tcltest::test dft-6.2 {run as a script on an empty folder it fails with a message} -body {
-    set env(SIGNOFF_DIR) [file join $scratch empty]
-    file mkdir $env(SIGNOFF_DIR)
-    set status [catch {exec tclsh [file join $root benches dft.tcl]} message]
+tcltest::test dft-6.1 {run as a script on the ngspice folder of a live run it prints the deck's figure and its own} -body {
+    lassign [post_run $folder] status output
+    lassign [split $output \n] first second
+    list $status $first [regexp {^sfdr_dft_db = (\d+\.\d{3})$} $second -> figure] [near $figure 70.0 0.1]
+} -result {0 {sfdr_db = 7.000000e+01} 1 near}
+
+tcltest::test dft-6.2 {run as a script on a live folder without a record it fails with a message} -body {
+    set empty [file join $scratch empty]
+    file mkdir $empty
+    lassign [post_run $empty] status message
     list $status [string map [list $scratch SCRATCH] $message]
 } -result {1 {dft: no samples at SCRATCH/empty/fft.txt}}
+
+tcltest::test dft-6.3 {run as a script on a dead run it names the point and prints no figure} -body {
+    lassign [post_run $folder 0.5] status message
+    list $status [string match "live: the amplifier is dead at tt, 27 C, 3.3 V: *" $message] [regexp -line {^\w+ = } $message]
+} -result {1 1 0}
 
 tcltest::cleanupTests

@@ -4,7 +4,7 @@ tcltest::configure {*}$argv
 set root [file normalize [file join [file dirname [info script]] ..]]
 set cases [file join $root tests cases]
 set scratch [file join $root build tests engine]
-foreach library {gmid passives loopgain mna reduce amplifier operate loops distortion predict sizing writer spice opcheck limits compare} {
+foreach library {gmid passives loopgain mna reduce amplifier operate loops distortion predict sizing writer spice opcheck limits compare live} {
     source [file join $root engine $library.tcl]
 }
 file delete -force $scratch
@@ -412,7 +412,8 @@ tcltest::test input-1.5 {a missing table stops the engine} -setup {
 
 # written files
 
-# predictions against the committed fixture of the engine's own
+# a regression guard: the predictions against the fixture of an earlier build, which shows a change and not whether a
+# figure is right (make compare holds that); the fixture is renewed only in a commit of its own that gives the reason
 
 tcltest::test fixture-1.1 {make size predicts every figure at every point within 0.1 deg, 0.1 dB or 0.1 % of the fixture} -body {
     set fixture [compare::prediction [file join $cases adc_driver.predicted.tcl]]

@@ -363,6 +363,34 @@ tcltest::test loop-3.1 {the probes at rest keep the DC point of the amplifier wi
     list [dict size $whole] $off
 } -result {15 {}}
 
+# the power-up start, taken where the start from vocm lands in the dead state
+
+tcltest::test loop-5.1 {a power-up deck takes every DC solution by ngspice's transient, before the active point and after each reset} -body {
+    set lines [split [loop::deck header.spice broken.spice {vocm 0.9 ibias_ua 10 load_pf 2} 1] \n]
+    set plain [split [loop::deck header.spice broken.spice {vocm 0.9 ibias_ua 10 load_pf 2}] \n]
+    set after {}
+    foreach index [lsearch -all -exact $lines "optran 0 0 0 100n 300u 0"] {
+        lappend after [lindex $lines [expr {$index - 1}]]
+    }
+    list [lsort -unique $after] [llength $after] [lsearch -all -glob $plain optran*]
+} -result {{.control reset} 7 {}}
+
+tcltest::test loop-5.2 {at tt, 27 C, 3.0 V the power-up start measures the live state of the start from vocm, within 0.1 deg, 0.1 % and 0.5 % of the current} -body {
+    set in [open [file join $root build netlist adc_driver.spice]]
+    set text [read $in]
+    close $in
+    set measured {}
+    foreach powerup {0 1} {
+        set folder [file join $scratch start_$powerup]
+        lassign [loop::measure $folder $header $text $powerup] figures messages
+        lappend measured $figures [live::current [file join $folder live.txt]]
+    }
+    lassign $measured vocm vocm_iq powerup powerup_iq
+    list [expr {abs([dict get $vocm ugf_mhz] / [dict get $powerup ugf_mhz] - 1) < 1e-3}] \
+        [lmap figure {pm_deg cm_pm_deg iq_pm_deg} {expr {abs([dict get $vocm $figure] - [dict get $powerup $figure]) < 0.1}}] \
+        [expr {abs($vocm_iq / $powerup_iq - 1) < 5e-3}]
+} -result {1 {1 1 1} 1}
+
 tcltest::test loop-4.1 {the deck takes vocm, ibias and the load from the specification} -body {
     set bench [loop::bench $loop::specification]
     set lines [split [loop::deck header.spice broken.spice {vocm 1.1 ibias_ua 20 load_pf 3}] \n]
@@ -374,7 +402,7 @@ tcltest::test loop-4.2 {a missing specification stops the bench} -body {
     set tree [file join $scratch no_spec]
     file mkdir [file join $tree benches] [file join $tree engine]
     file copy -force [file join $root benches loop.tcl] [file join $tree benches]
-    foreach library {spice loopgain} {
+    foreach library {spice loopgain compare live} {
         file copy -force [file join $root engine $library.tcl] [file join $tree engine]
     }
     set env(SIGNOFF_NETLIST) [file join $cases two_pole.spice]

@@ -7,7 +7,7 @@ source [file join $root benches montecarlo.tcl]
 file delete -force $scratch
 file mkdir $scratch
 
-# sample folders as signoff writes them, one run log each
+# sample folders as signoff writes them, one post log each
 proc folder {name values} {
     global scratch
     set folder [file join $scratch $name]
@@ -15,7 +15,7 @@ proc folder {name values} {
     foreach value $values {
         incr sample
         file mkdir [file join $folder tt_sample_$sample]
-        set out [open [file join $folder tt_sample_$sample run.log] w]
+        set out [open [file join $folder tt_sample_$sample post.log] w]
         puts $out "Circuit: adc_driver offset bench\nvos_mv = $value\n"
         close $out
     }
@@ -42,10 +42,10 @@ tcltest::test montecarlo-2.1 {a count other than the one asked for fails} -body 
     montecarlo::samples [folder three {1 2 3}] 4
 } -returnCodes error -match glob -result {montecarlo: 3 samples in *three, 4 expected}
 
-tcltest::test montecarlo-2.2 {a garbled value, a run log without it and a missing folder fail} -body {
+tcltest::test montecarlo-2.2 {a garbled value, a post log without it and a missing folder fail} -body {
     set garbled [folder garbled {1 nan}]
     set empty [folder empty {1 2}]
-    set out [open [file join $empty tt_sample_2 run.log] w]
+    set out [open [file join $empty tt_sample_2 post.log] w]
     puts $out "Circuit: adc_driver offset bench"
     close $out
     list [catch {montecarlo::samples $garbled 2} one] $one [catch {montecarlo::samples $empty 2} two] $two \

@@ -168,6 +168,22 @@ tcltest::test settle-3.3 {the slew is taken between 20 % and 80 % of the step, d
         [near [expr {[dict get $slew t20] - 0.5e-6}] [expr {0.2 / 600e6}]]
 } -result {within within within}
 
+# the post script as signoff runs it, at a point of tt, 27 C, 3.3 V that is live unless iq is given
+proc post_run {run {iq ""} {errors run.err}} {
+    global root env scratch
+    set predicted [compare::prediction [file join $root build design adc_driver.predicted.tcl]]
+    if {$iq eq ""} {
+        set iq [live::expected $predicted tt 27 3.3]
+    }
+    set out [open [file join $run live.txt] w]
+    puts $out "iq_ua = $iq"
+    close $out
+    array set env [list SIGNOFF_DIR $run SIGNOFF_CORNER tt SIGNOFF_TEMP 27 SIGNOFF_VDD 3.3]
+    set status [catch {exec tclsh [file join $root benches settle.tcl] 2> [file join $scratch $errors]} output]
+    unset env(SIGNOFF_DIR) env(SIGNOFF_CORNER) env(SIGNOFF_TEMP) env(SIGNOFF_VDD)
+    return [list $status $output]
+}
+
 tcltest::test settle-3.4 {the script reads the specification and the run folder and prints four figures} -body {
     set spec [settle::specification $settle::specification]
     set bench [dict get $spec settle]
@@ -177,9 +193,7 @@ tcltest::test settle-3.4 {the script reads the specification and the run folder 
     set run [file join $scratch run]
     file mkdir $run
     write_record [file join $run settle.txt] $rows
-    set env(SIGNOFF_DIR) $run
-    set status [catch {exec tclsh [file join $root benches settle.tcl] 2> [file join $scratch run.err]} output]
-    unset env(SIGNOFF_DIR)
+    lassign [post_run $run] status output
     lassign [parsed [split $output \n]] printed values
     set measured [llength [settle::check $bench]]
     list $status [expr {$printed eq [concat [lrepeat $measured settle_ns] slew_v_us]}] \
@@ -278,17 +292,25 @@ tcltest::test settle-4.10 {an output that never reaches 80 % of its step fails} 
     settle::slew $rows {rising 0.5 0.0 1.0} 1
 } -returnCodes error -result {settle: vout of step rising does not reach 0.800 V in its window}
 
-tcltest::test settle-4.11 {the script fails with a message on stderr when the run folder has no record} -body {
+tcltest::test settle-4.11 {the script fails with a message on stderr when the live run folder has no record} -body {
     set run [file join $scratch empty_run]
     file mkdir $run
-    set env(SIGNOFF_DIR) $run
-    set status [catch {exec tclsh [file join $root benches settle.tcl] 2> [file join $scratch empty.err]} output]
-    unset env(SIGNOFF_DIR)
+    lassign [post_run $run "" empty.err] status output
     set in [open [file join $scratch empty.err]]
     set message [string trim [read $in]]
     close $in
     list $status $output [string map [list $run RUN] $message]
 } -result {1 {child process exited abnormally} {settle: no simulation record at RUN/settle.txt}}
+
+tcltest::test settle-4.12 {the script on a dead run names the point on stderr and prints no figure} -body {
+    set run [file join $scratch dead_run]
+    file mkdir $run
+    lassign [post_run $run 1.0 dead.err] status output
+    set in [open [file join $scratch dead.err]]
+    set message [string trim [read $in]]
+    close $in
+    list $status $output [string match "live: the amplifier is dead at tt, 27 C, 3.3 V: *" $message]
+} -result {1 {child process exited abnormally} 1}
 
 # an RC of 1 kohm and 10 pF driven by ramps of 1 ns: after the ramp the error from a step of a is
 # a tau / T (exp(T / tau) - 1) exp(-t / tau), so it falls into the band b at tau ln(a tau (exp(T / tau) - 1) / (T b))

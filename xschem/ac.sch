@@ -93,10 +93,13 @@ C {lab_pin.sym} 1280 270 0 0 {name=l39 sig_type=std_logic lab=voutn}
 C {lab_pin.sym} 1280 330 0 0 {name=l40 sig_type=std_logic lab=vinp}
 C {code_shown.sym} -400 450 0 0 {name=control only_toplevel=false value=".nodeset v(voutp)=0.9 v(voutn)=0.9 v(vinp)=0.9 v(vinn)=0.9
 .control
+op
+let iq_ua = -i(vddo) / 2 * 1e6
+print iq_ua > live.txt
 ac dec 20 1 1g
 let gain = v(voutp) - v(voutn)
-meas ac gain_db find vdb(gain) at=1
-meas ac ugf_hz when vdb(gain)=0 fall=1
+meas ac gain_db find vdb(gain) at=1 > measures.txt
+meas ac ugf_hz when vdb(gain)=0 fall=1 >> measures.txt
 let ugf_mhz = ugf_hz / 1e6
-print ugf_mhz
+print gain_db ugf_mhz > figures.txt
 .endc"}

@@ -111,7 +111,11 @@ mult=1
 C {lab_pin.sym} 1280 270 0 0 {name=l42 sig_type=std_logic lab=vinp}
 C {lab_pin.sym} 1280 330 0 0 {name=l43 sig_type=std_logic lab=voutn}
 C {lab_pin.sym} 1260 300 0 0 {name=l44 sig_type=std_logic lab=vss}
-C {code_shown.sym} -400 450 0 0 {name=control only_toplevel=false value=".control
+C {code_shown.sym} -400 450 0 0 {name=control only_toplevel=false value=".nodeset v(voutp)=0.9 v(voutn)=0.9
+.control
+op
+let iq_ua = -i(vddo) / 2 * 1e6
+print iq_ua > live.txt
 option reltol=1e-05
 tran 2.9296875e-08 1.797070313e-05 3e-06 1.46484375e-09
 let vd = v(voutp) - v(voutn)
@@ -126,5 +130,5 @@ let fundamental = magnitude[3]
 let magnitude[0] = 0
 let magnitude[3] = 0
 let sfdr_db = 20 * log10(fundamental / vecmax(magnitude))
-print sfdr_db
+print sfdr_db > figures.txt
 .endc"}

@@ -111,16 +111,18 @@ mult=1
 C {lab_pin.sym} 1280 270 0 0 {name=l42 sig_type=std_logic lab=vinp}
 C {lab_pin.sym} 1280 330 0 0 {name=l43 sig_type=std_logic lab=voutn}
 C {lab_pin.sym} 1260 300 0 0 {name=l44 sig_type=std_logic lab=vss}
-C {code_shown.sym} -400 450 0 0 {name=control only_toplevel=false value=".control
+C {code_shown.sym} -400 450 0 0 {name=control only_toplevel=false value=".nodeset v(voutp)=0.9 v(voutn)=0.9
+.control
 op
+let iq_ua = -i(vddo) / 2 * 1e6
+print iq_ua > live.txt
 let idd_ma = (-i(vdd) - i(vddo)) * 1e3
 let vocm_err_mv = abs((v(voutp) + v(voutn)) / 2 - v(vocm)) * 1e3
-let iq_ua = -i(vddo) / 2 * 1e6
 let iq_err_pct = abs(iq_ua / 355.263 - 1) * 100
-print idd_ma vocm_err_mv iq_ua iq_err_pct
+print idd_ma vocm_err_mv iq_ua iq_err_pct > figures.txt
 let high = v(vdd)
 alter vpd $&high
 op
 let idd_pd_ua = (-i(vdd) - i(vddo)) * 1e6
-print idd_pd_ua
+print idd_pd_ua >> figures.txt
 .endc"}

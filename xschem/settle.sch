@@ -164,7 +164,11 @@ mult=1
 C {lab_pin.sym} 1880 270 0 0 {name=l60 sig_type=std_logic lab=vinp}
 C {lab_pin.sym} 1880 330 0 0 {name=l61 sig_type=std_logic lab=voutn}
 C {lab_pin.sym} 1860 300 0 0 {name=l62 sig_type=std_logic lab=vss}
-C {code_shown.sym} -400 450 0 0 {name=control only_toplevel=false value=".control
+C {code_shown.sym} -400 450 0 0 {name=control only_toplevel=false value=".nodeset v(voutp)=0.9 v(voutn)=0.9
+.control
+op
+let iq_ua = -i(vddo) / 2 * 1e6
+print iq_ua > live.txt
 option reltol=1e-5
 tran 0.1n 4u 0 0.2n
 let vin = v(src_p) - v(src_n)

@@ -102,11 +102,14 @@ C {code_shown.sym} -400 450 0 0 {name=control only_toplevel=false value=".lib CA
 .nodeset v(voutp)=0.9 v(voutn)=0.9 v(vinp)=0.9 v(vinn)=0.9
 .control
 set num_threads=1
+op
+let iq_a = -i(vddo) / 2
 ac dec 20 1 1g
 let gain = v(voutp) - v(voutn)
 let gain_db = -1000
 let ugf_hz = -1
 meas ac gain_db find vdb(gain) at=1
 meas ac ugf_hz when vdb(gain)=0 fall=1
-echo $&gain_db $&ugf_hz > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
+let iq_a = op1.iq_a
+echo $&gain_db $&ugf_hz $&iq_a > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
 .endc"}

@@ -119,19 +119,26 @@ C {code_shown.sym} -400 450 0 0 {name=control only_toplevel=false value=".lib CA
 .include CACE\{DUT_path\}
 .temp CACE\{temperature\}
 .param vdd=CACE\{vdd\}
+.nodeset v(voutp)=0.9 v(voutn)=0.9
 .control
 set num_threads=1
+op
+let iq_a = -i(vddo) / 2
+let sfdr_db = -1000
 option reltol=1e-05
 tran 2.9296875e-08 1.797070313e-05 3e-06 1.46484375e-09
 let vd = v(voutp) - v(voutn)
 linearize vd
+set wr_singlescale
+set wr_vecnames
+wrdata fft.txt vd
 set specwindow=rectangular
 fft vd
 let magnitude = mag(vd)
 let fundamental = magnitude[3]
 let magnitude[0] = 0
 let magnitude[3] = 0
-let sfdr_db = -1000
 let sfdr_db = 20 * log10(fundamental / vecmax(magnitude))
-echo $&sfdr_db > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
+let iq_a = op1.iq_a
+echo $&sfdr_db $&iq_a > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
 .endc"}

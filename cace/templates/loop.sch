@@ -93,6 +93,8 @@ C {code_shown.sym} -400 450 0 0 {name=control only_toplevel=false value=".lib CA
 .nodeset v(voutp)=0.9 v(voutn)=0.9 v(vinp)=0.9 v(vinn)=0.9
 .control
 set num_threads=1
+op
+let iq_a = -i(vddo) / 2
 alterparam adm=1
 alterparam idm=0
 reset
@@ -105,8 +107,8 @@ reset
 ac dec 40 1k 1g
 let vb = (v(voutp) - v(voutn)) / 2
 let ib = (i(vdp) - i(vdn)) / 2
-let d = 2 * (ac1.ia * vb - ac1.va * ib) + ac1.va + ib
-let t = -1 / (1 - 1 / d)
+let tian_d = 2 * (ac1.ia * vb - ac1.va * ib) + ac1.va + ib
+let t = -1 / (1 - 1 / tian_d)
 let tdb = db(t)
 let tph = 180 / pi * cph(t)
 let ugf_hz = -1
@@ -114,5 +116,6 @@ let phase = -1000
 meas ac ugf_hz when tdb=0 fall=1
 meas ac phase find tph when tdb=0 fall=1
 let pm_deg = 180 + phase
-echo $&ugf_hz $&pm_deg > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
+let iq_a = op1.iq_a
+echo $&ugf_hz $&pm_deg $&iq_a > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
 .endc"}

@@ -61,16 +61,56 @@ value=2p
 }
 C {lab_pin.sym} 560 270 0 0 {name=l27 sig_type=std_logic lab=voutn}
 C {lab_pin.sym} 560 330 0 0 {name=l28 sig_type=std_logic lab=0}
-C {vsource.sym} 680 300 0 0 {name=vfp
-value=0
+C {vsource.sym} 680 300 0 0 {name=vsp
+value=0.9
 }
-C {lab_pin.sym} 680 270 0 0 {name=l29 sig_type=std_logic lab=voutp}
-C {lab_pin.sym} 680 330 0 0 {name=l30 sig_type=std_logic lab=vinn}
-C {vsource.sym} 800 300 0 0 {name=vfn
-value=0
+C {lab_pin.sym} 680 270 0 0 {name=l29 sig_type=std_logic lab=src_p}
+C {lab_pin.sym} 680 330 0 0 {name=l30 sig_type=std_logic lab=0}
+C {vsource.sym} 800 300 0 0 {name=vsn
+value=0.9
 }
-C {lab_pin.sym} 800 270 0 0 {name=l31 sig_type=std_logic lab=voutn}
-C {lab_pin.sym} 800 330 0 0 {name=l32 sig_type=std_logic lab=vinp}
+C {lab_pin.sym} 800 270 0 0 {name=l31 sig_type=std_logic lab=src_n}
+C {lab_pin.sym} 800 330 0 0 {name=l32 sig_type=std_logic lab=0}
+C {sky130_fd_pr/res_high_po.sym} 920 300 0 0 {name=rinp
+W=1.41
+L=42.22
+model=res_high_po
+spiceprefix=X
+mult=1
+}
+C {lab_pin.sym} 920 270 0 0 {name=l33 sig_type=std_logic lab=src_p}
+C {lab_pin.sym} 920 330 0 0 {name=l34 sig_type=std_logic lab=vinn}
+C {lab_pin.sym} 900 300 0 0 {name=l35 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1040 300 0 0 {name=rfp
+W=1.41
+L=85.64
+model=res_high_po
+spiceprefix=X
+mult=1
+}
+C {lab_pin.sym} 1040 270 0 0 {name=l36 sig_type=std_logic lab=vinn}
+C {lab_pin.sym} 1040 330 0 0 {name=l37 sig_type=std_logic lab=voutp}
+C {lab_pin.sym} 1020 300 0 0 {name=l38 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1160 300 0 0 {name=rinn
+W=1.41
+L=42.22
+model=res_high_po
+spiceprefix=X
+mult=1
+}
+C {lab_pin.sym} 1160 270 0 0 {name=l39 sig_type=std_logic lab=src_n}
+C {lab_pin.sym} 1160 330 0 0 {name=l40 sig_type=std_logic lab=vinp}
+C {lab_pin.sym} 1140 300 0 0 {name=l41 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1280 300 0 0 {name=rfn
+W=1.41
+L=85.64
+model=res_high_po
+spiceprefix=X
+mult=1
+}
+C {lab_pin.sym} 1280 270 0 0 {name=l42 sig_type=std_logic lab=vinp}
+C {lab_pin.sym} 1280 330 0 0 {name=l43 sig_type=std_logic lab=voutn}
+C {lab_pin.sym} 1260 300 0 0 {name=l44 sig_type=std_logic lab=vss}
 C {code_shown.sym} -400 450 0 0 {name=control only_toplevel=false value=".lib CACE\{PDK_ROOT\}/CACE\{PDK\}/libs.tech/combined/sky130.lib.spice CACE\{corner\}
 .include CACE\{PDK_ROOT\}/CACE\{PDK\}/libs.tech/combined/continuous/parameters_res_CACE\{res\}.spice
 .include CACE\{PDK_ROOT\}/CACE\{PDK\}/libs.tech/combined/continuous/parameters_cap_CACE\{cap\}.spice
@@ -80,10 +120,22 @@ C {code_shown.sym} -400 450 0 0 {name=control only_toplevel=false value=".lib CA
 .temp CACE\{temperature\}
 .param vdd=CACE\{vdd\}
 .option seed=CACE\{iterations\}
-.nodeset v(voutp)=0.9 v(voutn)=0.9 v(vinp)=0.9 v(vinn)=0.9
+.nodeset v(voutp)=0.9 v(voutn)=0.9
 .control
 set num_threads=1
 op
-let vos_v = v(voutp) - v(voutn)
-echo $&vos_v > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
+let iq_a = -i(vddo) / 2
+let iq_ua = iq_a * 1e6
+let vod = v(voutp) - v(voutn)
+let cm_err_mv = ((v(voutp) + v(voutn)) / 2 - v(vocm)) * 1e3
+alter vsp dc = 0.91
+alter vsn dc = 0.89
+op
+let gain = (op1.vod - (v(voutp) - v(voutn))) / 0.02
+let vos_mv = op1.vod / (1 + gain) * 1e3
+let cm_err_mv = op1.cm_err_mv
+let iq_ua = op1.iq_ua
+let vos_v = vos_mv / 1e3
+let iq_a = op1.iq_a
+echo $&vos_v $&iq_a > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
 .endc"}

@@ -119,9 +119,12 @@ C {code_shown.sym} -400 450 0 0 {name=control only_toplevel=false value=".lib CA
 .include CACE\{DUT_path\}
 .temp CACE\{temperature\}
 .param vdd=CACE\{vdd\}
+.nodeset v(voutp)=0.9 v(voutn)=0.9
 .control
 set num_threads=1
 op
+let iq_a = -i(vddo) / 2
 let idd_a = -i(vdd) - i(vddo)
-echo $&idd_a > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
+let iq_a = op1.iq_a
+echo $&idd_a $&iq_a > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
 .endc"}

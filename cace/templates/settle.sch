@@ -172,8 +172,11 @@ C {code_shown.sym} -400 450 0 0 {name=control only_toplevel=false value=".lib CA
 .include CACE\{DUT_path\}
 .temp CACE\{temperature\}
 .param vdd=CACE\{vdd\}
+.nodeset v(voutp)=0.9 v(voutn)=0.9
 .control
 set num_threads=1
+op
+let iq_a = -i(vddo) / 2
 option reltol=1e-5
 tran 0.1n 4u 0 0.2n
 let vcap = v(capp) - v(capn)
@@ -183,19 +186,22 @@ meas tran final_1 find vcap at=1.5e-06
 let error_1 = abs(vcap - final_1)
 meas tran exit_1 when error_1=0.001 cross=LAST from=5e-07 to=1.5e-06
 let settle_1 = exit_1 - 5e-07
-echo $&settle_1 > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
+let iq_a = op1.iq_a
+echo $&settle_1 $&iq_a > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
 let settle_2 = -1
 let exit_2 = 1
 meas tran final_2 find vcap at=3e-06
 let error_2 = abs(vcap - final_2)
 meas tran exit_2 when error_2=0.001 cross=LAST from=2e-06 to=3e-06
 let settle_2 = exit_2 - 2e-06
-echo $&settle_2 >> CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
+let iq_a = op1.iq_a
+echo $&settle_2 $&iq_a >> CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
 let settle_3 = -1
 let exit_3 = 1
 meas tran final_3 find vcap at=4e-06
 let error_3 = abs(vcap - final_3)
 meas tran exit_3 when error_3=0.001 cross=LAST from=3e-06 to=4e-06
 let settle_3 = exit_3 - 3e-06
-echo $&settle_3 >> CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
+let iq_a = op1.iq_a
+echo $&settle_3 $&iq_a >> CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
 .endc"}

@@ -51,8 +51,8 @@ on the pending list, and CI accepts it. SIGNOFF FAIL fails CI.
 | make signoff | both sign-off runs, then prints signoff/pending |
 | make compare | each predicted figure beside the simulated one from the last sign-off run, failing where they disagree |
 | make mc500 | 500 fixed-seed mismatch samples of the offset bench on the schematic, with their mean, sigma and worst; never run in CI |
-| make cace | the CACE datasheet's benches at CACE_CORNERS (tt and ss_hot unless given), by CACE or the plain ngspice path, into build/cace/report.md |
-| make update-fixture | copies the engine's predictions onto tests/cases/adc_driver.predicted.tcl, the fixture that the engine's suite holds them against; never run in CI |
+| make cace | the CACE datasheet's benches at CACE_CORNERS (tt and ss_hot unless given), by CACE or the plain ngspice path, into build/cace/report.md; it cross-checks against the last whole sign-off run, so make signoff must have run first |
+| make update-fixture | copies the engine's predictions onto tests/cases/adc_driver.predicted.tcl, the regression fixture that the engine's suite holds them against; never run in CI, and committed only in a commit of its own that gives the reason |
 | make bench-engine | the engine's CPU seconds per point against one loop bench simulation at tt, 27 C, 3.0 V; never run in CI |
 
 make writes only under build/, and no GDS, waveform or extraction output is committed.
@@ -128,7 +128,9 @@ checks/symmetry.tcl measures a matched group's symmetry from its extracted netli
 parasitic capacitors): the coupling of each gate to the opposite drain, and each drain's capacitance to every net
 but the other drain (the drain-to-drain capacitance is shared by both sides), A against B within 10 %. Pieces of a
 net (NET__x) count as the net. With --name and --pending, a failure that the pending list holds as
-rimfire:symmetry:NAME is reported and passes, and a pass that it still holds fails. tests/symmetry.test holds a
+rimfire:symmetry:NAME is reported and passes, and a pass that it still holds fails. A pair with no capacitor from
+either gate to the opposite drain, or a drain with no capacitor, cannot be judged and fails, and so does a coupling
+present on one side only. tests/symmetry.test holds a
 symmetric case, cases just past and just inside 10 % in both directions for both figures, sums worked by hand, the
 listed forms, and missing or garbled netlists, which must fail.
 
@@ -176,12 +178,21 @@ comments out the top level of a netlist unless it writes the LVS format, which d
 | ac | open loop, 1 GH in each feedback path, inputs through 1 F, the load on each side | gain_db at 1 Hz, ugf_mhz |
 | fft | gain of 2 with res_high_po, the load on each side, a differential sine of 0.25 V peak per side at 200 kHz (2 Vppd at the output) | sfdr_db (ngspice's fft), sfdr_dft_db (benches/dft.tcl) |
 | settle | gain of 2, each output through the sampling switch onto 2 pF, a sequence of 1 V differential output steps | settle_ns for the centred, rising and falling steps, slew_v_us (benches/settle.tcl) |
-| offset | unity-gain feedback (each output wired to the opposite input), the load on each side, mismatch on | vos_mv, the differential output with its sign |
+| offset | gain of 2 as in the op bench, mismatch on, then a second solution with the sources 10 mV above and below the source common mode | vos_mv (the differential output over the noise gain, one plus the gain of the same sample from the second solution), cm_err_mv (signed), iq_ua |
 
-In unity-gain feedback the amplifier also rests with every current off: with the outputs near vdd the PMOS pair is cut
-off, and nothing drives the outputs down. The ac and loop benches therefore start their DC solution with the outputs
-and inputs at vocm (.nodeset); at ss, 125 C the solution fell into the other state without it. A start-up circuit is
-not built yet (rimfire:unity_gain_start).
+In unity-gain feedback the amplifier also rests with every current off: with the outputs, and so the inputs, above
+the tail's input range the PMOS pair is cut off, the sinks pull the Mn gates low and nothing drives the outputs down.
+The gain-of-2 circuit keeps its inputs at 0.6 V plus a third of the outputs and has no such state, so the offset bench
+uses it. Every bench starts its DC solution from vocm on the outputs (.nodeset, and on the inputs where they are wired
+to the outputs), and its control block opens with the active point: an operating point whose quiescent output current,
+half the current of vddo, goes to live.txt. The benches write their figures to figures.txt, not to the run log, and the
+post script prints them only after it has judged that point (benches/live.tcl, and benches/dft.tcl and
+benches/settle.tcl, which print their own figures after it; the loop bench judges its own). Where the current is under
+10 % of the engine's quiescent output current at the run's corner, temperature and supply (build/design's predicted
+file), the post script stops with a message that names the point and prints no figure, so sign-off counts a failed
+run. The op bench's pd point is not judged, since its current is off by design. The halved output NMOS of the planted
+fault keeps about half of the engine's current, far above the threshold. A start-up circuit is not built
+(rimfire:unity_gain_start).
 
 The fft bench reads its record coherently: 512 samples over 3 whole periods of 200 kHz (a sample interval of 29.3 ns),
 after 3 us of settling, linearized onto exactly the sample instants from a transient with a maximum step of a twentieth
@@ -202,7 +213,8 @@ specification dict, chosen so that its on-resistance times 2 pF stays under 1 ns
 ss, -40 C. checks/sampling_switch.tcl simulates the switch at every corner and level, and tests/switch.test holds it.
 
 The offset bench is run with 30 fixed-seed mismatch samples at tt in the whole run (the stretch row offset_sigma, its
-sigma). make mc500 runs 500 samples on the schematic (seeds 1 to 500, sample N with seed N) and prints their mean,
+sigma). It prints the signed output common-mode error and the quiescent output current of each sample beside the
+offset, which no row holds yet. make mc500 runs 500 samples on the schematic (seeds 1 to 500, sample N with seed N) and prints their mean,
 sigma and worst with benches/montecarlo.tcl. doc/adc_driver_mc.rst gives the result.
 
 The load, gain, rin, vocm, source common mode and ibias of every bench are those of spec/adc_driver.tcl (2 pF, 2,
@@ -251,11 +263,12 @@ The post scripts, the switch check and the Monte Carlo summary have suites of th
 
 | suite | holds |
 |---|---|
-| tests/dft.test | a coherent tone with a third harmonic at -70 dBc (70 dB within 0.1 dB), second and third harmonics in both orders, a spur off the harmonics, a DC offset left out, records one row short and one long, a missing file, a garbled line and a header without vd, and ngspice's fft of a synthetic deck against the DFT within 0.05 dB |
-| tests/settle.test | first-order steps (tau ln 1000 within 1 %), the last exit of a waveform that leaves the band again, excursions just past and just inside the band, unequal slews in both orders, a missing final value and garbled records, and an RC driven through a 1 ns ramp in ngspice against its closed form within 1 % |
+| tests/dft.test | a coherent tone with a third harmonic at -70 dBc (70 dB within 0.1 dB), second and third harmonics in both orders, a spur off the harmonics, a DC offset left out, records one row short and one long, a missing file, a garbled line and a header without vd, ngspice's fft of a synthetic deck against the DFT within 0.05 dB, and the script on a live run, a live run without a record and a dead run, which prints no figure |
+| tests/settle.test | first-order steps (tau ln 1000 within 1 %), the last exit of a waveform that leaves the band again, excursions just past and just inside the band, unequal slews in both orders, a missing final value and garbled records, an RC driven through a 1 ns ramp in ngspice against its closed form within 1 %, and the script on a dead run, which prints no figure |
 | tests/switch.test | the specification's switch under 1 ns at every corner, 0.9 of its widths and the 10 and 5 um switch over it, the worst in both orders, cases just inside and past 1 ns, garbled logs, and the resistance of one point against a dc sweep within 1 % |
 | tests/montecarlo.test | mean and sigma of known values, the worst of either sign in both orders, a wrong count, a gap in the samples and a garbled value |
-| tests/benches.test | the written decks (the coherent record, the steps through the circuit's inversion, the switch, the unity-gain wiring) and, at tt, the fft bench with its maximum step and reltol halved, within 0.5 dB |
+| tests/live.test | the liveness threshold just under and just over 10 % at two values, a current that is no number, the engine's value at the run's own point and at none, a missing or garbled live.txt or figures file, a live mismatch sample of the offset bench at tt, the same sample with pd asserted, which fails naming its point and prints no figure, and its offset against the differential output over the noise gain of 3 |
+| tests/benches.test | the written decks (the coherent record, the steps through the circuit's inversion, the switch, the offset bench's gain-of-2 circuit and its probe step, the start at vocm and the active point of every deck, no figure in a run log) and, at tt, the fft bench with its maximum step and reltol halved, within 0.5 dB |
 
 ## CACE datasheet
 
@@ -265,10 +278,17 @@ benches. Every corner of the locked limits file is a parameter of each bench (ac
 BENCH_CORNER) with the corner's process and its res and cap states, and the benches of the rows held at combinations
 run at every temperature and supply of them. The offset runs at tt with 30 mismatch samples, sample N with seed N, as
 in sign-off. Each template loads the kit's section of the process and then the parameter files of the passives'
-corner, which the kit does not combine with a process in one section. make update-views copies the datasheet and the
+corner, which the kit does not combine with a process in one section. The templates are the sign-off benches' circuits
+and share their text where a figure is measured the same way (the fft record and its ratio, the offset's noise-gain
+measurement); the main-loop template writes Tian's formula from engine/loopgain.tcl, which also holds it in Tcl for the
+loop bench and the engine. Each template starts from vocm on the outputs and writes the quiescent output current of its
+active point at the end of its result line, and a run under 10 % of the engine's value at its point is reported as a
+run without results. make update-views copies the datasheet and the
 templates onto cace/, and [[rebuilt]] entries fail where a committed copy differs from the built one.
 
-make cace installs CACE 2.13.0 from the package registry into build/cace/venv with the Python of PYTHON_EXE (3.11,
+make cace cross-checks its figures against the last whole sign-off run (build/signoff/adc_driver/spec/values.csv), so
+on a fresh build it stops at once with one line that says to run make signoff first. It then installs CACE 2.13.0 from
+the package registry into build/cace/venv with the Python of PYTHON_EXE (3.11,
 which has the tkinter that CACE imports), and runs the parameters of CACE_CORNERS on the schematic (tt and ss_hot in
 CI; `make cace CACE_CORNERS="tt ss_hot ss_cold ff_cold ff_hot sf_hot fs_cold"` runs them all). Nothing is installed
 outside build/. Where CACE does not install or start, make cace says so in one line and every template takes the plain
@@ -280,21 +300,33 @@ The report (build/cace/report.md, copied by make update-views onto doc/adc_drive
 limit, its worst value, the point of the worst and the path that ran it (cace or ngspice), and the netlist. It also
 holds the dc gain and the main loop's unity-gain frequency at tt, 27 C, 3.0 V against the last whole sign-off run,
 within 0.5 dB and 5 %; a disagreement fails make cace unless the pending list holds it as rimfire:cace:dc_gain or
-rimfire:cace:unity_gain_freq. A row that fails its limit or has no value fails make cace. The settle template measures
+rimfire:cace:unity_gain_freq. A row that fails its limit or has no value fails make cace, and so does a CACE that
+exits with a status other than 0 or a plain run whose xschem or ngspice does. The settle template measures
 settling by ngspice's own measures (the last crossing of the band), a second method beside the settle bench's post
 script; the main-loop template reads the first unity crossing of Tian's loop gain, while the loop bench finds every
 crossing. tests/cace.test holds the parameters, the templates' conditions, the worst of each row in both orders with
-cases just past each limit, the cross-check just past both bounds, garbled result files, and one plain run of the op
-template against ngspice on the op bench's own deck.
+cases just past each limit, the cross-check just past both bounds, garbled result files, a dead and a live run just
+either side of 10 %, a plain run with a failed status, CACE's exit status from a stand-in that exits 0 and 3, the
+shared text of the fft and offset benches in both views, Tian's formula in ngspice against the Tcl one, and one plain
+run of the op template against ngspice on the op bench's own deck.
 
 ## Planted faults
 
-Six deliberate test bugs are [[fault]] entries in signoff/adc_driver.toml, each a patch in tests/faults/ that sign-off
-applies to a copy of the project: the guard ring removed from the input pair's layout script, which make check-layout
-must report as 'guard ring', one end dummy removed, which it must report as 'dummy', min and max exchanged in the
-engine's corner reduction, which make test-engine must report as 'corner reduction', a stale committed schematic,
-which the rebuilt check must fail, Cc halved at its final value in the engine's writer, whose rebuilt schematics
-must fail phase_margin, and the output NMOS Mn halved at its final value (its fingers and width, Ms kept). The last is
-held by two entries, against sfdr, as the specification names it, and against unity_gain_freq. The quiescent-current
-loop restores the sense current, so a halved Mn can only lower the supply current, and the quiescent output current
-is a stretch row that judges nothing.
+Seven deliberate test bugs, each a patch in tests/faults/ that sign-off applies to a copy of the project, are eight
+[[fault]] entries in signoff/adc_driver.toml:
+
+| fault | patch | what must fail |
+|---|---|---|
+| guard_ring_removed | the tap diffusion and contacts of every group's guard ring left out by the layout generator | make check-layout, which prints 'guard ring' |
+| end_dummy_removed | the left end dummy of every group's top row left out by the layout generator | make check-layout, which prints 'dummy' |
+| corner_reduction_swapped | min and max exchanged in the engine's corner reduction | make test-engine, which prints 'corner reduction' |
+| stale_schematic | the committed schematic's mn1 four fingers short of the engine's (36 for 40) | the rebuilt check |
+| stale_datasheet | the committed CACE datasheet's dc gain limit at tt left at 60 dB for 66 | the rebuilt check |
+| cc_halved | Cc halved at its final value in the engine's writer | phase_margin of the rebuilt schematics |
+| output_nmos_halved | Mn halved at its final value, its fingers and width, Ms kept | sfdr, as the specification names it |
+| output_nmos_halved_ugf | the same patch | unity_gain_freq |
+
+The quiescent-current loop restores the sense current, so a halved Mn can only lower the supply current, and the
+quiescent output current is a stretch row that judges nothing. tests/faults.test holds every patch under tests/faults/
+to apply with no offset and no fuzz and to say in its first line that it is a deliberate test bug, with cases of a
+patch that needs an offset, one that needs fuzz and a garbled one, which must fail.
