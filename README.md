@@ -317,8 +317,8 @@ Seven deliberate test bugs, each a patch in tests/faults/ that sign-off applies 
 
 | fault | patch | what must fail |
 |---|---|---|
-| guard_ring_removed | the tap diffusion and contacts of every group's guard ring left out by the layout generator | make check-layout, which prints 'guard ring' |
-| end_dummy_removed | the left end dummy of every group's top row left out by the layout generator | make check-layout, which prints 'dummy' |
+| guard_ring_removed | the tap diffusion and contacts of every group's guard ring left out by the layout generator | make check-layout, which prints 'guard ring: FAIL' |
+| end_dummy_removed | the left end dummy of every group's top row left out by the layout generator | make check-layout, which prints 'dummy: FAIL' |
 | corner_reduction_swapped | min and max exchanged in the engine's corner reduction | make test-engine, which prints 'corner reduction' |
 | stale_schematic | the committed schematic's mn1 four fingers short of the engine's (36 for 40) | the rebuilt check |
 | stale_datasheet | the committed CACE datasheet's dc gain limit at tt left at 60 dB for 66 | the rebuilt check |
