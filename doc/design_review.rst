@@ -297,8 +297,10 @@ cites it comes from its report.
      - medium
      - With Mn halved (the output_nmos_halved fault), the loop bench's DC solution from vocm lands in the dead state
        at 20 of the 42 combinations (0.0005 uA at tt, -40 C, 3.0 V against the engine's 337 uA), while a transient from
-       power-up reaches a live state there (144 uA, outputs near 1.55 V). The entry against unity_gain_freq caught
-       the fault only because those 20 runs, measured dead, had no crossing.
+       power-up reaches a live state there (149.7 uA at the power-up start of the output_nmos_halved_iq run of the
+       whole sign-off run; outputs at 1.546 V after a 200 us transient from all nodes at zero on the same netlist,
+       24 December 2026). The entry against unity_gain_freq caught the fault only because those 20 runs, measured
+       dead, had no crossing.
      - Where the loop bench's first DC solution is dead, it takes every DC solution again by ngspice's transient from
        power-up (optran, 300 us) and measures only a live one. Measured live, the faulty copy keeps its main loop
        (40.9 to 80.3 MHz, phase margin 49.98 to 73.6 deg) but loses the common-mode loop's crossing and has 23.4 to

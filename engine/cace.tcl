@@ -62,7 +62,7 @@ proc cace::result {values} {
 
 # the active point of a template, as the sign-off benches take it
 proc cace::active {} {
-    return "op\nlet iq_a = -i(vddo) / 2"
+    return "op\nlet iq_a = [live::quiescent]"
 }
 
 proc cace::template_ac {path spec sizes} {

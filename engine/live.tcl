@@ -10,7 +10,12 @@ proc live::number {value} {
 # the deck's active point: the quiescent output current is half the current of vddo, since no load current flows at
 # DC; the figures go to figures.txt and only the post script prints them, after this point has been judged
 proc live::control {} {
-    return "op\nlet iq_ua = -i(vddo) / 2 * 1e6\nprint iq_ua > live.txt"
+    return "op\nlet iq_ua = [quiescent] * 1e6\nprint iq_ua > live.txt"
+}
+
+# the quiescent output current in A, as ngspice's control language reads it at an operating point
+proc live::quiescent {} {
+    return "-i(vddo) / 2"
 }
 
 # the engine's quiescent output current at a corner, temperature and supply, in uA
