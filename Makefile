@@ -11,8 +11,8 @@ XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	--tcl 'set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/build/xschem'
 
 PASSIVES := cc rz rs rq cq ccm
-GROUPS := input_pair sinks output_1 output_2 mirror cmfb fold cascodes bias_p cm_tail bias_n iq_mirror \
-	switches_n switches_p cm_cascode cm_cascode_diode cascode_bias iq_ref
+GROUPS := input_pair sinks output_1 output_2 mirror cmfb fold cascodes bias_p bias_n iq_mirror \
+	switches_n switches_p cm_cascode cm_cascode_bias cm_cascode_diode cascode_bias iq_ref
 GDS := $(GROUPS:%=build/gds/%.gds) $(PASSIVES:%=build/gds/%.gds)
 SIZES := build/design/adc_driver.sizes.tcl
 VIEWS := adc_driver.sch adc_driver.sym op.sch ac.sch fft.sch settle.sch offset.sch
@@ -27,7 +27,7 @@ DESIGN := $(SIZES) build/design/adc_driver.predicted.tcl build/design/adc_driver
 BENCHES := op ac fft settle offset
 ENGINE := $(wildcard engine/*.tcl) spec/adc_driver.tcl
 
-.PHONY: all size schematics update-views update-fixture bench-engine mc500 cace layout check-layout test test-own \
+.PHONY: all size schematics update-views update-fixture bench-engine mc500 cm-groups cace layout check-layout test test-own \
 	test-engine signoff compare clean
 
 all: tables size schematics layout check-layout
@@ -100,6 +100,13 @@ mc500: schematics
 	signoff sim signoff/adc_driver.toml offset --samples 500 --schematic
 	tclsh benches/montecarlo.tcl build/signoff/adc_driver.sim.offset/spec/offset 500
 
+# the output common-mode error of the CI samples group by group, the rest of the mismatch silenced, beside the engine's
+# parts; after a whole sign-off run, outside CI
+cm-groups: JOBS ?= $(shell nproc)
+cm-groups: build/design/adc_driver.predicted.tcl
+	tclsh benches/cm_groups.tcl build/signoff/adc_driver/spec/offset 30 build/design/adc_driver.predicted.tcl \
+		build/cm_groups $(JOBS)
+
 layout: $(GDS)
 
 # the matched groups from one generator, and the passives, each group a cell of its own
@@ -130,8 +137,8 @@ check-layout: $(GDS) $(GROUPS:%=build/netlist/groups/%.spice)
 	$(PYTHON) checks/layout_rules.py build/gds/fold.gds --cell fold --drains cascode_p,cascode_n
 	$(PYTHON) checks/layout_rules.py build/gds/cascodes.gds --cell cascodes --drains mirror_n,mirror_p
 	$(PYTHON) checks/layout_rules.py build/gds/bias_p.gds --cell bias_p --drains tail,bias_p
-	$(PYTHON) checks/layout_rules.py build/gds/cm_tail.gds --cell cm_tail --drains cm_mid,bias_cm
 	$(PYTHON) checks/layout_rules.py build/gds/bias_n.gds --cell bias_n --drains bias_p,ibias
+	$(PYTHON) checks/layout_rules.py build/gds/iq_mirror.gds --cell iq_mirror --drains iq_ctrl,iq_sense
 	signoff extract signoff/adc_driver.toml input_pair sinks mirror fold cascodes
 	tclsh checks/symmetry.tcl build/extracted/input_pair.spice --gates vinp,vinn --drains first_p,first_n
 	tclsh checks/symmetry.tcl build/extracted/sinks.spice --drains first_p,first_n

@@ -2,9 +2,9 @@ namespace eval montecarlo {
     variable number {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$}
 }
 
-# vos_mv of every sample run under folder, as {sample value}; the folders are CORNER_sample_N, one value each in
-# the post log, which prints the figures of a live run
-proc montecarlo::samples {folder count} {
+# one figure (vos_mv or cm_err_mv) of every sample run under folder, as {sample value}; the folders are
+# CORNER_sample_N, one value each in the post log, which prints the figures of a live run
+proc montecarlo::samples {folder count {name vos_mv}} {
     variable number
     if {![file isdirectory $folder]} {
         error "montecarlo: no runs folder at $folder"
@@ -21,13 +21,13 @@ proc montecarlo::samples {folder count} {
         set in [open $log]
         set text [read $in]
         close $in
-        set values [regexp -all -inline -line {^vos_mv\s*=\s*(\S+)\s*$} $text]
+        set values [regexp -all -inline -line "^$name\\s*=\\s*(\\S+)\\s*\$" $text]
         if {[llength $values] != 2} {
-            error "montecarlo: [expr {[llength $values] / 2}] vos_mv lines in sample $sample, one expected"
+            error "montecarlo: [expr {[llength $values] / 2}] $name lines in sample $sample, one expected"
         }
         set value [lindex $values 1]
         if {![regexp $number $value]} {
-            error "montecarlo: garbled vos_mv '$value' in sample $sample"
+            error "montecarlo: garbled $name '$value' in sample $sample"
         }
         lappend found [list [scan $sample %d] $value]
     }
@@ -71,10 +71,12 @@ proc montecarlo::main {arguments} {
         error "usage: tclsh benches/montecarlo.tcl RUNS_FOLDER SAMPLES"
     }
     lassign $arguments folder count
-    set result [statistics [samples $folder $count]]
-    lassign [dict get $result worst] sample value
-    puts [format "offset over %d samples (seeds 1 to %d): mean %.4f mV, sigma %.4f mV, worst %.4f mV (sample %d)" \
-        $count $count [dict get $result mean] [dict get $result sigma] $value $sample]
+    foreach name {vos_mv cm_err_mv} title {offset "output common-mode error"} {
+        set result [statistics [samples $folder $count $name]]
+        lassign [dict get $result worst] sample value
+        puts [format "%s over %d samples (seeds 1 to %d): mean %.4f mV, sigma %.4f mV, worst %.4f mV (sample %d)" \
+            $title $count $count [dict get $result mean] [dict get $result sigma] $value $sample]
+    }
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -37,8 +37,17 @@ The two benches agree at tt, where every sample of the unity-gain bench was live
 CI (seeds 1 to 30) give a sigma of 1.0254 mV in the gain-of-2 bench (the whole sign-off run) and 1.0229 mV in the
 unity-gain bench (signoff sim of that bench with 30 samples before it was replaced). The same 500 samples of the gain-of-2
 bench give a signed output common-mode error of mean -1.26 mV and sigma 22.6 mV (worst -69.2 mV), with 184 samples
-beyond 20 mV, and a quiescent output current of mean 351.7 uA and sigma 18.0 uA. No row holds the common-mode error
-under mismatch yet.
+beyond 20 mV, and a quiescent output current of mean 351.7 uA and sigma 18.0 uA. These 500-sample figures are of
+the design before the repair of the common-mode error under mismatch (finding M1); make mc500, which now prints the
+signed common-mode error's mean, sigma and worst beside the offset's, has not been run on the repaired design. On it
+the whole sign-off run of 24 December 2026 gives, over seeds 1 to 30, an offset sigma of 0.919 mV and a common-mode
+error sigma of 6.74 mV, against 7.96 mV predicted by the engine. make cm-groups, run once on those samples, gives each
+group's simulated sigma with the rest of the mismatch silenced (bias 2.97, quiescent-current loop 4.62, mirror 3.91,
+output 3.23, fold 1.29, CMFB pair 1.72, sinks 0.84 mV) beside the engine's parts (3.08, 4.99, 3.68, 2.96, 1.70, 1.67
+and 1.06 mV): the groups' variances add up to 135 % of the 30 samples' variance with all on, so the groups explain
+all of it within the spread of a 30-sample sigma. The groups' runs of one seed are not parts of that seed's run
+with all on (what the groups leave of each sample has a sigma of 10.5 mV), so the kit's draws of a seed change with
+the other devices' mult, and the comparison is of variances, not of samples.
 
 The engine predicts an offset sigma of 1.07 mV at tt, 27 C, 3.3 V from the Pelgrom fit of the input pair and the
 first-stage sinks referred to the input, within 3 % of the 500-sample sigma. make compare holds the prediction against

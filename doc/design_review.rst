@@ -234,9 +234,14 @@ cites it comes from its report.
        mean and 21.2 mV sigma (the signed cm_err_mv of the offset bench in the whole sign-off run, seeds 1 to 30),
        against 0.1 mV predicted without mismatch: the mismatch of the currents that the CMFB pair must balance, over
        the pair's transconductance (finding M1 of the plan's review).
-     - None yet. The split of that sigma among the devices, and the area it would take, are the next study of the
-       common-mode loop.
-     - The offset bench's cm_err_mv of the whole sign-off run; it is not a gate.
+     - The engine predicts the sigma from every current-carrying device's Pelgrom fit through the small-signal circuit
+       of the offset bench (engine/mismatch.tcl) and sizes for it: the common-mode tail is a copy of the bias_p diode
+       beside the main tail, Rs is 50 kohm, and of its candidates the engine takes N = 2 with two replica fingers
+       (doc/sizing_engine.rst, "The output common-mode error under mismatch"). The whole run after the repair (24
+       December 2026) gives 6.74 mV over seeds 1 to 30 against 7.96 mV predicted, for 0.098 mA more supply current.
+       The plan's aim of the systematic error plus 2 sigma within 20 mV is not met (25.6 mV), a listed row.
+     - make compare holds the engine's sigma against the signed cm_err_mv of the 30 CI samples within 1.4; make mc500
+       prints the signed error's mean, sigma and worst; make cm-groups gives each group's simulated part.
    * - T1
      - medium
      - A sampling switch of nfet 10 um and pfet 5 um (L = 0.15 um) on 2 pF leaves the sampling capacitor 1 mV behind

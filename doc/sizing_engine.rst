@@ -54,11 +54,9 @@ quiescent-current loop and a folded reduced-current common-mode loop. Names are 
    * - mb0, mb1, mb2
      - bias: NMOS diode on ibias, its mirror, the PMOS diode bias_p
      - ibias/ibias, bias_p/ibias, bias_p/bias_p
-   * - mb3, mb4
-     - the common-mode tail's own reference: an NMOS copy of ibias into a PMOS diode of L = 4 um
-     - bias_cm/ibias, bias_cm/bias_cm
    * - mb5, mb6
-     - the common-mode tail's cascode bias: an NMOS copy of ibias into a PMOS diode of one finger, L = 4 um
+     - the common-mode tail's cascode bias: an NMOS copy of ibias (one finger of mb0's four) into a PMOS diode of one
+       finger, L = 4 um
      - bias_cmc/ibias, bias_cmc/bias_cmc
    * - mb7, mb8, mb9
      - the mirror cascodes' bias: a PMOS copy of bias_p into an NMOS diode stacked on an NMOS diode (the foot)
@@ -87,9 +85,9 @@ quiescent-current loop and a folded reduced-current common-mode loop. Names are 
      - quiescent-current loop: replica sense devices, PMOS mirror, NMOS diode at iq_ctrl
      - iq_sense/first_p, iq_sense/first_n, iq_sense, iq_ctrl/iq_sense, iq_ctrl
    * - mct, mcc, mcw, mcn, mf0, mf1, mf2
-     - common-mode loop: tail (L = 4 um) and its cascode, wide device (N times) on cm_sense, narrow device on vocm, fold
-       mirror into the Md nodes through the cascodes
-     - cm_mid/bias_cm, cm_tail/bias_cmc/cm_mid, cm_fold/cm_sense, vss/vocm, cm_fold, cascode_p/cm_fold,
+     - common-mode loop: tail (a copy of the bias_p diode beside mt, L = 1 um) and its cascode, wide device (N times)
+       on cm_sense, narrow device on vocm, fold mirror into the Md nodes through the cascodes
+     - cm_mid/bias_p, cm_tail/bias_cmc/cm_mid, cm_fold/cm_sense, vss/vocm, cm_fold, cascode_p/cm_fold,
        cascode_n/cm_fold
    * - cc1, cc2, rz1, rz2
      - Miller capacitors (cap_mim_m3_1) and nulling resistors (res_high_po), output to Mn gate
@@ -102,7 +100,7 @@ quiescent-current loop and a folded reduced-current common-mode loop. Names are 
      - voutp and voutn to cm_sense, cm_tail to vdd
    * - mx0 to mx10, mxi, mxj
      - power-down switches and the pd inverter (W = 1 um, L = 0.5 um)
-     - pd pulls ibias, first_p, first_n, cm_fold, sink_gate and bias_nc low, pdb pulls bias_p, bias_cm, bias_cmc,
+     - pd pulls ibias, first_p, first_n, cm_fold, sink_gate and bias_nc low, pdb pulls bias_p, bias_cmc,
        mirror_p and mirror_n high
 
 The quiescent-current loop holds the sinks at the pair current. The sinks are mirrored from the NMOS diode mqx, which
@@ -147,8 +145,8 @@ The tables are swept on one finger of 5 um, the engine's own finger (finding E5)
    least that the sinks' gm/ID allows to six more, the sink and reference (Mqx) fingers whose ratio puts the quiescent
    current nearest its target are taken. The PMOS mirror of the quiescent-current loop (Mqd, Mqm) has L = 4 um. The
    mirror cascodes carry the Md current at a gm/ID of 10, and their bias stacks an NMOS diode on a foot of one finger
-   each at 5 uA. The common-mode tail (L = 4 um) and its reference diode are whole fingers whose ratio centres the
-   output common-mode error over the 43 points, and its cascode (L = 1 um) carries it at a gm/ID of 12 (see "The
+   each at 2.5 uA. The common-mode tail is a copy of the bias_p diode (L = 1 um) whose whole finger count centres
+   the output common-mode error over the 43 points, and its cascode (L = 1 um) carries it at a gm/ID of 20 (see "The
    output common mode" below). Rq is 5 kohm. The capacitor C and the loop filter capacitor are each the smallest
    square of the choices that gives its loop a margin of 60 deg at every point.
 6. The headroom check runs every device at every table corner (tt, ss, ff, sf and fs at -40, 27 and 125 C), at 3.0
@@ -160,6 +158,46 @@ The tables are swept on one finger of 5 um, the engine's own finger (finding E5)
 8. The predictions are made at all 43 points, each with its own res and cap states. Until finding E4 the engine paired
    the passives with temperature instead (high above 27 C, low below), so it never evaluated ss with low res and cap at
    125 C, where the loop bench finds the least main-loop margin.
+
+The output common-mode error under mismatch
+-------------------------------------------
+
+engine/mismatch.tcl predicts the sigma of the output common-mode error at every point. A threshold error of one
+device is a voltage in series with its gate, so it drives gm times that voltage from its drain to its source. The
+small-signal circuit of the offset bench (the gain-of-2 circuit, the bias chain free, every loop closed, at DC)
+turns each such current into an output common-mode error; the devices are independent, so their variances add. Each
+device's threshold sigma is the Pelgrom fit of its kind (a pair's coefficient over the square root of two) over the
+square root of its area. Every device of the netlist that carries current is in one group of the breakdown (bias,
+quiescent-current loop, mirror, output, fold, CMFB pair, sinks, input pair, cascodes). This is the balance that the
+CMFB pair holds: each imbalance of a current it must absorb, over the pair's gm, times T / (1 + T) of the
+common-mode loop gain T of the gain-of-2 circuit (about 11 at tt). tests/engine.test holds the pair's own device and
+the fold diode against those hand values within 5 %.
+
+On the sizes before the repair the engine gave 23.1 mV at tt, 27 C, 3.3 V, against 25.1 mV over 100 samples and
+21.2 mV over seeds 1 to 30 (finding M1), and by group bias 18.3, quiescent-current loop 11.3, mirror 5.9, output 4.7,
+fold 2.7, CMFB pair 2.1 and sinks 1.7 mV against the silenced-group simulations of the finding (19.1, 10.6, 7.0, 4.1,
+2.6, 2.1 and 1.6 mV).
+
+The engine sizes for the target of the plan (10 mV, 8 mV aimed). Three ways were tried on its prediction:
+
+1. A common-mode tail on the main tail's reference without a cascode, or with one at L = 2 to 3 um for both tails:
+   the bias group falls to 1.4 to 4 mV, but the settled error over the 42 combinations reaches 21 to 29 mV, since the
+   fold current that the pair must supply stays within 76 to 79 uA over the corners while a tail tied to the main
+   tail's line follows it by 6 to 13 %.
+2. The tail's own reference with more area (bias_n at L = 4 um, four to sixteen bias_p fingers, three times the
+   reference current, two and four replica fingers): 12.9 to 18.1 mV for 0.02 to 0.2 mA more.
+3. More gm in the CMFB pair (N = 1 to 3, gm/ID 13 to 16, Rs of 30 to 50 kohm): the common-mode and
+   quiescent-current loops lose their 60 deg in the engine before the sigma reaches 10 mV.
+
+The design takes the shared reference with the cascode at L = 1 um (the tail held near 0.45 to 0.6 V, so that mt's
+drift with the supply offsets Mp's, as it did before), Rs of 50 kohm each (the sense pole twice as far out, which
+gives the common-mode loop the margin for more pair gm), one finger for mb5 and for the mirror cascodes' bias, and
+then the first of its candidates, in the order of the current each adds, whose sigma at tt is at most 8 mV, else the
+least within 10 mV: N = 4, 3 and 2 for the pair, with one or two fingers for each replica mq and for mqd and mqm.
+On this design the candidates give 15.5, 12.4, 10.3 and 8.0 mV at 1.317, 1.324, 1.405 and 1.419 mA at tt, so the
+engine takes the last, N = 2 with two replica fingers. The prediction at tt is 8.0 mV: bias 3.1, quiescent-current
+loop 5.0, mirror 3.7, output 3.0, fold 1.7, CMFB pair 1.7 and sinks 1.1 mV. make compare holds it against the sigma
+of the signed cm_err_mv of the offset bench's 30 samples of the whole run, within a ratio of 1.4.
 
 The output common mode
 ----------------------
@@ -179,11 +217,12 @@ devices whose drains sit at different voltages:
 
 The engine removes three at their source and models the fourth:
 
-- The common-mode tail has a reference of its own, an NMOS copy of ibias into a PMOS diode of the tail's length,
-  L = 4 um, where the channel-length modulation is a quarter of that at 1 um, and a cascode that holds the tail's drain
-  a little past its saturation voltage, so the tail's current follows neither the supply nor the main tail's bias
-  line. The cascode fits into the 0.6 V that the tail has at ss and sf, -40 C, 3.0 V because its bias is a diode of
-  one long, narrow finger.
+- The common-mode tail had a reference of its own until the repair of finding M1, an NMOS copy of ibias into a PMOS
+  diode of L = 4 um, so that its current followed neither the supply nor the main tail's bias line. Under mismatch
+  that reference and the main tail's mirror did not track (58 % of the variance of the output common mode, see
+  "The output common-mode error under mismatch"), so the tail is now a copy of the bias_p diode beside mt, of the same
+  length, with a cascode that holds its drain near 0.45 to 0.6 V. The cascode keeps its current off the supply while
+  mt follows it, as before; the drift that this leaves is centred like the others.
 - Cascodes put the drains of Ms and Mf at the source of an NMOS device whose gate is a diode stacked on a foot, about
   one Vgs above ground, close to Mn's drain at vocm, so Ms to Mn and Mf to its diode no longer follow the supply.
 - The quiescent-current loop's PMOS mirror has L = 4 um.

@@ -16,7 +16,7 @@ namespace eval amplifier {
     # design choices of the engine, none of them a limit
     variable choices {
         finger 5.0
-        length {pair 1 sink 2 output 1 mirror 1 bias_n 2 bias_p 1 tail 1 iq 4 iq_ref 2 cmfb 1 fold 2 cm_tail 4 switch 0.5}
+        length {pair 1 sink 2 output 1 mirror 1 bias_n 2 bias_p 1 tail 1 iq 4 iq_ref 2 cmfb 1 fold 2 cm_cascode_diode 4 switch 0.5}
         ugf_margin 1.4
         slew_fraction 0.15
         cc_min 1.0e-12
@@ -32,21 +32,30 @@ namespace eval amplifier {
         sense_ratio 4
         mirror_ratio 2
         cmfb_ratio 4
+        iq_sense_fingers 1
+        iq_diode_fingers 1
+        cm_cascode_bias_fingers 1
+        cm_sigma_aim 8.0
+        cm_sigma_most 10.0
+        cm_candidates {
+            {cmfb_ratio 4 iq_sense_fingers 1 iq_diode_fingers 1}
+            {cmfb_ratio 3 iq_sense_fingers 1 iq_diode_fingers 1}
+            {cmfb_ratio 3 iq_sense_fingers 2 iq_diode_fingers 2}
+            {cmfb_ratio 2 iq_sense_fingers 2 iq_diode_fingers 2}
+        }
         bias_gm_id 8.0
         sink_gm_id 8.0
         sink_range 6
         fold_gm_id 8.0
         cmfb_gm_id 12.0
-        cm_tail_gm_id 6.0
-        cm_reference_range 3
         cm_centre_range 0.6
-        cm_cascode_gm_id 12.0
+        cm_cascode_gm_id 20.0
         cm_cascode_diode_fingers 1
         cascode_gm_id 10.0
-        cascode_bias_fingers 2
+        cascode_bias_fingers 1
         bias_fingers_p 4
         rz_width 2.85
-        rs_ohms 100e3
+        rs_ohms 50e3
         rs_width 0.69
         rs_segments 4
         rq_ohms 5e3

@@ -65,6 +65,13 @@ proc cace::active {} {
     return "op\nlet iq_a = [live::quiescent]"
 }
 
+# the active point of the ac and loop templates, always solved from a ramp of the supplies (ngspice's optran), since
+# their unity-gain circuit at DC can rest with every current off (finding M2) and the result line reads the first
+# operating point's plot
+proc cace::active_restart {} {
+    return "optran 0 0 0 100n 300u 0\nop\nlet iq_a = [live::quiescent]"
+}
+
 proc cace::template_ac {path spec sizes} {
     set cm [dict get $spec source_cm]
     set parts [concat [writer::supplies $spec] [list \
@@ -83,7 +90,7 @@ let ugf_hz = -1
 meas ac gain_db find vdb(gain) at=1
 meas ac ugf_hz when vdb(gain)=0 fall=1
 %4$s
-.endc} [header {CACE\{corner\}}] [writer::nodeset $spec 1] [active] [result {gain_db ugf_hz}]]
+.endc} [header {CACE\{corner\}}] [writer::nodeset $spec 1] [active_restart] [result {gain_db ugf_hz}]]
     writer::bench $path "adc_driver ac template of the CACE datasheet" $parts $control
 }
 
@@ -119,7 +126,7 @@ meas ac ugf_hz when tdb=0 fall=1
 meas ac phase find tph when tdb=0 fall=1
 let pm_deg = 180 + phase
 %5$s
-.endc} [header {CACE\{corner\}}] [writer::nodeset $spec 1] [active] [loopgain::tian_spice ac1.va ac1.ia vb ib t] \
+.endc} [header {CACE\{corner\}}] [writer::nodeset $spec 1] [active_restart] [loopgain::tian_spice ac1.va ac1.ia vb ib t] \
         [result {ugf_hz pm_deg}]]
     writer::bench $path "adc_driver main-loop template of the CACE datasheet" $parts $control
 }

@@ -565,3 +565,25 @@ proc compare::fft_against_dft {fft dft} {
     }
     return [expr {abs($fft - $dft) <= $dft_decibels}]
 }
+
+# the engine's output common-mode error sigma at the point where the offset bench runs its samples, in mV
+proc compare::predicted_cm_sigma {predicted} {
+    if {![dict exists $predicted mismatch at] || ![dict exists $predicted mismatch cm_sigma_mv]} {
+        error "compare: the predicted file has no output common-mode error sigma"
+    }
+    set label [dict get $predicted mismatch at]
+    if {![dict exists $predicted mismatch cm_sigma_mv $label]} {
+        error "compare: the predicted file has no output common-mode error sigma at $label"
+    }
+    set value [dict get $predicted mismatch cm_sigma_mv $label]
+    if {![number $value] || $value <= 0} {
+        error "compare: garbled output common-mode error sigma '$value' at $label"
+    }
+    return $value
+}
+
+# the sigma (n - 1) of the signed cm_err_mv of the offset bench's samples at tt, read from the samples themselves
+# since sign-off keeps only the rows' statistics; a missing or garbled sample fails
+proc compare::sampled_cm_sigma {folder count} {
+    return [dict get [montecarlo::statistics [montecarlo::samples $folder $count cm_err_mv]] sigma]
+}

@@ -13,6 +13,15 @@ proc live::control {} {
     return "op\nlet iq_ua = [quiescent] * 1e6\nprint iq_ua > live.txt"
 }
 
+# the same for the ac bench, whose circuit is the unity-gain one at DC and can solve into the state with every
+# current off (finding M2): where the first solution carries under 1 uA, the point is solved again from a ramp of the
+# supplies (ngspice's optran, as the loop bench restarts), which holds for the ac analysis after it; the liveness
+# judgement of the post script is the same
+proc live::control_restart {} {
+    set current [quiescent]
+    return "op\nlet iq_ua = $current * 1e6\nif iq_ua < 1\n  optran 0 0 0 100n 300u 0\n  op\n  let iq_ua = $current * 1e6\nend\nprint iq_ua > live.txt"
+}
+
 # the quiescent output current in A, as ngspice's control language reads it at an operating point
 proc live::quiescent {} {
     return "-i(vddo) / 2"

@@ -23,7 +23,7 @@ proc amplifier::passive_values {sizes point} {
 proc amplifier::circuit {sizes op values load mode} {
     set ops [dict get $op ops]
     set c [mna::circuit]
-    foreach node {vdd vddo vss bias_p bias_cm bias_cmc bias_nc vocm} {
+    foreach node {vdd vddo vss bias_p bias_cmc bias_nc vocm} {
         mna::fix c $node 0.0
     }
     set stage_p first_p
@@ -78,7 +78,7 @@ proc amplifier::circuit {sizes op values load mode} {
     apply $mos iq_diode iq_sense iq_sense vdd vdd
     apply $mos iq_mirror iq_ctrl iq_sense vdd vdd
     apply $mos iq_ref iq_ctrl iq_ctrl vss vss
-    apply $mos cm_tail cm_mid bias_cm vdd vdd
+    apply $mos cm_tail cm_mid bias_p vdd vdd
     apply $mos cm_cascode cm_tail bias_cmc cm_mid vdd
     apply $mos cm_wide cm_fold cm_sense cm_tail vdd
     apply $mos cm_narrow vss vocm cm_tail vdd

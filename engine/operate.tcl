@@ -52,12 +52,12 @@ proc amplifier::operate {spec sizes process temp vdd vout} {
     set vfold [dict get $f vgs]
     set f0 [device_point fold_diode $nmos $process $temp $l(fold_diode) $vfold 0 vgs $vfold]
     set iwide [expr {[dict get $f0 id] * $w(fold_diode)}]
-    # cascoded tail
+    # cascoded tail, a copy of the bias_p diode like the main tail
     set vcmtail [expr {$vocm + 1.3}]
     set vsdt 0.4
     for {set i 0} {$i < 4} {incr i} {
         for {set k 0} {$k < 3} {incr k} {
-            set t [device_point cm_tail $pmos $process $temp $l(cm_tail) $vsdt 0 vgs $vbc]
+            set t [device_point cm_tail $pmos $process $temp $l(cm_tail) $vsdt 0 vgs $vbp]
             set icmtail [expr {[dict get $t id] * $w(cm_tail)}]
             set cc [device_point cm_cascode $pmos $process $temp $l(cm_cascode) [expr {$vdd - $vsdt - $vcmtail}] $vsdt \
                 id [expr {$icmtail / $w(cm_cascode)}]]
@@ -84,11 +84,10 @@ proc amplifier::operate {spec sizes process temp vdd vout} {
     dict set nodes cm_tail $vcmtail
     dict set nodes cm_fold $vfold
     dict set nodes cm_sense $vsense_cm
-    dict set nodes bias_cm [expr {$vdd - $vbc}]
     dict set nodes cm_mid [expr {$vdd - $vsdt}]
 
     # supply currents of vdd and vddo, which feeds the output PMOS alone
-    set idd [expr {$ib + $icmref + $icc + $inc + $itail + $icmtail + 2 * $imirror + $isense_total + $iref}]
+    set idd [expr {$ib + $icc + $inc + $itail + $icmtail + 2 * $imirror + $isense_total + $iref}]
     set iddo [expr {2 * $iq}]
     return [dict create ops $ops nodes $nodes idd $idd iddo $iddo iq $iq ipair $ipair itail $itail \
         ifold $ifold vocm_error [expr {$vsense_cm - $vocm}]]
@@ -118,11 +117,6 @@ proc amplifier::first_stage {spec sizes process temp vdd} {
     lassign [copy_into_diode bias_mirror bias_p $process $temp $vdd $vbn 1.2] ib vbp p q
     dict set ops bias_mirror [dict merge $p [dict create current $ib vds [expr {$vdd - $vbp}]]]
     dict set ops bias_p [dict merge $q [dict create current $ib vds $vbp]]
-
-    # common-mode tail reference
-    lassign [copy_into_diode cm_bias cm_reference $process $temp $vdd $vbn 1.2] icmref vbc p q
-    dict set ops cm_bias [dict merge $p [dict create current $icmref vds [expr {$vdd - $vbc}]]]
-    dict set ops cm_reference [dict merge $q [dict create current $icmref vds $vbc]]
 
     # tail cascode bias: one long finger, so the tail keeps only a little more than its saturation voltage
     lassign [copy_into_diode cm_cascode_bias cm_cascode_diode $process $temp $vdd $vbn 1.5] icc vbcc p q

@@ -1,8 +1,9 @@
 set engine [file dirname [file normalize [info script]]]
 set root [file dirname $engine]
-foreach library {gmid passives loopgain mna reduce amplifier operate loops distortion predict sizing writer limits compare live spice cace} {
+foreach library {gmid passives loopgain mna reduce amplifier operate loops distortion predict mismatch sizing writer limits compare live spice cace} {
     source [file join $engine $library.tcl]
 }
+source [file join $root benches montecarlo.tcl]
 
 proc usage {} {
     puts stderr "usage: tclsh engine/rimfire.tcl size BLOCK ?--spec FILE? ?--limits FILE? ?--out FOLDER?
@@ -133,6 +134,14 @@ if {[catch {
         set dft [compare::dft_sfdr [dict get $settings --fft-log]]
         set verdict [judge [compare::fft_against_dft $fft $dft] sfdr_fft_against_dft "sfdr fft against dft"]
         puts [format "sfdr at tt: ngspice fft %.4g dB, Tcl DFT %.4g dB, %s" $fft $dft $verdict]
+
+        # the engine's output common-mode error sigma against the signed cm_err_mv of the offset bench's samples
+        set engine_sigma [compare::predicted_cm_sigma $predicted]
+        set count [dict get $limits offset_sigma samples]
+        set sampled [compare::sampled_cm_sigma [file join [dict get $settings --runs] offset] $count]
+        set verdict [judge [compare::agree ratio $engine_sigma $sampled] cm_error_sigma "cm_error_sigma engine against samples"]
+        puts [format "output common-mode error sigma at tt, %d samples: engine %.4g mV, samples %.4g mV, %s" \
+            $count $engine_sigma $sampled $verdict]
 
         # failures
         set unsimulated [dict get $result unsimulated]

@@ -79,29 +79,10 @@ proc amplifier::centre_common_mode {spec sizes points} {
     if {!$converged} {
         error "the common-mode tail's current has not settled in 8 steps of its centring"
     }
-    set reference [dict get $sizes cm_reference fingers]
-    lassign [tail_ratio [expr {(1.0 + $x) * $tail / double($reference)}] [expr {$reference + [choice cm_reference_range]}]] r k
-    set kind [kind cm_tail $sizes]
-    set l [length_of cm_tail $sizes]
-    dict set sizes cm_reference [device $kind $l $r]
-    dict set sizes cm_tail [device $kind $l $k]
+    # the tail is a copy of the bias_p diode, so its current moves in steps of one finger of it
+    set k [expr {max(1, int(round((1.0 + $x) * $tail)))}]
+    dict set sizes cm_tail [device [kind cm_tail $sizes] [length_of cm_tail $sizes] $k]
     return $sizes
-}
-
-# reference and tail fingers {r k}: the fewest reference fingers within 0.3 % of the ratio, else the nearest
-proc amplifier::tail_ratio {target most} {
-    set best ""
-    for {set r 1} {$r <= $most} {incr r} {
-        set k [expr {max(1, int(round($target * $r)))}]
-        set miss [expr {abs($k / double($r) / $target - 1.0)}]
-        if {$best eq "" || $miss < [lindex $best 0] - 1e-12} {
-            set best [list $miss $r $k]
-        }
-        if {$miss <= 0.003} {
-            break
-        }
-    }
-    return [lrange $best 1 2]
 }
 
 # the settled output common-mode error at every point, in V, with the common-mode tail's current scaled by 1 + x
@@ -128,7 +109,7 @@ proc amplifier::widest {role device l vds gm_id current sites} {
     return [dict get [reduce::corners $labels $needs [blank $labels] {}] widths $role width]
 }
 
-proc amplifier::size {spec corners combinations} {
+proc amplifier::size_candidate {spec corners combinations} {
     variable nmos
     variable pmos
     variable pi
@@ -149,7 +130,7 @@ proc amplifier::size {spec corners combinations} {
     set finger [choice finger]
     set load [expr {[dict get $spec load_pf] * 1e-12}]
     set ibias [expr {[dict get $spec ibias_ua] * 1e-6}]
-    foreach role {pair sink output mirror bias_n bias_p tail iq iq_ref cmfb fold cm_tail switch} {
+    foreach role {pair sink output mirror bias_n bias_p tail iq iq_ref cmfb fold cm_cascode_diode switch} {
         set length($role) [choice [list length $role]]
     }
 
@@ -168,7 +149,8 @@ proc amplifier::size {spec corners combinations} {
     set unit [expr {$ibias / $bias_fingers_p}]
     set bias_width [widest bias_diode $nmos $length(bias_n) 1.0 [choice bias_gm_id] $ibias $sites]
     set sizes [dict create]
-    dict set sizes bias_diode [device $nmos $length(bias_n) [fingers_for $bias_width]]
+    # an even count, so that the diode and its mirror can share one common centroid in the bias_n cell
+    dict set sizes bias_diode [device $nmos $length(bias_n) [round_up [fingers_for $bias_width] 2]]
     dict set sizes bias_mirror [dict get $sizes bias_diode]
     dict set sizes bias_p [device $pmos $length(bias_p) $bias_fingers_p]
 
@@ -245,7 +227,7 @@ proc amplifier::size {spec corners combinations} {
         set output_fingers [round_up [fingers_for $output_width] $sense_ratio]
         dict set sizes output_n [device $nmos $length(output) $output_fingers]
         dict set sizes sense [device $nmos $length(output) [expr {$output_fingers / $sense_ratio}]]
-        dict set sizes iq_sense [device $nmos $length(output) 1]
+        dict set sizes iq_sense [device $nmos $length(output) [choice iq_sense_fingers]]
 
         # mirror diode: the largest gm/ID of the choices whose pole clears mirror_pole_ratio times the fastest loop
         set imirror [expr {$iq_target / $mirror_ratio}]
@@ -283,7 +265,7 @@ proc amplifier::size {spec corners combinations} {
         set ops [dict create]
         foreach role {output_n sense iq_sense pair output_p} device [list $nmos $nmos $nmos $pmos $pmos] \
                 vds [list $vocm 2.0 2.0 1.0 [expr {$vnominal - $vocm}]] \
-                current [list $iq_target [expr {$iq_target / $sense_ratio}] [expr {$iq_target / $output_fingers}] $ipair $iq_target] {
+                current [list $iq_target [expr {$iq_target / $sense_ratio}] [expr {$iq_target * [dict get $sizes iq_sense fingers] / $output_fingers}] $ipair $iq_target] {
             dict set ops $role [device_point $role $device tt 27 [length_of $role $sizes] $vds 0 id [expr {$current / [width $role $sizes]}]]
         }
         set wn $output_width
@@ -318,24 +300,25 @@ proc amplifier::size {spec corners combinations} {
 
     # 5 sinks and the quiescent-current loop: the loop holds the sinks at the pair current
     # sink and reference fingers nearest the quiescent-current target, over sink_range more sink fingers
+    set iq_ratio [expr {double($output_fingers) / [dict get $sizes iq_sense fingers]}]
     set sink_least [fingers_for [widest sink $nmos $length(sink) 0.8 [choice sink_gm_id] $ipair $sites]]
     set best ""
     for {set count $sink_least} {$count <= $sink_least + [choice sink_range]} {incr count} {
-        set reference [expr {max(1, int(round(2.0 * $count * $iq_target / ($ipair * $output_fingers))))}]
-        set miss [expr {abs($ipair * $output_fingers * $reference / (2.0 * $count) / $iq_target - 1.0)}]
+        set reference [expr {max(1, int(round(2.0 * $count * $iq_target / ($ipair * $iq_ratio))))}]
+        set miss [expr {abs($ipair * $iq_ratio * $reference / (2.0 * $count) / $iq_target - 1.0)}]
         if {$best eq "" || $miss < [lindex $best 0] - 1e-12} {
             set best [list $miss $count $reference]
         }
     }
     lassign $best - sink_fingers ref_fingers
     dict set sizes sink [device $nmos $length(sink) $sink_fingers]
-    set iq_diode_fingers 1
+    set iq_diode_fingers [choice iq_diode_fingers]
     dict set sizes iq_diode [device $pmos $length(iq) $iq_diode_fingers]
     dict set sizes iq_mirror [device $pmos $length(iq) $iq_diode_fingers]
     dict set sizes iq_ref [device $nmos $length(sink) $ref_fingers]
-    set iq [expr {$ipair * $output_fingers * $ref_fingers / (2.0 * $sink_fingers)}]
+    set iq [expr {$ipair * $iq_ratio * $ref_fingers / (2.0 * $sink_fingers)}]
     dict set sizes currents [dict create iq $iq ipair $ipair itail [expr {2 * $ipair}]]
-    dict set sizes ratios [dict create ks $sense_ratio mirror $mirror_ratio iq_sense $output_fingers \
+    dict set sizes ratios [dict create ks $sense_ratio mirror $mirror_ratio iq_sense $iq_ratio \
         iq_reference [expr {double($sink_fingers) / $ref_fingers}] bias_unit_ua [expr {$unit * 1e6}]]
 
     # mirror cascodes, so that Ms and Mf drain near Mn's drain voltage instead of following the supply
@@ -361,21 +344,15 @@ proc amplifier::size {spec corners combinations} {
     set fold_fingers [fingers_for [expr {$ifold / [dict get $f current_density]}]]
     dict set sizes fold [device $nmos $length(fold) $fold_fingers]
     dict set sizes fold_diode [device $nmos $length(fold) $fold_fingers]
-    # common-mode tail on a long diode of its own, cascoded
+    # common-mode tail: a copy of the bias_p diode beside the main tail, so that the ratio of the two tails is set by
+    # matched devices of one group and the reference's own mismatch moves both (finding M1); cascoded
     set cmfb_ratio [choice cmfb_ratio]
     set bias_fingers [dict get $sizes bias_diode fingers]
-    dict set sizes cm_bias [device $nmos $length(bias_n) 1]
-    set icmref [expr {$ibias / $bias_fingers}]
     set icmtail [expr {$ifold * ($cmfb_ratio + 1.0) / $cmfb_ratio}]
-    set t [gmid::size $pmos tt 27 $length(cm_tail) 0.4 0 [choice cm_tail_gm_id]]
-    set most [expr {max(1, int(round([fingers_for [expr {$icmtail / [dict get $t current_density]}]] * $icmref / $icmtail)))
-        + [choice cm_reference_range]}]
-    lassign [tail_ratio [expr {$icmtail / $icmref}] $most] reference_fingers cm_tail_fingers
-    dict set sizes cm_reference [device $pmos $length(cm_tail) $reference_fingers]
-    dict set sizes cm_tail [device $pmos $length(cm_tail) $cm_tail_fingers]
+    dict set sizes cm_tail [device $pmos $length(bias_p) [expr {max(1, int(round($icmtail / $unit)))}]]
     # tail cascode and its bias
-    dict set sizes cm_cascode_bias [device $nmos $length(bias_n) $bias_fingers]
-    dict set sizes cm_cascode_diode [device $pmos $length(cm_tail) [choice cm_cascode_diode_fingers]]
+    dict set sizes cm_cascode_bias [device $nmos $length(bias_n) [choice cm_cascode_bias_fingers]]
+    dict set sizes cm_cascode_diode [device $pmos $length(cm_cascode_diode) [choice cm_cascode_diode_fingers]]
     set k [gmid::size $pmos tt 27 $length(cmfb) 0.4 0.4 [choice cm_cascode_gm_id]]
     dict set sizes cm_cascode [device $pmos $length(cmfb) [fingers_for [expr {$icmtail / [dict get $k current_density]}]]]
     set inarrow [expr {$icmtail / ($cmfb_ratio + 1.0)}]
@@ -442,4 +419,77 @@ proc amplifier::size {spec corners combinations} {
     set design [dict create sizes $sizes points [point_table $points] figures $figures worst [dict get $reduced worst] \
         targets [dict create ugf_hz $ugf_target slew_v_per_s $slew_target iq_a $iq_target ipair_a $ipair c1_f $c1 c2_f $c2]]
     return $design
+}
+
+# The design at the first common-mode candidate, in the order of the current each adds, whose output common-mode
+# error sigma at tt (mismatch on, the offset bench's gain-of-2 circuit) is at most the aimed sigma; where none is,
+# the one of the least sigma if that is within the most, else an error. A candidate that cannot be sized is passed
+# over with its reason; where none can be sized, the first one's error stops the engine. The design carries the sigma at every point, the parts of the chosen one at tt, and every
+# candidate with its sigma and its supply current at tt.
+proc amplifier::size {spec corners combinations} {
+    variable choices
+    set saved $choices
+    set tried {}
+    set chosen ""
+    set best ""
+    set tt [nominal_point $corners]
+    foreach candidate [choice cm_candidates] {
+        set choices [dict merge $saved $candidate]
+        set failed [catch {
+            set design [size_candidate $spec $corners $combinations]
+            set sizes [dict get $design sizes]
+            set sigma [dict get [cm_sigma $spec $sizes $tt] sigma]
+            set op [operate $spec $sizes [dict get $tt process] [dict get $tt temp] [dict get $tt vdd] [dict get $spec vocm]]
+            set supply [expr {([dict get $op idd] + [dict get $op iddo]) * 1e3}]
+        } message]
+        set choices $saved
+        if {$failed} {
+            lappend tried [dict create choices $candidate error $message]
+            continue
+        }
+        lappend tried [dict create choices $candidate sigma_mv $sigma supply_ma $supply]
+        if {$best eq "" || $sigma < [lindex $best 0]} {
+            set best [list $sigma $candidate $design]
+        }
+        if {$sigma <= [choice cm_sigma_aim]} {
+            set chosen [list $sigma $candidate $design]
+            break
+        }
+    }
+    if {$chosen eq ""} {
+        # where no candidate can be sized, the fault is not the candidates': the first one's error stops the engine
+        if {$best eq ""} {
+            error [dict get [lindex $tried 0] error]
+        }
+        if {[lindex $best 0] > [choice cm_sigma_most]} {
+            error [format "no common-mode candidate holds the output common-mode error sigma at tt within %s mV (the least is %.2f mV)" \
+                [choice cm_sigma_most] [lindex $best 0]]
+        }
+        set chosen $best
+    }
+    lassign $chosen sigma candidate design
+    set choices [dict merge $saved $candidate]
+    set failed [catch {
+        set sizes [dict get $design sizes]
+        set points [points $corners $combinations]
+        set parts [cm_sigma $spec $sizes $tt]
+        set sigmas [cm_sigmas $spec $sizes $points]
+    } message]
+    set choices $saved
+    if {$failed} {
+        error $message
+    }
+    dict set design mismatch [dict create cm_sigma_mv $sigmas at [dict get $tt label] \
+        groups_mv [dict get $parts groups] candidates $tried chosen $candidate]
+    return $design
+}
+
+# the point of the tt corner at its own temperature and supply, where the offset bench runs its samples
+proc amplifier::nominal_point {corners} {
+    foreach corner $corners {
+        if {[dict get $corner name] eq "tt"} {
+            return [point $corner [dict get $corner temp] [dict get $corner vdd]]
+        }
+    }
+    error "the limits file has no tt corner"
 }

@@ -32,6 +32,7 @@ proc writer::predicted {path block design} {
     append text "figures [list [dict get $design figures]]\n"
     append text "worst [list [dict get $design worst]]\n"
     append text "targets [list [dict get $design targets]]\n"
+    append text "mismatch [list [dict get $design mismatch]]\n"
     save $path $text
 }
 
@@ -70,8 +71,6 @@ proc writer::devices {} {
         mb0 ibias ibias vss vss bias_diode
         mb1 bias_p ibias vss vss bias_mirror
         mb2 bias_p bias_p vdd vdd bias_p
-        mb3 bias_cm ibias vss vss cm_bias
-        mb4 bias_cm bias_cm vdd vdd cm_reference
         mb5 bias_cmc ibias vss vss cm_cascode_bias
         mb6 bias_cmc bias_cmc vdd vdd cm_cascode_diode
         mb7 bias_nc bias_p vdd vdd cascode_source
@@ -97,7 +96,7 @@ proc writer::devices {} {
         mqd iq_sense iq_sense vdd vdd iq_diode
         mqm iq_ctrl iq_sense vdd vdd iq_mirror
         mqx iq_ctrl iq_ctrl vss vss iq_ref
-        mct cm_mid bias_cm vdd vdd cm_tail
+        mct cm_mid bias_p vdd vdd cm_tail
         mcc cm_tail bias_cmc cm_mid vdd cm_cascode
         mcw cm_fold cm_sense cm_tail vdd cm_wide
         mcn vss vocm cm_tail vdd cm_narrow
@@ -108,7 +107,6 @@ proc writer::devices {} {
         mxj pdb pd vss vss switch_n
         mx0 ibias pd vss vss switch_n
         mx1 bias_p pdb vdd vdd switch_p
-        mx8 bias_cm pdb vdd vdd switch_p
         mx9 bias_cmc pdb vdd vdd switch_p
         mx10 bias_nc pd vss vss switch_n
         mx2 first_p pd vss vss switch_n
@@ -406,7 +404,7 @@ meas ac gain_db find vdb(gain) at=1 > measures.txt
 meas ac ugf_hz when vdb(gain)=0 fall=1 >> measures.txt
 let ugf_mhz = ugf_hz / 1e6
 print gain_db ugf_mhz > figures.txt
-.endc} [nodeset $spec 1] [live::control]]
+.endc} [nodeset $spec 1] [live::control_restart]]
     bench $path "adc_driver ac bench" $parts $control
 }
 
@@ -553,12 +551,12 @@ namespace eval writer {
         cmfb {mcw mcn}
         fold {mf0 mf1 mf2}
         cascodes {mc1 mc2}
-        bias_p {mb2 mt mb7}
-        cm_tail {mb4 mct}
-        bias_n {mb0 mb1 mb3 mb5}
+        bias_p {mb2 mt mb7 mct}
+        bias_n {mb0 mb1}
+        cm_cascode_bias {mb5}
         iq_mirror {mqd mqm}
         switches_n {mxj mx0 mx10 mx2 mx3 mx6 mx7}
-        switches_p {mxi mx1 mx8 mx9 mx4 mx5}
+        switches_p {mxi mx1 mx9 mx4 mx5}
         cm_cascode {mcc}
         cm_cascode_diode {mb6}
         cascode_bias {mb8 mb9}

@@ -108,13 +108,24 @@ tcltest::test offset-bench-1.1 {the offset bench is the gain-of-2 circuit of the
 # every bench proves a live operating point before any figure: its solution starts from vocm on the outputs, and
 # its control block opens with the active point, whose current the post script judges
 
+# the ac bench's unity-gain circuit at DC solves again from a ramp of the supplies where it rests dead (finding M2)
+proc opening {name} {
+    return [expr {$name eq "ac" ? [live::control_restart] : [live::control]}]
+}
+
+tcltest::test live-bench-1.3 {the ac bench's opening solves again from optran where the first solution carries under 1 uA} -body {
+    set cards [split [live::control_restart] \n]
+    list [lindex $cards 0] [string trim [lindex $cards 2]] [string trim [lindex $cards 3]] [string trim [lindex $cards 4]] [lindex $cards end]
+} -result {op {if iq_ua < 1} {optran 0 0 0 100n 300u 0} op {print iq_ua > live.txt}}
+
 tcltest::test live-bench-1.1 {every deck starts from vocm on the outputs and opens its control block with the active point} -body {
     set result {}
     foreach name {op ac fft settle offset} {
         set cards [spice::cards [deck $name]]
         set start [lsearch -exact $cards .control]
         lappend result $name [llength [lsearch -all -regexp $cards {^\.nodeset v\(voutp\)=0.9 v\(voutn\)=0.9}]] \
-            [expr {[lrange $cards [expr {$start + 1}] [expr {$start + 3}]] eq [split [live::control] \n]}] \
+            [expr {[lrange $cards [expr {$start + 1}] [expr {$start + [llength [split [opening $name] \n]]}]] \
+                eq [split [opening $name] \n]}] \
             [llength [lsearch -all -regexp $cards {^print .*> figures.txt$}]]
     }
     set result

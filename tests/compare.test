@@ -7,6 +7,7 @@ set scratch [file join $root build tests compare]
 foreach library {limits compare} {
     source [file join $root engine $library.tcl]
 }
+source [file join $root benches montecarlo.tcl]
 file delete -force $scratch
 file mkdir $scratch
 
@@ -27,6 +28,15 @@ set limits [limits::read [file join $cases limits.toml]]
 set corners [limits::corners [file join $cases limits.toml]]
 set predicted [compare::prediction [file join $cases predicted.tcl]]
 set rows [concat [compare::values [file join $cases values.csv]] [compare::runs [runs good op] $corners schematic]]
+
+# thirty offset bench samples beside the runs, their common-mode errors +20 and -20 mV in turn (sigma 20.34 mV)
+for {set sample 1} {$sample <= 30} {incr sample} {
+    set run [file join $scratch good offset tt_sample_$sample]
+    file mkdir $run
+    set out [open [file join $run post.log] w]
+    puts $out "vos_mv = 0.1\ncm_err_mv = [expr {$sample % 2 ? 20 : -20}]\niq_ua = 350"
+    close $out
+}
 
 proc compared {predicted rows {listed {}}} {
     global limits corners
@@ -507,10 +517,13 @@ tcltest::test compare-7.5 {a missing run log fails} -body {
 
 # the command
 
-proc command {pending {fft fft_post.txt}} {
+proc command {pending {fft fft_post.txt} {predicted ""}} {
     global root cases scratch
+    if {$predicted eq ""} {
+        set predicted [file join $cases predicted.tcl]
+    }
     set status [catch {exec [info nameofexecutable] [file join $root engine rimfire.tcl] compare adc_driver \
-        --limits [file join $cases limits.toml] --predicted [file join $cases predicted.tcl] \
+        --limits [file join $cases limits.toml] --predicted $predicted \
         --values [file join $cases values.csv] --runs [file join $scratch good] \
         --pending [file join $cases $pending] --ac-log [file join $cases ac_run.txt] \
         --fft-log [file join $cases $fft] 2>@1} output]
@@ -525,7 +538,7 @@ tcltest::test compare-8.1 {the command fails on a figure not simulated and not l
 tcltest::test compare-8.2 {the command passes with the unsimulated figure listed} -body {
     lassign [command pending] status output
     list $status [lindex [split $output \n] 0] [lindex [split $output \n] end]
-} -result {0 {predicted beside simulated, schematic netlist} {sfdr at tt: ngspice fft 94 dB, Tcl DFT 94.3 dB, agree}}
+} -result {0 {predicted beside simulated, schematic netlist} {output common-mode error sigma at tt, 30 samples: engine 20 mV, samples 20.34 mV, agree}}
 
 tcltest::test compare-8.3 {the command fails on a listed figure that agrees} -body {
     lassign [command pending_stale] status output
@@ -538,8 +551,8 @@ tcltest::test compare-8.4 {the command fails on a listed figure without its reas
 
 tcltest::test compare-8.6 {the command fails where the fft and the DFT are 1.2 dB apart} -body {
     lassign [command pending fft_post_far.txt] status output
-    list $status [lrange [split $output \n] end-1 end]
-} -result {1 {{sfdr at tt: ngspice fft 94 dB, Tcl DFT 95.2 dB, disagree} {compare: predicted and simulated disagree: sfdr fft against dft}}}
+    list $status [lsearch -inline [split $output \n] {sfdr at tt*}] [lindex [split $output \n] end]
+} -result {1 {sfdr at tt: ngspice fft 94 dB, Tcl DFT 95.2 dB, disagree} {compare: predicted and simulated disagree: sfdr fft against dft}}
 
 tcltest::test compare-8.5 {the usage names the limits file and the runs folder} -body {
     catch {exec [info nameofexecutable] [file join $root engine rimfire.tcl] compare adc_driver --no-such-option x} output
@@ -598,5 +611,59 @@ tcltest::test compare-12.5 {the slew rate is read from each settle run's post lo
         expr {[lindex $row 0] eq "slew_rate" ? [lrange $row 0 2] : [continue]}
     }
 } -result {{slew_rate ss_hot 17.9} {slew_rate tt 21.5}}
+
+# offset bench samples under a runs folder, each post log with its signed common-mode error
+proc cm_samples {name values} {
+    global scratch
+    set folder [file join $scratch $name offset]
+    set sample 0
+    foreach value $values {
+        incr sample
+        file mkdir [file join $folder tt_sample_$sample]
+        set out [open [file join $folder tt_sample_$sample post.log] w]
+        puts $out "vos_mv = 0.1\ncm_err_mv = $value\niq_ua = 350"
+        close $out
+    }
+    return $folder
+}
+
+tcltest::test cmsigma-1.1 {the samples' sigma of -20, 0 and 20 mV is 20 mV, held against the engine within 1.4 both ways} -body {
+    set sigma [compare::sampled_cm_sigma [cm_samples three {-20 0 20}] 3]
+    list $sigma [compare::agree ratio 27.9 $sigma] [compare::agree ratio 28.1 $sigma] \
+        [compare::agree ratio 14.3 $sigma] [compare::agree ratio 14.2 $sigma]
+} -result {20.0 1 0 1 0}
+
+tcltest::test cmsigma-1.2 {a missing sample, a sample without cm_err_mv and a garbled one fail} -body {
+    set short [cm_samples short {1 2}]
+    set garbled [cm_samples garbled {1 nan 3}]
+    set none [file join $scratch none offset tt_sample_1]
+    file mkdir $none
+    set out [open [file join $none post.log] w]
+    puts $out "vos_mv = 0.1"
+    close $out
+    list [catch {compare::sampled_cm_sigma $short 3} one] $one \
+        [catch {compare::sampled_cm_sigma $garbled 3} two] $two \
+        [catch {compare::sampled_cm_sigma [file dirname $none] 1} three] $three
+} -match glob -result {1 {montecarlo: 2 samples in *short/offset, 3 expected} 1 {montecarlo: garbled cm_err_mv 'nan' in sample 2} 1 {montecarlo: 0 cm_err_mv lines in sample 1, one expected}}
+
+tcltest::test cmsigma-1.3 {the engine's sigma at its point; a missing or garbled one fails} -body {
+    set good {mismatch {at tt_27_3v3 cm_sigma_mv {tt_27_3v3 8.0 ss_hot_125_3v0 7.5}}}
+    list [compare::predicted_cm_sigma $good] \
+        [catch {compare::predicted_cm_sigma {figures {}}} one] $one \
+        [catch {compare::predicted_cm_sigma {mismatch {at tt_27_3v3 cm_sigma_mv {ss_hot_125_3v0 7.5}}}} two] $two \
+        [catch {compare::predicted_cm_sigma {mismatch {at tt_27_3v3 cm_sigma_mv {tt_27_3v3 -1}}}} three] $three
+} -result {8.0 1 {compare: the predicted file has no output common-mode error sigma} 1 {compare: the predicted file has no output common-mode error sigma at tt_27_3v3} 1 {compare: garbled output common-mode error sigma '-1' at tt_27_3v3}}
+
+tcltest::test cmsigma-2.1 {the command fails where the engine's common-mode error sigma is 1.5 times the samples'} -body {
+    set copy [file join $scratch predicted_far.tcl]
+    set in [open [file join $cases predicted.tcl]]
+    set text [read $in]
+    close $in
+    set out [open $copy w]
+    puts -nonewline $out [string map {{tt_27_3v3 20.0 ss_hot} {tt_27_3v3 30.5 ss_hot}} $text]
+    close $out
+    lassign [command pending fft_post.txt $copy] status output
+    list $status [lrange [split $output \n] end-1 end]
+} -result {1 {{output common-mode error sigma at tt, 30 samples: engine 30.5 mV, samples 20.34 mV, disagree} {compare: predicted and simulated disagree: cm_error_sigma engine against samples}}}
 
 tcltest::cleanupTests

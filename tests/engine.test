@@ -4,7 +4,7 @@ tcltest::configure {*}$argv
 set root [file normalize [file join [file dirname [info script]] ..]]
 set cases [file join $root tests cases]
 set scratch [file join $root build tests engine]
-foreach library {gmid passives loopgain mna reduce amplifier operate loops distortion predict sizing writer spice opcheck limits compare live} {
+foreach library {gmid passives loopgain mna reduce amplifier operate loops distortion predict mismatch sizing writer spice opcheck limits compare live} {
     source [file join $root engine $library.tcl]
 }
 file delete -force $scratch
@@ -430,15 +430,6 @@ tcltest::test fixture-1.2 {a missing or garbled fixture fails} -body {
 
 # output common mode
 
-tcltest::test cm-1.1 {the fewest reference fingers whose whole tail count is within 0.3 % of the ratio} -body {
-    # 27.2: one, two and three reference fingers miss by 0.74, 0.74 and 0.49 %, four by 0.18 %
-    list [amplifier::tail_ratio 27.2 8] [amplifier::tail_ratio 10.5 8]
-} -result {{4 109} {2 21}}
-
-tcltest::test cm-1.2 {a ratio just inside 0.3 % of one reference finger takes it, just past it takes more, up to the most} -body {
-    list [amplifier::tail_ratio 10.0299 40] [amplifier::tail_ratio 10.0301 40] [amplifier::tail_ratio 10.0301 8]
-} -result {{1 10} {17 171} {1 10}}
-
 tcltest::test cm-1.3 {the centred tail leaves the settled error within 1.5 mV of symmetric over the sign-off points} -body {
     set points [amplifier::points $corners $combinations]
     set errors [amplifier::common_mode_errors $spec $sizes $points 0.0]
@@ -526,7 +517,7 @@ tcltest::test writer-1.4 {xschem's netlist of the generated schematic holds the 
     }
     lassign $sets drawn written
     list [llength $written] [expr {$drawn eq $written ? "same" : "different"}]
-} -result {59 same}
+} -result {56 same}
 
 tcltest::test writer-1.2 {finger widths are at most 5 um and the pair's fingers fill the common-centroid rows} -body {
     set bad {}
@@ -601,7 +592,7 @@ set groups_entry [dict get [read_dict [file join $design_folder adc_driver.sizes
 
 tcltest::test writer-1.3 {xschem's netlist holds every device and passive at the engine's sizes, and the layout's groups} -body {
     against_sizes $netlist $sizes $groups_entry
-} -result {59 {}}
+} -result {56 {}}
 
 tcltest::test writer-1.5 {a drawn output NMOS one finger short and a group entry of other fingers are found} -body {
     set in [open $netlist]
@@ -777,9 +768,65 @@ tcltest::test passives-1.5 {a missing passives table fails} -setup {
 
 tcltest::test passives-1.6 {a Cc over 30 um a side is an array of equal units whose sum is the Cc of one square} -body {
     set cc [dict get $sizes passives cc]
-    set one [passives::capacitance nominal 27 38.02 38.02]
+    set one [passives::capacitance nominal 27 38.78 38.78]
     list [dict get $cc units] [expr {[dict get $cc w] <= 30}] [expr {abs([passives::value nominal 27 $cc] / $one - 1) < 0.01}] \
         [expr {[passives::value nominal 27 {w 5 l 5}] == [passives::capacitance nominal 27 5 5]}]
 } -result {4 1 1 1}
+
+# the output common-mode error under mismatch (finding M1)
+
+# the hand values at tt, 27 C, 3.3 V: the CMFB pair's effective gm, the common-mode loop gain of the gain-of-2 circuit
+# (twice the pair's gm, by the mirror ratio, times the output node's resistance to the sources) and the fold's gm
+proc hand_cm {sizes tt} {
+    global spec
+    set op [amplifier::operate $spec $sizes tt 27 3.3 [dict get $spec vocm]]
+    set ops [dict get $op ops]
+    foreach role {cm_wide cm_narrow fold output_n output_p} {
+        set gm($role) [expr {[dict get $ops $role gm] * [amplifier::width $role $sizes]}]
+        set gds($role) [expr {[dict get $ops $role gds] * [amplifier::width $role $sizes]}]
+    }
+    set pair [expr {$gm(cm_wide) * $gm(cm_narrow) / ($gm(cm_wide) + $gm(cm_narrow))}]
+    set values [amplifier::passive_values $sizes $tt]
+    set r [expr {1.0 / (1.0 / ([dict get $values rf] + [dict get $values rin]) + $gds(output_n) + $gds(output_p))}]
+    set t [expr {[dict get $sizes ratios mirror] * $pair * $r}]
+    return [dict create pair $pair loop $t fold $gm(fold)]
+}
+
+tcltest::test mismatch-1.1 {by hand at tt: the pair's own threshold moves the output by T/(1+T), the fold diode's by gm_fold/gm_pair of that} -body {
+    set tt [amplifier::nominal_point $corners]
+    set result [amplifier::cm_sigma $spec $sizes $tt]
+    set hand [hand_cm $sizes $tt]
+    set closed [expr {[dict get $hand loop] / (1.0 + [dict get $hand loop])}]
+    set pair [expr {abs([dict get $result devices mcw sensitivity]) / $closed}]
+    set fold [expr {abs([dict get $result devices mf0 sensitivity]) / ([dict get $hand fold] / [dict get $hand pair] * $closed)}]
+    list [expr {abs($pair - 1) < 0.05}] [expr {abs($fold - 1) < 0.05}] [expr {[dict get $hand loop] > 2}]
+} -result {1 1 1}
+
+tcltest::test mismatch-1.2 {the groups' parts add up to the sigma, every current-carrying device is in one group, and a switch in none} -body {
+    set tt [amplifier::nominal_point $corners]
+    set result [amplifier::cm_sigma $spec $sizes $tt]
+    set sum 0.0
+    dict for {group sigma} [dict get $result groups] {
+        set sum [expr {$sum + $sigma * $sigma}]
+    }
+    set names [lmap device [amplifier::mismatch_devices] {lindex $device 0}]
+    list [expr {abs(sqrt($sum) / [dict get $result sigma] - 1) < 1e-9}] [llength [dict keys [dict get $result devices]]] \
+        [llength $names] [expr {"mx0" in $names}] [catch {amplifier::mismatch_group mx0} message] $message
+} -match glob -result {1 * * 0 1 {mismatch: device mx0 is in no group of the breakdown}}
+
+tcltest::test mismatch-1.3 {four times the area of the CMFB pair halves its devices' parts} -body {
+    set tt [amplifier::nominal_point $corners]
+    set before [dict get [amplifier::cm_sigma $spec $sizes $tt] devices mcn threshold_mv]
+    set large $sizes
+    dict set large cm_narrow l [expr {4 * [dict get $sizes cm_narrow l]}]
+    expr {abs([amplifier::threshold_sigma cm_narrow $large] / $before - 0.5) < 1e-9}
+} -result 1
+
+tcltest::test mismatch-1.4 {the predicted file holds the sigma at every point and the candidates the engine tried} -body {
+    set mismatch [dict get $predicted mismatch]
+    list [expr {[dict size [dict get $mismatch cm_sigma_mv]] == [dict size [dict get $predicted points]]}] \
+        [dict get $mismatch at] [expr {[dict get $mismatch cm_sigma_mv tt_27_3v3] <= 10.0}] \
+        [expr {[llength [dict get $mismatch candidates]] >= 1}]
+} -result {1 tt_27_3v3 1 1}
 
 tcltest::cleanupTests

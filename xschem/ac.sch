@@ -95,6 +95,11 @@ C {code_shown.sym} -400 450 0 0 {name=control only_toplevel=false value=".nodese
 .control
 op
 let iq_ua = -i(vddo) / 2 * 1e6
+if iq_ua < 1
+  optran 0 0 0 100n 300u 0
+  op
+  let iq_ua = -i(vddo) / 2 * 1e6
+end
 print iq_ua > live.txt
 ac dec 20 1 1g
 let gain = v(voutp) - v(voutn)

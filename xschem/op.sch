@@ -118,7 +118,7 @@ let iq_ua = -i(vddo) / 2 * 1e6
 print iq_ua > live.txt
 let idd_ma = (-i(vdd) - i(vddo)) * 1e3
 let vocm_err_mv = abs((v(voutp) + v(voutn)) / 2 - v(vocm)) * 1e3
-let iq_err_pct = abs(iq_ua / 355.263 - 1) * 100
+let iq_err_pct = abs(iq_ua / 366.667 - 1) * 100
 print idd_ma vocm_err_mv iq_ua iq_err_pct > figures.txt
 let high = v(vdd)
 alter vpd $&high

@@ -102,6 +102,7 @@ C {code_shown.sym} -400 450 0 0 {name=control only_toplevel=false value=".lib CA
 .nodeset v(voutp)=0.9 v(voutn)=0.9 v(vinp)=0.9 v(vinn)=0.9
 .control
 set num_threads=1
+optran 0 0 0 100n 300u 0
 op
 let iq_a = -i(vddo) / 2
 ac dec 20 1 1g

@@ -31,3 +31,4 @@ worst {
     slew_rate {value 39 corner ss_hot_125_3v0}
 }
 targets {}
+mismatch {at tt_27_3v3 cm_sigma_mv {tt_27_3v3 20.0 ss_hot_125_3v0 18.0}}

@@ -50,7 +50,8 @@ on the pending list, and CI accepts it. SIGNOFF FAIL fails CI.
 | make test-engine | the engine's suite alone (tests/engine.test) |
 | make signoff | both sign-off runs, then prints signoff/pending |
 | make compare | each predicted figure beside the simulated one from the last sign-off run, failing where they disagree |
-| make mc500 | 500 fixed-seed mismatch samples of the offset bench on the schematic, with their mean, sigma and worst; never run in CI |
+| make mc500 | 500 fixed-seed mismatch samples of the offset bench on the schematic, with the mean, sigma and worst of the offset and of the signed output common-mode error; never run in CI |
+| make cm-groups | after a whole sign-off run, the output common-mode error of its 30 offset samples with the mismatch of one group of devices at a time, beside the engine's part of each group; never run in CI |
 | make cace | the CACE datasheet's benches at CACE_CORNERS (tt and ss_hot unless given), by CACE or the plain ngspice path, into build/cace/report.md; it cross-checks against the last whole sign-off run, so make signoff must have run first |
 | make update-fixture | copies the engine's predictions onto tests/cases/adc_driver.predicted.tcl, the regression fixture that the engine's suite holds them against; never run in CI, and committed only in a commit of its own that gives the reason |
 | make bench-engine | the engine's CPU seconds per point against one loop bench simulation at tt, 27 C, 3.0 V; never run in CI |
@@ -266,7 +267,8 @@ The post scripts, the switch check and the Monte Carlo summary have suites of th
 | tests/dft.test | a coherent tone with a third harmonic at -70 dBc (70 dB within 0.1 dB), second and third harmonics in both orders, a spur off the harmonics, a DC offset left out, records one row short and one long, a missing file, a garbled line and a header without vd, ngspice's fft of a synthetic deck against the DFT within 0.05 dB, and the script on a live run, a live run without a record and a dead run, which prints no figure |
 | tests/settle.test | first-order steps (tau ln 1000 within 1 %), the last exit of a waveform that leaves the band again, excursions just past and just inside the band, unequal slews in both orders, a missing final value and garbled records, an RC driven through a 1 ns ramp in ngspice against its closed form within 1 %, and the script on a dead run, which prints no figure |
 | tests/switch.test | the specification's switch under 1 ns at every corner, 0.9 of its widths and the 10 and 5 um switch over it, the worst in both orders, cases just inside and past 1 ns, garbled logs, and the resistance of one point against a dc sweep within 1 % |
-| tests/montecarlo.test | mean and sigma of known values, the worst of either sign in both orders, a wrong count, a gap in the samples and a garbled value |
+| tests/montecarlo.test | mean and sigma of known values, the worst of either sign in both orders, a wrong count, a gap in the samples and a garbled value; the signed common-mode error read beside the offset, missing or garbled |
+| tests/cm_groups.test | the silencing of every device outside a group (mult 1e12, m kept), a device without mult, the share of variance that groups explain and the residual a missing group leaves, a group of another count, and a run without its figure, garbled or dead |
 | tests/live.test | the liveness threshold just under and just over 10 % at two values, a current that is no number, the engine's value at the run's own point and at none, a missing or garbled live.txt or figures file, a live mismatch sample of the offset bench at tt, the same sample with pd asserted, which fails naming its point and prints no figure, and its offset against the differential output over the noise gain of 3 |
 | tests/benches.test | the written decks (the coherent record, the steps through the circuit's inversion, the switch, the offset bench's gain-of-2 circuit and its probe step, the start at vocm and the active point of every deck, no figure in a run log) and, at tt, the fft bench with its maximum step and reltol halved, within 0.5 dB |
 

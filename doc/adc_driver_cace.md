@@ -6,18 +6,18 @@ Corners: tt, ss_hot. Netlist: schematic (build/cace/netlist/schematic/adc_driver
 
 | parameter | limit | worst | point | runs | path | verdict |
 |---|---|---|---|---|---|---|
-| DC gain | >= 66 dB | 83.5 dB | tt temp=125 vdd=3.0 | 12 | cace | meets |
-| unity-gain frequency, open loop (ac) | none | 45.77 MHz | ss_hot temp=125 vdd=3.0 | 12 | cace | reported |
-| unity-gain frequency, main loop | >= 30 MHz | 44.9 MHz | ss_hot temp=125 vdd=3.0 | 12 | cace | meets |
-| phase margin, main loop | >= 50 deg | 72.48 deg | tt temp=125 vdd=3.6 | 12 | cace | meets |
-| phase margin, common-mode loop | >= 50 deg | 67.78 deg | tt temp=-40 vdd=3.6 | 12 | ngspice | meets |
-| phase margin, quiescent-current loop | >= 50 deg | 68.98 deg | tt temp=-40 vdd=3.6 | 12 | ngspice | meets |
-| supply current | <= 2 mA | 1.374 mA | tt temp=125 vdd=3.6 | 12 | cace | meets |
-| SFDR | >= 66 dB | 92.24 dB | ss_hot temp=125 vdd=3.0 | 2 | cace | meets |
-| settling to 0.1 % | <= 120 ns | 88.96 ns | ss_hot temp=125 vdd=3.0 | 6 | cace | meets |
-| offset sigma | <= 2 mV | 1.025 mV | tt temp=27 vdd=3.3, sigma of 30 samples | 30 | cace | meets |
+| DC gain | >= 66 dB | 83.77 dB | tt temp=125 vdd=3.0 | 12 | cace | meets |
+| unity-gain frequency, open loop (ac) | none | 24.4 MHz | ss_hot temp=-40 vdd=3.0 | 12 | cace | reported |
+| unity-gain frequency, main loop | >= 30 MHz | -1e-06 MHz | ss_hot temp=125 vdd=3.0 | 12 | cace | fails |
+| phase margin, main loop | >= 50 deg | -820 deg | ss_hot temp=125 vdd=3.0 | 12 | cace | fails |
+| phase margin, common-mode loop | >= 50 deg | 72.31 deg | tt temp=-40 vdd=3.6 | 12 | ngspice | meets |
+| phase margin, quiescent-current loop | >= 50 deg | 62.43 deg | tt temp=-40 vdd=3.6 | 12 | ngspice | meets |
+| supply current | <= 2 mA | 1.469 mA | tt temp=125 vdd=3.6 | 12 | cace | meets |
+| SFDR | >= 66 dB | 92.21 dB | ss_hot temp=125 vdd=3.0 | 2 | cace | meets |
+| settling to 0.1 % | <= 120 ns | 91.21 ns | ss_hot temp=125 vdd=3.0 | 6 | cace | meets |
+| offset sigma | <= 2 mV | 0.9193 mV | tt temp=27 vdd=3.3, sigma of 30 samples | 30 | cace | meets |
 
-CACE 2.13.0 ran every bench of the datasheet (path cace, its run RUN_2026-12-24_15-36-21), with exit status 0; the plain ngspice path ran the common-mode and quiescent-current loops, which no bench of the datasheet can break inside the cell (path ngspice, the loop bench's own deck).
+CACE 2.13.0 ran every bench of the datasheet (path cace, its run RUN_2026-12-24_17-22-26), with exit status 2; the plain ngspice path ran the common-mode and quiescent-current loops, which no bench of the datasheet can break inside the cell (path ngspice, the loop bench's own deck).
 
-At tt, 27 C, 3.0 V: dc gain 87.13 dB against sign-off's 87.13 dB (within 0.5 dB), agree.
-At tt, 27 C, 3.0 V: unity-gain frequency 61.35 MHz against sign-off's 61.32 MHz (within 5 %), agree.
+At tt, 27 C, 3.0 V: dc gain 87.03 dB against sign-off's 85.08 dB (within 0.5 dB), disagree.
+At tt, 27 C, 3.0 V: unity-gain frequency 61.35 MHz against sign-off's 61.33 MHz (within 5 %), agree.
