@@ -67,18 +67,10 @@ proc groups::figure {run expected} {
     return $value(cm_err_mv)
 }
 
-# sigma (n - 1) of a list
+# sigma (n - 1) of a list, as make mc500 takes it
 proc groups::sigma {values} {
-    set n [llength $values]
-    if {$n < 2} {
-        error "cm_groups: $n values, at least two are needed"
-    }
-    set mean [expr {[tcl::mathop::+ {*}$values] / double($n)}]
-    set sum 0.0
-    foreach value $values {
-        set sum [expr {$sum + ($value - $mean) ** 2}]
-    }
-    return [expr {sqrt($sum / ($n - 1))}]
+    set index 0
+    return [dict get [montecarlo::statistics [lmap value $values {list [incr index] $value}]] sigma]
 }
 
 # the share of the variance with all on that the groups' variances explain, and the sigma of what the groups' errors

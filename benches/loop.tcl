@@ -108,7 +108,7 @@ proc loop::broken {text} {
 # transient from all nodes at zero with no Newton start, which reaches the state of a power-up.
 proc loop::deck {header netlist bench {powerup 0}} {
     dict with bench {}
-    set start [expr {$powerup ? [list "optran 0 0 0 100n 300u 0"] : {}}]
+    set start [expr {$powerup ? [list [live::powerup]] : {}}]
     set lines [list "loop gain of adc_driver" ".include $header" ".include $netlist" \
         ".param adm=0 idm=0 acm=0 icm=0 aiq=0 iiq=0" \
         "vdd vdd 0 {vdd}" "vddo vddo 0 {vdd}" "vss vss 0 0" "vocm vocm 0 $vocm" "vpd pd 0 0" \
@@ -118,7 +118,7 @@ proc loop::deck {header netlist bench {powerup 0}} {
         "cl1 voutp 0 ${load_pf}p" "cl2 voutn 0 ${load_pf}p" \
         "x1 fbn fbp voutp voutn vocm ibias pd vdd vddo vss adc_driver" \
         ".nodeset v(voutp)=$vocm v(voutn)=$vocm" \
-        ".control" {*}$start {*}[split [live::control] \n] "set wr_singlescale"]
+        ".control" {*}[split [expr {$powerup ? [live::control_powerup] : [live::control]}] \n] "set wr_singlescale"]
     foreach {loop voltage current driver branch} {
         main adm idm {(v(voutp) - v(voutn)) / 2} {(i(vdp) - i(vdn)) / 2}
         cm acm icm v(x1.cm_break) i(v.x1.vcmprobe)

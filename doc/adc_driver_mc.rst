@@ -11,7 +11,8 @@ device of the simulated netlist carries mult beside m, so the kit scales its mis
 
 The stretch row offset_sigma (2 mV or less) is held by the sigma of 30 fixed-seed samples at tt, 27 C, 3.3 V in the
 whole sign-off run. make mc500 runs 500 samples of the same bench on the schematic with signoff sim, sample N with
-seed N, and benches/montecarlo.tcl prints their mean, sigma and worst.
+seed N, and benches/montecarlo.tcl prints the mean, sigma and worst of the offset and of the signed output
+common-mode error.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +22,13 @@ seed N, and benches/montecarlo.tcl prints their mean, sigma and worst.
      - Mean (mV)
      - Sigma (mV)
      - Worst (mV)
-   * - make mc500 on the schematic, gain-of-2 offset bench, 24 December 2026
+   * - make mc500 on the schematic after the repair of the common-mode error under mismatch (finding M1), 24
+       December 2026
+     - 500 (1 to 500)
+     - -0.0423
+     - 1.0537
+     - -3.0290 (sample 165)
+   * - make mc500 on the schematic, gain-of-2 offset bench, before that repair, 24 December 2026
      - 500 (1 to 500)
      - -0.0185
      - 1.1020
@@ -37,10 +44,11 @@ The two benches agree at tt, where every sample of the unity-gain bench was live
 CI (seeds 1 to 30) give a sigma of 1.0254 mV in the gain-of-2 bench (the whole sign-off run) and 1.0229 mV in the
 unity-gain bench (signoff sim of that bench with 30 samples before it was replaced). The same 500 samples of the gain-of-2
 bench give a signed output common-mode error of mean -1.26 mV and sigma 22.6 mV (worst -69.2 mV), with 184 samples
-beyond 20 mV, and a quiescent output current of mean 351.7 uA and sigma 18.0 uA. These 500-sample figures are of
-the design before the repair of the common-mode error under mismatch (finding M1); make mc500, which now prints the
-signed common-mode error's mean, sigma and worst beside the offset's, has not been run on the repaired design. On it
-the whole sign-off run of 24 December 2026 gives, over seeds 1 to 30, an offset sigma of 0.919 mV and a common-mode
+beyond 20 mV, and a quiescent output current of mean 351.7 uA and sigma 18.0 uA. These common-mode figures are of
+the design before the repair of the common-mode error under mismatch (finding M1). After it, make mc500 (24 December
+2026) gives a signed output common-mode error of mean -2.02 mV, sigma 7.58 mV and worst -25.92 mV (sample 434), with
+9 of the 500 samples beyond 20 mV and 104 beyond 10 mV, and a quiescent output current of mean 363.2 uA and sigma
+17.6 uA; the engine predicts 7.96 mV. The whole sign-off run of the same day gives, over seeds 1 to 30, an offset sigma of 0.919 mV and a common-mode
 error sigma of 6.74 mV, against 7.96 mV predicted by the engine. make cm-groups, run once on those samples, gives each
 group's simulated sigma with the rest of the mismatch silenced (bias 2.97, quiescent-current loop 4.62, mirror 3.91,
 output 3.23, fold 1.29, CMFB pair 1.72, sinks 0.84 mV) beside the engine's parts (3.08, 4.99, 3.68, 2.96, 1.70, 1.67

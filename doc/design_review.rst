@@ -238,7 +238,8 @@ cites it comes from its report.
        of the offset bench (engine/mismatch.tcl) and sizes for it: the common-mode tail is a copy of the bias_p diode
        beside the main tail, Rs is 50 kohm, and of its candidates the engine takes N = 2 with two replica fingers
        (doc/sizing_engine.rst, "The output common-mode error under mismatch"). The whole run after the repair (24
-       December 2026) gives 6.74 mV over seeds 1 to 30 against 7.96 mV predicted, for 0.098 mA more supply current.
+       December 2026) gives 6.74 mV over seeds 1 to 30 and make mc500 7.58 mV over seeds 1 to 500, against 7.96 mV
+       predicted, for 0.098 mA more supply current.
        The plan's aim of the systematic error plus 2 sigma within 20 mV is not met (25.6 mV), a listed row.
      - make compare holds the engine's sigma against the signed cm_err_mv of the 30 CI samples within 1.4; make mc500
        prints the signed error's mean, sigma and worst; make cm-groups gives each group's simulated part.
@@ -290,7 +291,14 @@ cites it comes from its report.
        an active point whose quiescent output current the post script, or the loop bench itself, holds against 10 %
        of the engine's value at the run's point; under it the run stops, names the point and prints no figure, so
        sign-off counts a failed run. The op bench's pd point is not judged. The CACE templates write the same current
-       and make cace reports a dead run as a run without results.
+       and make cace reports a dead run as a run without results. After the repair of finding M1 (C3 below) the ac
+       bench's unity-gain DC point solved into that state at 4 of 42 combinations (ss_hot and ss_cold, 125 C); a
+       start from a power-up (optran) does not help there, because its 1 GH and 1 F hold the transient far from DC
+       (at fs_cold, 125 C, 3.0 V it read 83.0 dB and 40.8 MHz against 80.4 dB and 46.4 MHz from the DC point). The ac
+       bench and its CACE template therefore hold their DC point by the op bench's gain-of-2 network behind 1 GH at
+       each end, which is open from 1 Hz up. The loop bench keeps its second start from a power-up, now read after a
+       further 100 us: the operating point of optran is the transient's last step, whose supply current was up to 1 %
+       off the DC point's on the repaired sizes.
      - tests/live.test: the threshold just either side of 10 %, a missing or garbled current, a live mismatch sample
        of the offset bench and the same sample with pd asserted, which fails naming its point and prints no figure,
        and the offset against the output over a noise gain of 3; tests/benches.test, the start and active point of

@@ -53,11 +53,12 @@ proc cace::header {process} {
     return [join $lines \n]
 }
 
-# the result file of a run, one line of values; the quiescent output current of the active point ends each line, so
-# that a dead run is judged before its figures are read
+# the result file of a run, one line of values at ten digits (echo prints six unless csnumprec says more); the
+# quiescent output current of the active point ends each line, so that a dead run is judged before its figures are
+# read
 proc cace::result {values} {
     lappend values iq_a
-    return "let iq_a = op1.iq_a\necho [join [lmap value $values {string cat {$&} $value}]] > CACE\\{simpath\\}/CACE\\{filename\\}_CACE\\{N\\}.data"
+    return "let iq_a = op1.iq_a\nset csnumprec=10\necho [join [lmap value $values {string cat {$&} $value}]] > CACE\\{simpath\\}/CACE\\{filename\\}_CACE\\{N\\}.data"
 }
 
 # the active point of a template, as the sign-off benches take it
@@ -65,19 +66,15 @@ proc cace::active {} {
     return "op\nlet iq_a = [live::quiescent]"
 }
 
-# the active point of the ac and loop templates, always solved from a ramp of the supplies (ngspice's optran), since
-# their unity-gain circuit at DC can rest with every current off (finding M2) and the result line reads the first
-# operating point's plot
-proc cace::active_restart {} {
-    return "optran 0 0 0 100n 300u 0\nop\nlet iq_a = [live::quiescent]"
+# the active point of the loop template, taken from a power-up, since its circuit at DC is the unity-gain one
+# (finding M2) and the result line reads the first operating point's plot; the template starts again after each
+# reset
+proc cace::active_powerup {} {
+    return "[live::powerup]\n[active]"
 }
 
 proc cace::template_ac {path spec sizes} {
-    set cm [dict get $spec source_cm]
-    set parts [concat [writer::supplies $spec] [list \
-        [list vsource vsp {src_p 0} "value=\"dc $cm ac 0.5\""] [list vsource vsn {src_n 0} "value=\"dc $cm ac -0.5\""] \
-        {capa cinp {src_p vinp} {value=1}} {capa cinn {src_n vinn} {value=1}} \
-        {ind lfp {voutp vinn} {value=1G}} {ind lfn {voutn vinp} {value=1G}}]]
+    set parts [writer::ac_parts $spec $sizes]
     set control [format {%1$s
 %2$s
 .control
@@ -90,7 +87,7 @@ let ugf_hz = -1
 meas ac gain_db find vdb(gain) at=1
 meas ac ugf_hz when vdb(gain)=0 fall=1
 %4$s
-.endc} [header {CACE\{corner\}}] [writer::nodeset $spec 1] [active_restart] [result {gain_db ugf_hz}]]
+.endc} [header {CACE\{corner\}}] [writer::nodeset $spec 1] [active] [result {gain_db ugf_hz}]]
     writer::bench $path "adc_driver ac template of the CACE datasheet" $parts $control
 }
 
@@ -108,16 +105,18 @@ set num_threads=1
 alterparam adm=1
 alterparam idm=0
 reset
+%4$s
 ac dec 40 1k 1g
 let va = (v(voutp) - v(voutn)) / 2
 let ia = (i(vdp) - i(vdn)) / 2
 alterparam adm=0
 alterparam idm=1
 reset
+%4$s
 ac dec 40 1k 1g
 let vb = (v(voutp) - v(voutn)) / 2
 let ib = (i(vdp) - i(vdn)) / 2
-%4$s
+%5$s
 let tdb = db(t)
 let tph = 180 / pi * cph(t)
 let ugf_hz = -1
@@ -125,8 +124,8 @@ let phase = -1000
 meas ac ugf_hz when tdb=0 fall=1
 meas ac phase find tph when tdb=0 fall=1
 let pm_deg = 180 + phase
-%5$s
-.endc} [header {CACE\{corner\}}] [writer::nodeset $spec 1] [active_restart] [loopgain::tian_spice ac1.va ac1.ia vb ib t] \
+%6$s
+.endc} [header {CACE\{corner\}}] [writer::nodeset $spec 1] [active_powerup] [live::powerup] [loopgain::tian_spice ac1.va ac1.ia vb ib t] \
         [result {ugf_hz pm_deg}]]
     writer::bench $path "adc_driver main-loop template of the CACE datasheet" $parts $control
 }

@@ -13,13 +13,21 @@ proc live::control {} {
     return "op\nlet iq_ua = [quiescent] * 1e6\nprint iq_ua > live.txt"
 }
 
-# the same for the ac bench, whose circuit is the unity-gain one at DC and can solve into the state with every
-# current off (finding M2): where the first solution carries under 1 uA, the point is solved again from a ramp of the
-# supplies (ngspice's optran, as the loop bench restarts), which holds for the ac analysis after it; the liveness
-# judgement of the post script is the same
-proc live::control_restart {} {
-    set current [quiescent]
-    return "op\nlet iq_ua = $current * 1e6\nif iq_ua < 1\n  optran 0 0 0 100n 300u 0\n  op\n  let iq_ua = $current * 1e6\nend\nprint iq_ua > live.txt"
+# the start of every later DC solution from a ramp of the supplies: ngspice's transient from all nodes at zero with
+# no Newton start, which reaches the state of a power-up rather than the state with every current off in which the
+# unity-gain circuit can rest (finding M2); a reset clears it
+proc live::powerup {} {
+    return "optran 0 0 0 100n 300u 0"
+}
+
+# the active point taken from a power-up, for the loop bench's second start, whose circuit at DC is the unity-gain
+# one; an analysis after it starts the same way. The operating point of optran is the transient's
+# last step, whose supply current still holds the charging of the devices' body networks (0.85 % under the DC
+# point's at tt, 27 C, 3.3 V in the loop bench of tests/loop.test, loop-5.2, on the sizes of finding M1's repair,
+# 24 December 2026), so the current is read at the end of a further 100 us, where a start from all nodes at zero
+# has settled
+proc live::control_powerup {} {
+    return "[powerup]\ntran 1u 100u\nlet iq = [quiescent]\nlet iq_ua = iq\[length(iq) - 1\] * 1e6\nprint iq_ua > live.txt"
 }
 
 # the quiescent output current in A, as ngspice's control language reads it at an operating point

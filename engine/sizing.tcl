@@ -347,7 +347,6 @@ proc amplifier::size_candidate {spec corners combinations} {
     # common-mode tail: a copy of the bias_p diode beside the main tail, so that the ratio of the two tails is set by
     # matched devices of one group and the reference's own mismatch moves both (finding M1); cascoded
     set cmfb_ratio [choice cmfb_ratio]
-    set bias_fingers [dict get $sizes bias_diode fingers]
     set icmtail [expr {$ifold * ($cmfb_ratio + 1.0) / $cmfb_ratio}]
     dict set sizes cm_tail [device $pmos $length(bias_p) [expr {max(1, int(round($icmtail / $unit)))}]]
     # tail cascode and its bias
@@ -424,8 +423,9 @@ proc amplifier::size_candidate {spec corners combinations} {
 # The design at the first common-mode candidate, in the order of the current each adds, whose output common-mode
 # error sigma at tt (mismatch on, the offset bench's gain-of-2 circuit) is at most the aimed sigma; where none is,
 # the one of the least sigma if that is within the most, else an error. A candidate that cannot be sized is passed
-# over with its reason; where none can be sized, the first one's error stops the engine. The design carries the sigma at every point, the parts of the chosen one at tt, and every
-# candidate with its sigma and its supply current at tt.
+# over with its reason; where none can be sized, the first one's error stops the engine. The design carries the
+# sigma at every point, the parts of the chosen one at tt, and every candidate with its sigma and its predicted
+# supply current at tt.
 proc amplifier::size {spec corners combinations} {
     variable choices
     set saved $choices
@@ -437,10 +437,9 @@ proc amplifier::size {spec corners combinations} {
         set choices [dict merge $saved $candidate]
         set failed [catch {
             set design [size_candidate $spec $corners $combinations]
-            set sizes [dict get $design sizes]
-            set sigma [dict get [cm_sigma $spec $sizes $tt] sigma]
-            set op [operate $spec $sizes [dict get $tt process] [dict get $tt temp] [dict get $tt vdd] [dict get $spec vocm]]
-            set supply [expr {([dict get $op idd] + [dict get $op iddo]) * 1e3}]
+            set parts [cm_sigma $spec [dict get $design sizes] $tt]
+            set sigma [dict get $parts sigma]
+            set supply [dict get $design figures [dict get $tt label] supply_current]
         } message]
         set choices $saved
         if {$failed} {
@@ -449,10 +448,10 @@ proc amplifier::size {spec corners combinations} {
         }
         lappend tried [dict create choices $candidate sigma_mv $sigma supply_ma $supply]
         if {$best eq "" || $sigma < [lindex $best 0]} {
-            set best [list $sigma $candidate $design]
+            set best [list $sigma $candidate $design $parts]
         }
         if {$sigma <= [choice cm_sigma_aim]} {
-            set chosen [list $sigma $candidate $design]
+            set chosen [list $sigma $candidate $design $parts]
             break
         }
     }
@@ -467,18 +466,8 @@ proc amplifier::size {spec corners combinations} {
         }
         set chosen $best
     }
-    lassign $chosen sigma candidate design
-    set choices [dict merge $saved $candidate]
-    set failed [catch {
-        set sizes [dict get $design sizes]
-        set points [points $corners $combinations]
-        set parts [cm_sigma $spec $sizes $tt]
-        set sigmas [cm_sigmas $spec $sizes $points]
-    } message]
-    set choices $saved
-    if {$failed} {
-        error $message
-    }
+    lassign $chosen sigma candidate design parts
+    set sigmas [cm_sigmas $spec [dict get $design sizes] [points $corners $combinations]]
     dict set design mismatch [dict create cm_sigma_mv $sigmas at [dict get $tt label] \
         groups_mv [dict get $parts groups] candidates $tried chosen $candidate]
     return $design

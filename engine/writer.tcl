@@ -323,9 +323,11 @@ proc writer::bench {path title parts control} {
     save $path [join $lines \n]\n
 }
 
-proc writer::feedback_parts {passives} {
+proc writer::feedback_parts {passives {nodes {}}} {
     set parts {}
     foreach {name a b key} {rinp src_p vinn rin rfp vinn voutp rf rinn src_n vinp rin rfn vinp voutn rf} {
+        set a [string map $nodes $a]
+        set b [string map $nodes $b]
         set entry [dict get $passives $key]
         lappend parts [list res $name [list $a $b vss] \
             [format "W=%g\nL=%g\nmodel=res_high_po\nspiceprefix=X\nmult=1" [dict get $entry w] [dict get $entry l]]]
@@ -388,13 +390,24 @@ print idd_pd_ua >> figures.txt
     bench $path "adc_driver op bench" [gain_circuit $spec $sizes] $control
 }
 
-# ac: open loop, the DC point held by 1 GH in each feedback path and the input coupled by 1 F
-proc writer::bench_ac {path spec sizes} {
+# the ac bench's circuit: open loop from 1 Hz up, the inputs coupled by 1 F to the sources, and the DC point held by
+# the gain-of-2 network of the op bench behind 1 GH at each end, so that at DC the amplifier sits in the circuit of
+# the specification, which finds the working state at every combination, and not in unity-gain feedback, which can
+# rest with every current off (finding M2); the CACE template takes the same parts
+proc writer::ac_parts {spec sizes} {
     set cm [dict get $spec source_cm]
-    set parts [concat [supplies $spec] [list \
+    return [concat [supplies $spec] [list \
         [list vsource vsp {src_p 0} "value=\"dc $cm ac 0.5\""] [list vsource vsn {src_n 0} "value=\"dc $cm ac -0.5\""] \
         {capa cinp {src_p vinp} {value=1}} {capa cinn {src_n vinn} {value=1}} \
-        {ind lfp {voutp vinn} {value=1G}} {ind lfn {voutn vinp} {value=1G}}]]
+        [list vsource vdc {src_dc 0} value=$cm] \
+        {ind lfp {voutp top_p} {value=1G}} {ind lfn {voutn top_n} {value=1G}} \
+        {ind lip {tap_n vinn} {value=1G}} {ind lin {tap_p vinp} {value=1G}}] \
+        [feedback_parts [dict get $sizes passives] {src_p src_dc src_n src_dc vinn tap_n vinp tap_p voutp top_p voutn top_n}]]
+}
+
+# ac: open loop, the differential gain at 1 Hz and its unity crossing
+proc writer::bench_ac {path spec sizes} {
+    set parts [ac_parts $spec $sizes]
     set control [format {%s
 .control
 %s
@@ -404,7 +417,7 @@ meas ac gain_db find vdb(gain) at=1 > measures.txt
 meas ac ugf_hz when vdb(gain)=0 fall=1 >> measures.txt
 let ugf_mhz = ugf_hz / 1e6
 print gain_db ugf_mhz > figures.txt
-.endc} [nodeset $spec 1] [live::control_restart]]
+.endc} [nodeset $spec 1] [live::control]]
     bench $path "adc_driver ac bench" $parts $control
 }
 

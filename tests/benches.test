@@ -108,15 +108,16 @@ tcltest::test offset-bench-1.1 {the offset bench is the gain-of-2 circuit of the
 # every bench proves a live operating point before any figure: its solution starts from vocm on the outputs, and
 # its control block opens with the active point, whose current the post script judges
 
-# the ac bench's unity-gain circuit at DC solves again from a ramp of the supplies where it rests dead (finding M2)
-proc opening {name} {
-    return [expr {$name eq "ac" ? [live::control_restart] : [live::control]}]
-}
+tcltest::test live-bench-1.3 {the loop bench's second start is a power-up by optran, a settling of 100 us and the current at its end} -body {
+    split [live::control_powerup] \n
+} -result {{optran 0 0 0 100n 300u 0} {tran 1u 100u} {let iq = -i(vddo) / 2} {let iq_ua = iq[length(iq) - 1] * 1e6} {print iq_ua > live.txt}}
 
-tcltest::test live-bench-1.3 {the ac bench's opening solves again from optran where the first solution carries under 1 uA} -body {
-    set cards [split [live::control_restart] \n]
-    list [lindex $cards 0] [string trim [lindex $cards 2]] [string trim [lindex $cards 3]] [string trim [lindex $cards 4]] [lindex $cards end]
-} -result {op {if iq_ua < 1} {optran 0 0 0 100n 300u 0} op {print iq_ua > live.txt}}
+tcltest::test ac-bench-1.1 {the ac bench holds its DC point by the gain-of-2 network behind 1 GH at each end, the inputs coupled by 1 F} -body {
+    set cards [spice::cards [deck ac]]
+    list [lsearch -all -inline -regexp $cards {^l(fp|fn|ip|in) }] [lsearch -all -inline -regexp $cards {^c(inp|inn) }] \
+        [lmap card [lsearch -all -inline -regexp $cards {^Xr(in|f)[pn] }] {lrange $card 0 3}] \
+        [lsearch -all -inline -regexp $cards {^vdc }]
+} -result {{{lfp voutp top_p 1G m=1} {lfn voutn top_n 1G m=1} {lip tap_n vinn 1G m=1} {lin tap_p vinp 1G m=1}} {{cinp src_p vinp 1 m=1} {cinn src_n vinn 1 m=1}} {{Xrinp tap_n src_dc vss} {Xrfp top_p tap_n vss} {Xrinn tap_p src_dc vss} {Xrfn top_n tap_p vss}} {{vdc src_dc 0 0.9}}}
 
 tcltest::test live-bench-1.1 {every deck starts from vocm on the outputs and opens its control block with the active point} -body {
     set result {}
@@ -124,8 +125,7 @@ tcltest::test live-bench-1.1 {every deck starts from vocm on the outputs and ope
         set cards [spice::cards [deck $name]]
         set start [lsearch -exact $cards .control]
         lappend result $name [llength [lsearch -all -regexp $cards {^\.nodeset v\(voutp\)=0.9 v\(voutn\)=0.9}]] \
-            [expr {[lrange $cards [expr {$start + 1}] [expr {$start + [llength [split [opening $name] \n]]}]] \
-                eq [split [opening $name] \n]}] \
+            [expr {[lrange $cards [expr {$start + 1}] [expr {$start + 3}]] eq [split [live::control] \n]}] \
             [llength [lsearch -all -regexp $cards {^print .*> figures.txt$}]]
     }
     set result

@@ -81,25 +81,75 @@ value=1
 }
 C {lab_pin.sym} 1040 270 0 0 {name=l35 sig_type=std_logic lab=src_n}
 C {lab_pin.sym} 1040 330 0 0 {name=l36 sig_type=std_logic lab=vinn}
-C {ind.sym} 1160 300 0 0 {name=lfp
+C {vsource.sym} 1160 300 0 0 {name=vdc
+value=0.9
+}
+C {lab_pin.sym} 1160 270 0 0 {name=l37 sig_type=std_logic lab=src_dc}
+C {lab_pin.sym} 1160 330 0 0 {name=l38 sig_type=std_logic lab=0}
+C {ind.sym} 1280 300 0 0 {name=lfp
 value=1G
 }
-C {lab_pin.sym} 1160 270 0 0 {name=l37 sig_type=std_logic lab=voutp}
-C {lab_pin.sym} 1160 330 0 0 {name=l38 sig_type=std_logic lab=vinn}
-C {ind.sym} 1280 300 0 0 {name=lfn
+C {lab_pin.sym} 1280 270 0 0 {name=l39 sig_type=std_logic lab=voutp}
+C {lab_pin.sym} 1280 330 0 0 {name=l40 sig_type=std_logic lab=top_p}
+C {ind.sym} 1400 300 0 0 {name=lfn
 value=1G
 }
-C {lab_pin.sym} 1280 270 0 0 {name=l39 sig_type=std_logic lab=voutn}
-C {lab_pin.sym} 1280 330 0 0 {name=l40 sig_type=std_logic lab=vinp}
+C {lab_pin.sym} 1400 270 0 0 {name=l41 sig_type=std_logic lab=voutn}
+C {lab_pin.sym} 1400 330 0 0 {name=l42 sig_type=std_logic lab=top_n}
+C {ind.sym} 1520 300 0 0 {name=lip
+value=1G
+}
+C {lab_pin.sym} 1520 270 0 0 {name=l43 sig_type=std_logic lab=tap_n}
+C {lab_pin.sym} 1520 330 0 0 {name=l44 sig_type=std_logic lab=vinn}
+C {ind.sym} 1640 300 0 0 {name=lin
+value=1G
+}
+C {lab_pin.sym} 1640 270 0 0 {name=l45 sig_type=std_logic lab=tap_p}
+C {lab_pin.sym} 1640 330 0 0 {name=l46 sig_type=std_logic lab=vinp}
+C {sky130_fd_pr/res_high_po.sym} 1760 300 0 0 {name=rinp
+W=1.41
+L=42.22
+model=res_high_po
+spiceprefix=X
+mult=1
+}
+C {lab_pin.sym} 1760 270 0 0 {name=l47 sig_type=std_logic lab=src_dc}
+C {lab_pin.sym} 1760 330 0 0 {name=l48 sig_type=std_logic lab=tap_n}
+C {lab_pin.sym} 1740 300 0 0 {name=l49 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1880 300 0 0 {name=rfp
+W=1.41
+L=85.64
+model=res_high_po
+spiceprefix=X
+mult=1
+}
+C {lab_pin.sym} 1880 270 0 0 {name=l50 sig_type=std_logic lab=tap_n}
+C {lab_pin.sym} 1880 330 0 0 {name=l51 sig_type=std_logic lab=top_p}
+C {lab_pin.sym} 1860 300 0 0 {name=l52 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2000 300 0 0 {name=rinn
+W=1.41
+L=42.22
+model=res_high_po
+spiceprefix=X
+mult=1
+}
+C {lab_pin.sym} 2000 270 0 0 {name=l53 sig_type=std_logic lab=src_dc}
+C {lab_pin.sym} 2000 330 0 0 {name=l54 sig_type=std_logic lab=tap_p}
+C {lab_pin.sym} 1980 300 0 0 {name=l55 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2120 300 0 0 {name=rfn
+W=1.41
+L=85.64
+model=res_high_po
+spiceprefix=X
+mult=1
+}
+C {lab_pin.sym} 2120 270 0 0 {name=l56 sig_type=std_logic lab=tap_p}
+C {lab_pin.sym} 2120 330 0 0 {name=l57 sig_type=std_logic lab=top_n}
+C {lab_pin.sym} 2100 300 0 0 {name=l58 sig_type=std_logic lab=vss}
 C {code_shown.sym} -400 450 0 0 {name=control only_toplevel=false value=".nodeset v(voutp)=0.9 v(voutn)=0.9 v(vinp)=0.9 v(vinn)=0.9
 .control
 op
 let iq_ua = -i(vddo) / 2 * 1e6
-if iq_ua < 1
-  optran 0 0 0 100n 300u 0
-  op
-  let iq_ua = -i(vddo) / 2 * 1e6
-end
 print iq_ua > live.txt
 ac dec 20 1 1g
 let gain = v(voutp) - v(voutn)

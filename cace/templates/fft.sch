@@ -140,5 +140,6 @@ let magnitude[0] = 0
 let magnitude[3] = 0
 let sfdr_db = 20 * log10(fundamental / vecmax(magnitude))
 let iq_a = op1.iq_a
+set csnumprec=10
 echo $&sfdr_db $&iq_a > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
 .endc"}

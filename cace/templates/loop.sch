@@ -99,12 +99,14 @@ let iq_a = -i(vddo) / 2
 alterparam adm=1
 alterparam idm=0
 reset
+optran 0 0 0 100n 300u 0
 ac dec 40 1k 1g
 let va = (v(voutp) - v(voutn)) / 2
 let ia = (i(vdp) - i(vdn)) / 2
 alterparam adm=0
 alterparam idm=1
 reset
+optran 0 0 0 100n 300u 0
 ac dec 40 1k 1g
 let vb = (v(voutp) - v(voutn)) / 2
 let ib = (i(vdp) - i(vdn)) / 2
@@ -118,5 +120,6 @@ meas ac ugf_hz when tdb=0 fall=1
 meas ac phase find tph when tdb=0 fall=1
 let pm_deg = 180 + phase
 let iq_a = op1.iq_a
+set csnumprec=10
 echo $&ugf_hz $&pm_deg $&iq_a > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
 .endc"}

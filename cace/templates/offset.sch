@@ -137,5 +137,6 @@ let cm_err_mv = op1.cm_err_mv
 let iq_ua = op1.iq_ua
 let vos_v = vos_mv / 1e3
 let iq_a = op1.iq_a
+set csnumprec=10
 echo $&vos_v $&iq_a > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
 .endc"}

@@ -126,5 +126,6 @@ op
 let iq_a = -i(vddo) / 2
 let idd_a = -i(vdd) - i(vddo)
 let iq_a = op1.iq_a
+set csnumprec=10
 echo $&idd_a $&iq_a > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
 .endc"}

@@ -187,6 +187,7 @@ let error_1 = abs(vcap - final_1)
 meas tran exit_1 when error_1=0.001 cross=LAST from=5e-07 to=1.5e-06
 let settle_1 = exit_1 - 5e-07
 let iq_a = op1.iq_a
+set csnumprec=10
 echo $&settle_1 $&iq_a > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
 let settle_2 = -1
 let exit_2 = 1
@@ -195,6 +196,7 @@ let error_2 = abs(vcap - final_2)
 meas tran exit_2 when error_2=0.001 cross=LAST from=2e-06 to=3e-06
 let settle_2 = exit_2 - 2e-06
 let iq_a = op1.iq_a
+set csnumprec=10
 echo $&settle_2 $&iq_a >> CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
 let settle_3 = -1
 let exit_3 = 1
@@ -203,5 +205,6 @@ let error_3 = abs(vcap - final_3)
 meas tran exit_3 when error_3=0.001 cross=LAST from=3e-06 to=4e-06
 let settle_3 = exit_3 - 3e-06
 let iq_a = op1.iq_a
+set csnumprec=10
 echo $&settle_3 $&iq_a >> CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
 .endc"}

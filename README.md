@@ -176,7 +176,7 @@ comments out the top level of a netlist unless it writes the LVS format, which d
 |---|---|---|
 | loop | unity-gain feedback, the load on each side, Tian probes in the feedback paths and at cm_sense and Rq | ugf_mhz, pm_deg, cm_pm_deg, iq_pm_deg |
 | op | gain of 2 with res_high_po (rin and gain times rin), sources at the source common mode, the load on each side, then pd at vdd | idd_ma (vdd and vddo pins), vocm_err_mv, iq_ua (half of the vddo current), iq_err_pct (iq_ua against the engine's quiescent current), idd_pd_ua |
-| ac | open loop, 1 GH in each feedback path, inputs through 1 F, the load on each side | gain_db at 1 Hz, ugf_mhz |
+| ac | open loop from 1 Hz up, inputs through 1 F, the DC point held by the gain-of-2 network of the op bench behind 1 GH at each end (the unity-gain circuit at DC can rest with every current off, finding M2), the load on each side | gain_db at 1 Hz, ugf_mhz |
 | fft | gain of 2 with res_high_po, the load on each side, a differential sine of 0.25 V peak per side at 200 kHz (2 Vppd at the output) | sfdr_db (ngspice's fft), sfdr_dft_db (benches/dft.tcl) |
 | settle | gain of 2, each output through the sampling switch onto 2 pF, a sequence of 1 V differential output steps | settle_ns for the centred, rising and falling steps, slew_v_us (benches/settle.tcl) |
 | offset | gain of 2 as in the op bench, mismatch on, then a second solution with the sources 10 mV above and below the source common mode | vos_mv (the differential output over the noise gain, one plus the gain of the same sample from the second solution), cm_err_mv (signed), iq_ua |
@@ -270,7 +270,7 @@ The post scripts, the switch check and the Monte Carlo summary have suites of th
 | tests/montecarlo.test | mean and sigma of known values, the worst of either sign in both orders, a wrong count, a gap in the samples and a garbled value; the signed common-mode error read beside the offset, missing or garbled |
 | tests/cm_groups.test | the silencing of every device outside a group (mult 1e12, m kept), a device without mult, the share of variance that groups explain and the residual a missing group leaves, a group of another count, and a run without its figure, garbled or dead |
 | tests/live.test | the liveness threshold just under and just over 10 % at two values, a current that is no number, the engine's value at the run's own point and at none, a missing or garbled live.txt or figures file, a live mismatch sample of the offset bench at tt, the same sample with pd asserted, which fails naming its point and prints no figure, and its offset against the differential output over the noise gain of 3 |
-| tests/benches.test | the written decks (the coherent record, the steps through the circuit's inversion, the switch, the offset bench's gain-of-2 circuit and its probe step, the start at vocm and the active point of every deck, no figure in a run log) and, at tt, the fft bench with its maximum step and reltol halved, within 0.5 dB |
+| tests/benches.test | the written decks (the coherent record, the steps through the circuit's inversion, the switch, the offset bench's gain-of-2 circuit and its probe step, the ac bench's DC network behind 1 GH and its inputs through 1 F, the start at vocm and the active point of every deck, the loop bench's power-up start with its 100 us settling, no figure in a run log) and, at tt, the fft bench with its maximum step and reltol halved, within 0.5 dB |
 
 ## CACE datasheet
 
