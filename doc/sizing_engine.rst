@@ -178,7 +178,8 @@ On the sizes before the repair the engine gave 23.1 mV at tt, 27 C, 3.3 V, again
 fold 2.7, CMFB pair 2.1 and sinks 1.7 mV against the silenced-group simulations of the finding (19.1, 10.6, 7.0, 4.1,
 2.6, 2.1 and 1.6 mV).
 
-The engine sizes for the target of the plan (10 mV, 8 mV aimed). Three ways were tried on its prediction:
+The engine sizes for the target of the plan (10 mV, 8 mV aimed). Three ways were tried on its prediction, in runs
+of the engine with those choices on 24 December 2026:
 
 1. A common-mode tail on the main tail's reference without a cascode, or with one at L = 2 to 3 um for both tails:
    the bias group falls to 1.4 to 4 mV, but the settled error over the 42 combinations reaches 21 to 29 mV, since the
@@ -194,7 +195,8 @@ drift with the supply offsets Mp's, as it did before), Rs of 50 kohm each (the s
 gives the common-mode loop the margin for more pair gm), one finger for mb5 and for the mirror cascodes' bias, and
 then the first of its candidates, in the order of the current each adds, whose sigma at tt is at most 8 mV, else the
 least within 10 mV: N = 4, 3 and 2 for the pair, with one or two fingers for each replica mq and for mqd and mqm.
-On this design the candidates give 15.5, 12.4, 10.3 and 8.0 mV at 1.317, 1.324, 1.405 and 1.419 mA at tt, so the
+In make size of 24 December 2026 the candidates give 15.5, 12.4, 10.3 and 8.0 mV at 1.317, 1.324, 1.405 and
+1.419 mA at tt, so the
 engine takes the last, N = 2 with two replica fingers. The prediction at tt is 8.0 mV: bias 3.1, quiescent-current
 loop 5.0, mirror 3.7, output 3.0, fold 1.7, CMFB pair 1.7 and sinks 1.1 mV. make compare holds it against the sigma
 of the signed cm_err_mv of the offset bench's 30 samples of the whole run, within a ratio of 1.4.
