@@ -107,7 +107,7 @@ cm-groups: build/design/adc_driver.predicted.tcl
 	tclsh benches/cm_groups.tcl build/signoff/adc_driver/spec/offset 30 build/design/adc_driver.predicted.tcl \
 		build/cm_groups $(JOBS)
 
-layout: $(GDS)
+layout: $(GDS) build/gds/adc_driver.gds
 
 # the matched groups from one generator, and the passives, each group a cell of its own
 define draw
@@ -119,11 +119,20 @@ define draw
 	@test -s $@
 endef
 
-$(GROUPS:%=build/gds/%.gds): build/gds/%.gds: layout/matched_group.tcl $(SIZES)
+$(GROUPS:%=build/gds/%.gds): build/gds/%.gds: layout/matched_group.tcl layout/common.tcl $(SIZES)
 	$(draw)
 
-$(PASSIVES:%=build/gds/%.gds): build/gds/%.gds: layout/passives.tcl $(SIZES)
+$(PASSIVES:%=build/gds/%.gds): build/gds/%.gds: layout/passives.tcl layout/common.tcl $(SIZES)
 	$(draw)
+
+# the amplifier's top cell: the group cells placed in rows and routed in the channels between them
+build/gds/adc_driver.gds: layout/adc_driver.tcl layout/common.tcl $(GDS)
+	@mkdir -p build/layout/adc_driver
+	cd build/layout/adc_driver && CELLS=$(CURDIR)/build/gds GDS=$(CURDIR)/$@ \
+		magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > magic.log 2>&1 \
+		|| { tail -20 magic.log; exit 1; }
+	@grep -h '^adc_driver:' build/layout/adc_driver/magic.log
+	@test -s $@
 
 # the layout rules on every matched group whose two devices the rules can name, and the symmetry of the extraction
 check-layout: $(GDS) $(GROUPS:%=build/netlist/groups/%.spice)

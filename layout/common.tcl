@@ -61,3 +61,16 @@ proc sizes_entry {path section name keys} {
     }
     return $entry
 }
+
+# the ports' landing spots for the level above, beside the GDS (NAME.pins): a dict from each port to a list of
+# {layer x1 y1 x2 y2 kind} in the cell's um, where kind says how to land (track: a via anywhere along a metal2 track;
+# up, down, left, right: a metal1 side that the level above widens that way; pad: a via in the middle; plate: a
+# metal4 spot that leaves the cell on metal4)
+proc write_access {writer access} {
+    global env
+    set path [file rootname $env(GDS)].pins
+    set file [open $path w]
+    puts $file "# written by layout/$writer from the sizes file; the landing spots of each port"
+    puts $file [list ports $access]
+    close $file
+}

@@ -806,6 +806,33 @@ proc draw {name group} {
         incr index
     }
 
+    # where the level above may land on each port: the net's metal2 tracks, and for the ring's net also the ring's
+    # metal1 sides at the top and the bottom, which the level above widens outwards
+    set reach [expr {$via_size / 2.0 + $via_end}]
+    set access [dict create]
+    foreach port [dict get $group ports] {
+        set spots {}
+        if {[dict exists $net_tracks $port]} {
+            if {$port eq $ring_net} {
+                set x1 -$middle_x
+                set x2 $middle_x
+            } else {
+                set x1 [dict get $ends $port -1]
+                set x2 [dict get $ends $port 1]
+            }
+            foreach track_y [lsort -real -unique [dict get $net_tracks $port]] {
+                lappend spots [list m2 [expr {$x1 - $reach}] [expr {$track_y - $half_wire}] \
+                    [expr {$x2 + $reach}] [expr {$track_y + $half_wire}] track]
+            }
+        }
+        if {$port eq $ring_net} {
+            lappend spots [list m1 -$outer_x $inner_top $outer_x $outer_top up]
+            lappend spots [list m1 -$outer_x $outer_bottom $outer_x $inner_bottom down]
+        }
+        dict set access $port $spots
+    }
+    write_access matched_group.tcl $access
+
     # report
     set letters {}
     set legend {}

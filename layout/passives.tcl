@@ -22,11 +22,15 @@ proc middle {low high} {
     return [expr {($low + $high) / 2.0}]
 }
 
-proc label_port {name layer area index} {
+# a port's label, and its landing spot for the level above (kind: see write_access)
+set access [dict create]
+proc label_port {name layer area index {kind pad}} {
+    global access
     rect $layer {*}$area
     box values {*}[lmap value $area {um $value}]
     label $name c $layer
     port make $index
+    dict lappend access $name [list $layer {*}$area $kind]
 }
 
 # Magic writes no via1 cut for a via off the 10 nm grid, so snap the centres to it
@@ -207,11 +211,11 @@ proc draw_cc {entry} {
         set device [dict get $entry devices $name]
         set x [expr {$sign * ($half + $plate_x)}]
         label_port [dict get $device a] m4 [list [expr {$x - 0.5}] [expr {$plate_y - 0.5}] \
-            [expr {$x + 0.5}] [expr {$plate_y + 0.5}]] [port_index $entry [dict get $device a]]
+            [expr {$x + 0.5}] [expr {$plate_y + 0.5}]] [port_index $entry [dict get $device a]] plate
         set outer [expr {$sign * ($half + $x2)}]
         set inner [expr {$sign * ($half + $x1)}]
         label_port [dict get $device b] m4 [list [expr {min($outer, $inner)}] [expr {$plate_y - 0.5}] \
-            [expr {max($outer, $inner)}] [expr {$plate_y + 0.5}]] [port_index $entry [dict get $device b]]
+            [expr {max($outer, $inner)}] [expr {$plate_y + 0.5}]] [port_index $entry [dict get $device b]] plate
     }
     set units [dict get $first units]
     return "2 columns of $units units [dict get $first w] x [dict get $first l] um, mirrored, top plates facing"
@@ -227,10 +231,10 @@ proc draw_single_mim {group entry} {
     getcell $cell child 0 0 parent 0 0
     lassign [top_plate $geometry] x y
     label_port [dict get $device a] m4 [list [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]] \
-        [port_index $entry [dict get $device a]]
+        [port_index $entry [dict get $device a]] plate
     lassign [dict get $geometry strip] x1 y1 x2 y2
     label_port [dict get $device b] m4 [list $x1 [expr {$y - 0.5}] $x2 [expr {$y + 0.5}]] \
-        [port_index $entry [dict get $device b]]
+        [port_index $entry [dict get $device b]] plate
     set units [dict get $device units]
     if {$units == 1} {
         return "one unit [dict get $device w] x [dict get $device l] um"
@@ -238,11 +242,12 @@ proc draw_single_mim {group entry} {
     return "a column of $units units [dict get $device w] x [dict get $device l] um"
 }
 
-# vss on the guard ring's metal1, at the bottom for rz and rq and at the left for rs
+# vss on the guard ring's metal1: along the bottom for rz and rq, at the left for rs
 proc bottom_ring {geometry} {
     global big
     set ring [extent m1 -0.01 -$big 0.01 [expr {[lindex [dict get $geometry ends] 1] - 0.01}]]
-    return [list -0.5 [lindex $ring 1] 0.5 [lindex $ring 3]]
+    set bar [extent m1 -$big [expr {[lindex $ring 1] + 0.01}] $big [expr {[lindex $ring 3] - 0.01}]]
+    return [list [lindex $bar 0] [lindex $ring 1] [lindex $bar 2] [lindex $ring 3]]
 }
 
 proc left_ring {geometry} {
@@ -277,7 +282,7 @@ proc draw_strips {group entry count} {
         }
         incr column
     }
-    label_port vss m1 $ring [port_index $entry vss]
+    label_port vss m1 $ring [port_index $entry vss] down
     if {$count == 1} {
         return "one strip w [dict get $reference w] l [dict get $reference l] in a p+ guard ring"
     }
@@ -354,7 +359,7 @@ proc draw_rs {entry} {
     track $y [list $last $past]
     set net [dict get $first b]
     label_port $net m2 [list $last [expr {$y - 0.16}] $past [expr {$y + 0.16}]] [port_index $entry $net]
-    label_port vss m1 $ring [port_index $entry vss]
+    label_port vss m1 $ring [port_index $entry vss] left
     if {$segments == 1} {
         return "one strip w [dict get $first w] l $piece per resistor, AB between two dummies tied to vss"
     }
@@ -397,6 +402,7 @@ if {[catch {
     set arrangement [draw $group [read_group $env(SIZES) $group]]
     load $group
     puts "$group: [cell_size], $arrangement"
+    write_access passives.tcl $access
 
     # Magic leaves out a cut it cannot place and only says so in its feedback
     gds write $env(GDS)
