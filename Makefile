@@ -134,8 +134,9 @@ build/gds/adc_driver.gds: layout/adc_driver.tcl layout/common.tcl $(GDS)
 	@grep -h '^adc_driver:' build/layout/adc_driver/magic.log
 	@test -s $@
 
-# the layout rules on every matched group whose two devices the rules can name, and the symmetry of the extraction
-check-layout: $(GDS) $(GROUPS:%=build/netlist/groups/%.spice)
+# the layout rules on every matched group whose two devices the rules can name, the symmetry of the extraction, and
+# the match of the top cell's extraction against the schematic (signoff extract, the layout named by -D)
+check-layout: $(GDS) build/gds/adc_driver.gds $(GROUPS:%=build/netlist/groups/%.spice) build/netlist/adc_driver.spice
 	@test -n "$(PYTHON)" || { echo "PYTHON_EXE is not set: no Python with the klayout module"; exit 1; }
 	$(PYTHON) checks/layout_rules.py build/gds/input_pair.gds --cell input_pair --group vinp,vinn
 	$(PYTHON) checks/layout_rules.py build/gds/mirror.gds --cell mirror --group mirror_p,mirror_n --drains voutp,voutn
@@ -155,6 +156,7 @@ check-layout: $(GDS) $(GROUPS:%=build/netlist/groups/%.spice)
 	tclsh checks/symmetry.tcl build/extracted/mirror.spice --drains mirror_p,mirror_n
 	tclsh checks/symmetry.tcl build/extracted/fold.spice --drains cascode_p,cascode_n
 	tclsh checks/symmetry.tcl build/extracted/cascodes.spice --drains mirror_p,mirror_n
+	signoff extract -D top_layout=build/gds/adc_driver.gds signoff/adc_driver.toml adc_driver
 
 # every step runs, so one failure does not hide the others
 test:

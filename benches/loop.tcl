@@ -41,7 +41,8 @@ proc loop::subcircuit {cards} {
     return [list $start $end]
 }
 
-# res_high_po cards inside the subcircuit with a terminal on a net, as {index terminal}
+# res_high_po cards inside the subcircuit with a terminal on a net or on one of its pieces (NET__*, as the
+# extraction with resistance names them), as {index terminal}
 proc loop::resistors_on {cards start end net} {
     set found {}
     for {set i [expr {$start + 1}]} {$i < $end} {incr i} {
@@ -51,7 +52,8 @@ proc loop::resistors_on {cards start end net} {
             continue
         }
         foreach terminal {1 2} {
-            if {[string equal -nocase [lindex $words $terminal] $net]} {
+            set name [lindex $words $terminal]
+            if {[string equal -nocase $name $net] || [string match -nocase ${net}__* $name]} {
                 lappend found [list $i $terminal]
             }
         }

@@ -17,10 +17,10 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 # rows, top down
 set floorplan {
     {cm_cascode_diode cm_cascode_bias cm_cascode cmfb}
-    {bias_n bias_p switches_p mirror cascodes ccm iq_mirror}
-    {iq_ref rq cq output_1 cc output_2 rs}
-    {cascode_bias switches_n input_pair rz fold}
-    {sinks}
+    {cascode_bias bias_n bias_p switches_p mirror cascodes ccm}
+    {output_1 cc output_2 rs}
+    {switches_n iq_mirror input_pair rz fold}
+    {iq_ref rq cq sinks}
 }
 # the cell on the axis in each row
 set centre {cm_cascode mirror cc input_pair sinks}
@@ -540,8 +540,9 @@ proc build {} {
         lappend trunk_done $net
     }
 
-    # the routes, in the run's folder
-    set file [open routes.log w]
+    # the routes, beside the GDS
+    set file [open [file rootname $env(GDS)].routes w]
+    puts $file "# written by layout/adc_driver.tcl: each spine and trunk, in the top cell's um"
     foreach spine $spines {
         puts $file "spine [dict get $spine net] [dict get $spine cell] x [dict get $spine x] y [dict get $spine y]\
             [dict get $spine kind] to channel [dict get $spine channel] width [dict get $spine width]"
@@ -670,10 +671,10 @@ proc landing {cells placed leg lane_y row_top row_bottom channel_top channel_hei
                 dict set land x2 [expr {$x2 - 0.6}]
                 dict set land y [expr {$kind eq "up" ? $y2 + 0.3 : $y1 - 0.3}]
             } else {
-                # a short side lands beside its left end, on metal1 drawn out along it
+                # a short side lands beside one of its ends, on metal1 drawn out along it
                 dict set land fixed [snap [expr {$x1 - 0.8}]]
+                dict set land beside [list [snap [expr {$x2 + 0.8}]]]
                 dict set land kind left
-                dict set land spot [list [expr {$x1 - 0.8}] $y1 [expr {$x1 + 0.2}] $y2]
                 dict set land y [expr {($y1 + $y2) / 2.0}]
             }
         }
@@ -687,6 +688,10 @@ proc landing {cells placed leg lane_y row_top row_bottom channel_top channel_hei
                 dict set land x2 [expr {$x2 - 0.25}]
             } else {
                 dict set land fixed [snap [expr {($x1 + $x2) / 2.0}]]
+                if {$layer eq "m1"} {
+                    # a narrow metal1 pad may also land beside itself, on metal1 drawn out to either side
+                    dict set land beside [list [snap [expr {$x1 - 1.2}]] [snap [expr {$x2 + 1.2}]]]
+                }
             }
             dict set land y [expr {($y1 + $y2) / 2.0}]
         }
@@ -760,7 +765,11 @@ proc fits {land x width} {
 }
 
 proc choose_column {land target width net} {
-    foreach x [leg_candidates $land $target $width] {
+    set candidates [leg_candidates $land $target $width]
+    if {[dict exists $land beside]} {
+        lappend candidates {*}[dict get $land beside]
+    }
+    foreach x $candidates {
         if {![clashes $x $width [dict get $land y] [dict get $land far] $net]} {
             return $x
         }
@@ -811,6 +820,10 @@ proc paint_landing {spine} {
         }
         pad {
             if {[dict get $spine layer] eq "m1"} {
+                if {$x < $x1 || $x > $x2} {
+                    paint_rect m1 [expr {min($x1, $x - $half)}] [expr {$y - 0.25}] [expr {max($x2, $x + $half)}] \
+                        [expr {$y + 0.25}]
+                }
                 via12_at $x $y $width
             } else {
                 via2_at $x $y $width

@@ -194,6 +194,45 @@ tcltest::test loop-2.2 {cm_sense missing fails} -body {
     run no_cm_sense
 } -returnCodes error -result {loop: no net cm_sense in the adc_driver subcircuit}
 
+# the cut of the top cell's extraction (written by tests/cases/cut_extracted.py): Rs1, Rs2 and Rq end on pieces
+proc extracted_cut {} {
+    global root
+    set in [open [file join $root tests cases loop_extracted_cut.spice]]
+    set text [read $in]
+    close $in
+    return $text
+}
+
+proc break_ends {text} {
+    set found {}
+    foreach card [split $text \n] {
+        set words [regexp -all -inline {\S+} $card]
+        if {[string match -nocase *res_high_po* $card]} {
+            foreach word [lrange $words 1 2] {
+                if {$word in {cm_break iq_break}} {
+                    lappend found $word
+                }
+            }
+        }
+    }
+    return [lsort $found]
+}
+
+tcltest::test loop-6.1 {in the extracted top cell Rs1, Rs2 and Rq end on pieces of cm_sense and sink_gate, and all three are broken} -body {
+    set text [loop::broken [extracted_cut]]
+    list [break_ends $text] [regexp -line {^vcmprobe cm_break cm_sense } $text] [regexp -line {^viqprobe iq_break sink_gate } $text]
+} -result {{cm_break cm_break iq_break} 1 1}
+
+tcltest::test loop-6.2 {a net that only begins with the name is no piece} -body {
+    loop::broken [string map {cm_sense__label0xt cm_sensed__label0xt} [extracted_cut]]
+} -returnCodes error -result {loop: 0 res_high_po on cm_sense, Rs1 and Rs2 must be two}
+
+tcltest::test loop-6.3 {a third resistor on a piece of cm_sense fails} -body {
+    set text [extracted_cut]
+    set text [string map {{.ends} "Xextra cm_sense__label0xn3 vss vss sky130_fd_pr__res_high_po_0p69 l=2\n.ends"} $text]
+    loop::broken $text
+} -returnCodes error -result {loop: 3 res_high_po on cm_sense, Rs1 and Rs2 must be two}
+
 tcltest::test loop-2.3 {a garbled netlist fails} -body {
     run no_ends
 } -returnCodes error -result {loop: garbled netlist, no .subckt adc_driver with its .ends}
