@@ -7,7 +7,8 @@ layout/passives.tcl every group of passives (make layout, one GDS each in build/
 into the sizes file (groups and passive_groups, each with its devices, nets and fingers) and each group's schematic into
 build/netlist/groups/, so a cell and its LVS schematic come from the same entry. Every cell is a [[cell]] of
 signoff/adc_driver.toml, checked in the kit's full DRC and in LVS with pins and sizes, and its ports are the
-amplifier's nets that its devices touch. The top cell that places and routes them is not drawn yet.
+amplifier's nets that its devices touch. Each generator also writes the landing spots of the cell's ports beside its
+GDS (NAME.pins), and layout/adc_driver.tcl places the cells and routes them in the top cell (Top cell, below).
 
 Matched groups
 --------------
@@ -36,7 +37,7 @@ The mirror group holds Md1, Md2, Mp1 and Mp2 in one n-well on vddo. Md's sources
 the two pins are always at the same voltage, so vddo also biases the diodes' well (finding D2).
 
 In the table, letters follow the order of the devices, d is a dummy finger inside a row, and the dummies at the ends of
-every row are left out. Sizes are the cells' bounding boxes, from make layout in the working tree of this release.
+every row are left out. Sizes are the cells' bounding boxes, from make layout on 24 December 2026.
 
 .. list-table::
    :header-rows: 1
@@ -46,25 +47,25 @@ every row are left out. Sizes are the cells' bounding boxes, from make layout in
      - Rows
      - Size (um)
    * - input_pair
-     - pfet, L = 1: A m1 (76), B m2 (76)
-     - 6 rows of 26, ABAB.../ABAB.../dABAB...Bd/dBABA...Ad/BABA.../BABA..., common centroid
-     - 63.88 x 46.52
+     - pfet, L = 1: A m1 (80), B m2 (80)
+     - 6 rows of 27, ABAB.../BABA.../dABAB...B/BABA...Ad/BABA.../ABAB..., common centroid
+     - 65.88 x 46.52
    * - sinks
-     - nfet, L = 2: A msk1 (19), B msk2 (19)
-     - 5 rows of 9, ABABABABA/dBAABBABd/dABBdABAd/dBABABABd/ABABABABA, common centroid
+     - nfet, L = 2: A msk1 (21), B msk2 (21)
+     - 5 rows of 9, ABABABABA/BABABABAB/dABBdABAd/BABAABBAB/ABABABABA, common centroid
      - 37.68 x 35.24
    * - output_1, output_2
-     - nfet, L = 1: A mn (40), B ms (10), C mq (1), on first_p or first_n
-     - 5 rows of 11, AABAAAABAAA/dABAAAABAAA/dABAACAABAd/AAABAAAABAd/AAABAAAABAA, common centroid
-     - 31.88 x 35.24
+     - nfet, L = 1: A mn (40), B ms (10), C mq (2), on first_p or first_n
+     - 4 rows of 13, AABAAAABAAACA/ABAAABAAAABAA/AABAAAABAAABA/ACAAABAAAABAA, common centroid
+     - 35.88 x 28.27
    * - mirror
      - pfet, L = 1: A md1 (19), B md2 (19), C mp1 (38), D mp2 (38)
      - 5 rows of 23, common centroid
      - 57.88 x 39.43
    * - cmfb
-     - pfet, L = 1: A mcw (28), B mcn (7)
-     - 5 rows of 9, dAABAAAAd/dABAAAAAd/dBAABAABd/dAAAAABAd/dAAAABAAd, common centroid
-     - 29.88 x 39.43
+     - pfet, L = 1: A mcw (30), B mcn (15)
+     - 5 rows of 11, dABAABAABAd/dAABAABAABd/dAABABABAAd/dBAABAABAAd/dABAABAABAd, common centroid
+     - 33.88 x 39.43
    * - fold
      - nfet, L = 2: A mf0 (12), B mf1 (12), C mf2 (12)
      - 6 rows of 8, dABCABCd three times, then dCBACBAd three times, common centroid
@@ -74,48 +75,47 @@ every row are left out. Sizes are the cells' bounding boxes, from make layout in
      - 4 rows of 9, ABABABABA/BABABABAB/BABABABAB/ABABABABA, common centroid
      - 29.08 x 28.27
    * - bias_p
-     - pfet, L = 1: A mb2 (4), B mt (54), C mb7 (2)
-     - 6 rows of 11, common centroid
-     - 31.48 x 42.92
-   * - cm_tail
-     - pfet, L = 4: A mb4 (4), B mct (119)
-     - 5 rows of 25, mb4's fingers spread among mct's, common centroid
-     - 139.28 x 36.61
+     - pfet, L = 1: A mb2 (4), B mt (56), C mb7 (1), D mct (55)
+     - 5 rows of 25, mt and mct interleaved, mct not centred
+     - 60.68 x 36.61
    * - bias_n
-     - nfet, L = 2: A mb0 (3), B mb1 (3), C mb3 (1), D mb5 (3)
-     - 3 rows of 5, dABDD/dBCAd/DdABd, interdigitated, mb5 not centred
-     - 26.88 x 22.08
+     - nfet, L = 2: A mb0 (4), B mb1 (4)
+     - 4 rows of 4, dABd/dABd/dBAd/dBAd, common centroid
+     - 21.48 x 28.27
    * - iq_mirror
-     - pfet, L = 4: A mqd (1), B mqm (1)
-     - 1 row of 3, BAd, mqm not centred
-     - 29.28 x 8.61
+     - pfet, L = 4: A mqd (2), B mqm (2)
+     - 4 rows of 2, AB/dd/dd/BA, common centroid
+     - 24.28 x 29.52
    * - iq_ref
-     - nfet, L = 2: mqx (5)
-     - 3 rows of 3, dAA/dAd/AAd
-     - 17.28 x 22.08
+     - nfet, L = 2: mqx (11)
+     - 3 rows of 5, dAAAA/dAAAd/AAAAd
+     - 23.28 x 22.08
    * - cm_cascode
-     - pfet, L = 1: mcc (40)
-     - 4 rows of 10
-     - 29.48 x 29.52
+     - pfet, L = 1: mcc (596)
+     - 6 rows of 100
+     - 209.48 x 42.92
    * - cm_cascode_diode
      - pfet, L = 4: mb6 (1)
      - 1 row of 1
      - 18.08 x 8.61
+   * - cm_cascode_bias
+     - nfet, L = 2: mb5 (1)
+     - 1 row of 1
+     - 12.48 x 7.70
    * - cascode_bias
      - nfet, L = 1: A mb8 (1), B mb9 (1)
-     - 1 row of 3, BAd
+     - 1 row of 3, BAd, mb9 not centred
      - 13.48 x 8.30
    * - switches_n
      - nfet, W = 1 um, L = 0.5: the power-down switches mxj, mx0, mx10, mx2, mx3, mx6, mx7 (1 each)
      - 7 rows of 1, F/D/B/A/C/E/G
      - 15.18 x 20.40
    * - switches_p
-     - pfet, W = 1 um, L = 0.5: mxi, mx1, mx8, mx9, mx4, mx5 (1 each)
-     - 6 rows of 3, dEd/dCd/dAd/dBd/dDd/dFd
-     - 17.78 x 18.92
+     - pfet, W = 1 um, L = 0.5: mxi, mx1, mx9, mx4, mx5 (1 each)
+     - 5 rows of 3, dDd/dBd/dAd/dCd/dEd
+     - 16.58 x 16.61
 
-cm_tail is long rather than square because every finger of L = 4 um must stay within about 14 um of a tap. bias_n and
-iq_mirror hold odd counts of whole fingers that no common centroid can centre (rimfire:layout_centroid_bias_n_iq).
+cm_cascode is long rather than square because its 596 fingers fill six rows, the most whose tracks fit over a finger.
 The switches and the single devices are no matched groups. Each switch takes a row of its own between dummies, which
 wastes area (about 330 um2 a cell) that a one-row cell would save.
 
@@ -130,17 +130,17 @@ Passives
      - Arrangement
      - Size (um)
    * - cc
-     - Cc1 and Cc2, cap_mim_m3_1, four units of 18.94 um each
+     - Cc1 and Cc2, cap_mim_m3_1, four units of 19.31 um each
      - two columns of four units, mirrored, top plates (voutp, voutn) facing
-     - 42.80 x 82.16
+     - 43.54 x 83.64
    * - rz
-     - Rz1 and Rz2, res_high_po w 2.85 l 1.92
+     - Rz1 and Rz2, res_high_po w 2.85 l 1.85
      - two strips side by side in one p+ guard ring
-     - 7.84 x 7.74
+     - 7.84 x 7.67
    * - rs
-     - Rs1 and Rs2, res_high_po w 0.69 l 211.24
-     - each four segments of l 52.81 in series, interleaved ABAB, a dummy segment at each end tied to vss
-     - 12.88 x 58.63
+     - Rs1 and Rs2, res_high_po w 0.69 l 105.08
+     - each four segments of l 26.27 in series, interleaved ABAB, a dummy segment at each end tied to vss
+     - 12.88 x 32.09
    * - rq
      - Rq, res_high_po w 0.69 l 9.51
      - one strip in a p+ guard ring
@@ -154,13 +154,145 @@ The kit's generator draws a MIM square of at most 30 um a side, so the engine wr
 units (finding L1), and the layout draws the same array. LVS merges the series segments of a resistor back into the
 schematic's one device, so the engine rounds Rs up to a length that splits into four segments on the 0.01 um grid.
 
+Top cell
+--------
+
+layout/adc_driver.tcl (make layout, build/gds/adc_driver.gds) reads the group cells' GDS and their landing spots and
+places them in five rows, from the top down. In each row the cell named first below sits on the vertical axis and the
+others pack outwards from it, 4 um apart; output_2 is drawn flipped, so that output_1, Cc and output_2 are mirrored
+about the axis.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - On the axis
+     - Left of it, outwards
+     - Right of it, outwards
+   * - 1
+     - cm_cascode
+     - cm_cascode_bias, cm_cascode_diode
+     - cmfb
+   * - 2
+     - mirror
+     - switches_p, bias_p, bias_n, cascode_bias (the bias at the left end)
+     - cascodes, ccm
+   * - 3
+     - cc
+     - output_1
+     - output_2, rs
+   * - 4
+     - input_pair
+     - iq_mirror, switches_n
+     - rz, fold
+   * - 5
+     - sinks
+     - cq, rq, iq_ref
+     -
+
+The floorplan keeps the input pair and the sinks on the axis, Cc between the two output cells, the CMFB above and the
+quiescent-current loop (iq_mirror, iq_ref, Rq, Cq) beside the input pair and the sinks, and the bias at the left end.
+The rows are as tall as their tallest cell, and Cc (83.6 um) makes row 3 much taller than its other cells, which
+leaves about a third of the block empty. The quiescent-current loop's cells first sat at the two ends of rows 2 and 3,
+with 354, 282 and 223 um of top-level wiring on sink_gate, iq_ctrl and iq_sense; beside the sinks they take 139, 64
+and 189 um, and the loop's margin on the extracted netlist at tt, -40 C, 3.6 V rose from 49.7 to 52.1 deg (loop
+bench on signoff extract's netlist, 24 December 2026).
+
+Routing. Each port of a cell leaves on a vertical metal3 spine to the channel above or below its row (towards most of
+the net's other cells), each net runs on one horizontal metal4 lane of each channel it reaches, and a net on more than
+one channel joins its lanes by a metal3 trunk across the rows between. A spine lands on the net's metal2 track nearest
+the channel by a via2, or on a ring's or a resistor's metal1 by a via1 and a via2, or leaves a capacitor's plate on
+metal4 and steps down to metal3 2.5 um above the cell. Spines and trunks take columns on a 0.45 um grid that no other
+vertical metal3 uses over the same height (0.45 um apart, and 1.34 um and more from a MIM plate, rule capm.11). Where
+both halves of a pair of nets (vinp and vinn, voutp and voutn, first_p and first_n, czp and czn, cascode_p and
+cascode_n, mirror_p and mirror_n) leave a cell and its mirror image, they take mirror columns. The top-level wiring of
+each net is written beside the GDS (adc_driver.wiring, with the spines and trunks in adc_driver.routes); on 24
+December 2026 it was 245.4 and 305.1 um for first_p and first_n, 223.8 and 187.4 um for voutp and voutn, and 291.2
+and 272.8 um for cascode_p and cascode_n: the cells off the axis (rs, rz, fold, switches_n, switches_p) are not
+mirrored, so their spines and lanes are not either.
+
+Supplies. A supply that devices draw current from lands by straps: a 1.2 um metal3 strap every 12 um of the cell's
+tracks, from the track farthest from the channel, with a via2 on every track of the supply it crosses. Each supply
+has a 4 um metal4 lane in each channel and three 3 um metal3 trunks, at a fifth, a half and four fifths of the
+block's width. The rule: the kit's technology LEF gives 6.8 mA/um for metal3 and metal4, 2.8 mA/um for metal1 and
+metal2, and 0.48 mA for a via2 or via3 cut, at 90 C; at 125 C the design takes a quarter of each. vss carries the
+whole supply current, at most 1.48 mA (fs_cold, 125 C, 3.6 V, whole run of 24 December 2026), so a lane carries at
+most 22 % of its 6.8 mA at 125 C and a trunk 29 % of its 5.1 mA; a strap of 1.2 um (2.0 mA) with three via2 cuts
+(0.36 mA a track) takes its share of the 0.4 mA of an output cell over two straps or more. The metal2 tracks inside
+the cells (0.32 um, 0.22 mA at 125 C) were not checked one by one.
+
+The first routing landed each supply once, on the cell's ring or one track: on the extracted netlist at tt, 27 C,
+3.6 V the output stage's sources sat 26.4 mV above vss and the output common mode 45 mV below vocm. With the straps
+the sources sit at most 4.2 mV above vss and vddo's devices 2.4 mV below it, and the output common mode is 2.3 mV off
+(an operating point of signoff extract's netlist, 24 December 2026).
+
+The top cell is 300.30 x 348.32 um (adc_driver.area_um2 104690). It is clean in the kit's full DRC (KLayout and
+Magic) and in LVS against the schematic with pins and sizes (signoff run signoff/adc_driver.toml --only drc,lvs with
+-D top_layout=build/gds/adc_driver.gds, 24 December 2026); make check-layout matches its extraction against the
+schematic in every run (signoff extract with the same -D). Every port of the symbol is labelled on its metal4 lane,
+and so are cm_sense and sink_gate. vss is the only net that taps the substrate.
+
+Extracted netlist
+-----------------
+
+The whole run does not name the top cell yet (its [[cell]] takes the layout from the variable top_layout, empty by
+default), so every row is still signed off on the schematic. signoff sim with -D top_layout=build/gds/adc_driver.gds
+ran each bench on the extracted netlist (parasitics rc) at tt on 24 December 2026, with the layout of this section:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (tt, worst of the six combinations)
+     - Schematic
+     - Extracted
+   * - DC gain
+     - 81.6 dB
+     - 81.6 dB
+   * - Unity-gain frequency
+     - 50.6 MHz
+     - 49.6 MHz
+   * - Main-loop phase margin
+     - 72.6 deg
+     - 68.6 deg
+   * - CM loop phase margin
+     - 72.3 deg
+     - 63.6 deg
+   * - IQ loop phase margin
+     - 62.4 deg
+     - 52.1 deg (-40 C, 3.6 V)
+   * - Supply current
+     - 1.469 mA
+     - 1.465 mA
+   * - Output common-mode error
+     - 7.75 mV
+     - 7.55 mV
+   * - SFDR
+     - 98.7 dB
+     - FFT_EXT
+   * - Settling
+     - 72.1 ns
+     - SETTLE_EXT
+
+The loops lose their margin to the wiring's capacitance, not its resistance: on the loop bench at tt, -40 C, 3.6 V,
+the extracted netlist of the first floorplan (the quiescent-current loop's cells at the row ends) gave 76.7, 61.9 and 49.7 deg for the main, CM and IQ loops; with every extracted capacitor
+removed 85.6, 72.7 and 61.5 deg, and with every wire resistance divided by 1000 73.7, 61.1 and 50.2 deg. The largest
+wiring capacitances are those of the CM cascode's nets (cm_tail 1052 fF, cm_mid 1076 fF, bias_cmc 860 fF, its 596
+fingers on tracks 200 um long) and of first_p and first_n (387 fF each).
+
+A run on the extracted netlist costs far more than the plan's CPU time: op about 15 s, ac 32 s, loop 137 s, fft
+660 s and settle 1160 s at tt (each run's share of signoff sim's CPU time after its extraction of about 57 s), against 8, 8, 8, 60 and 30 s. The netlist holds 1531 kit devices (each finger and
+each dummy is one) and 44,000 resistors, and ngspice's expansion of the kit's device subcircuits alone takes about 20 s
+a run. The runs above used KLU (options = "klu" in the configuration's [spice] table, taken out again after them),
+which took an operating point in 31 s against Sparse 1.3's 107 s. These runs are why the whole run does not
+name the layout yet (rimfire:adc_driver_layout).
+
 Checks
 ------
 
 make check-layout runs checks/layout_rules.py on every matched group whose two devices it can name (guard ring, a
 dummy at each row end, the centroids of the two within 10 nm), by their gates where they differ (input_pair, mirror,
-cmfb) and by their drains where they share a gate (sinks, output_1, output_2, fold, cascodes, bias_p, cm_tail, bias_n by
-mb0 and mb1). It then extracts the 1:1 groups (signoff extract) and runs checks/symmetry.tcl on each.
+cmfb) and by their drains where they share a gate (sinks, output_1, output_2, fold, cascodes, bias_p, bias_n by mb0 and
+mb1, iq_mirror). It then extracts the 1:1 groups (signoff extract) and runs checks/symmetry.tcl on each.
 
 .. list-table::
    :header-rows: 1
