@@ -152,31 +152,29 @@ proc paint_rect {layer x1 y1 x2 y2} {
         [snap [expr {max($x1, $x2)}]] [snap [expr {max($y1, $y2)}]]
 }
 
-# a via2 (metal2 to metal3) centred at x y, the metal2 and metal3 around it
+# a cut between two metals centred at x y, at least least wide a side: the lower metal lower_half high, the upper
+# upper_half high, and the cut cut_half high and inset from the metals' ends (Magic draws the cuts inside it)
+proc stack {x y width least lower lower_half upper upper_half cut cut_half inset} {
+    set half [expr {max($least, $width / 2.0)}]
+    paint_rect $lower [expr {$x - $half}] [expr {$y - $lower_half}] [expr {$x + $half}] [expr {$y + $lower_half}]
+    paint_rect $upper [expr {$x - $half}] [expr {$y - $upper_half}] [expr {$x + $half}] [expr {$y + $upper_half}]
+    set reach [expr {max($cut_half, $half - $inset)}]
+    paint_rect $cut [expr {$x - $reach}] [expr {$y - $cut_half}] [expr {$x + $reach}] [expr {$y + $cut_half}]
+}
+
+# a via2 (metal2 to metal3) centred at x y
 proc via2_at {x y width} {
-    set half [expr {max(0.2, $width / 2.0)}]
-    paint_rect m2 [expr {$x - $half}] [expr {$y - 0.16}] [expr {$x + $half}] [expr {$y + 0.16}]
-    paint_rect m3 [expr {$x - $half}] [expr {$y - 0.2}] [expr {$x + $half}] [expr {$y + 0.2}]
-    set cut [expr {max(0.14, $half - 0.06)}]
-    paint_rect via2 [expr {$x - $cut}] [expr {$y - 0.14}] [expr {$x + $cut}] [expr {$y + 0.14}]
+    stack $x $y $width 0.2 m2 0.16 m3 0.2 via2 0.14 0.06
 }
 
 # a via3 (metal3 to metal4) centred at x y
 proc via3_at {x y width} {
-    set half [expr {max(0.25, $width / 2.0)}]
-    paint_rect m3 [expr {$x - $half}] [expr {$y - 0.25}] [expr {$x + $half}] [expr {$y + 0.25}]
-    paint_rect m4 [expr {$x - $half}] [expr {$y - 0.25}] [expr {$x + $half}] [expr {$y + 0.25}]
-    set cut [expr {max(0.16, $half - 0.05)}]
-    paint_rect via3 [expr {$x - $cut}] [expr {$y - 0.16}] [expr {$x + $cut}] [expr {$y + 0.16}]
+    stack $x $y $width 0.25 m3 0.25 m4 0.25 via3 0.16 0.05
 }
-
 
 # a via1 and a via2 stacked at x y, for a metal1 landing
 proc via12_at {x y width} {
-    set half [expr {max(0.25, $width / 2.0)}]
-    paint_rect m1 [expr {$x - $half}] [expr {$y - 0.25}] [expr {$x + $half}] [expr {$y + 0.25}]
-    paint_rect m2 [expr {$x - $half}] [expr {$y - 0.25}] [expr {$x + $half}] [expr {$y + 0.25}]
-    paint_rect via1 [expr {$x - $half + 0.06}] [expr {$y - 0.13}] [expr {$x + $half - 0.06}] [expr {$y + 0.13}]
+    stack $x $y $width 0.25 m1 0.25 m2 0.25 via1 0.13 0.06
     via2_at $x $y $width
 }
 
@@ -496,13 +494,8 @@ proc build {} {
         if {$net in $power} {
             # a supply takes three wide trunks, across the left, the middle and the right of the block
             foreach share {0.2 0.5 0.8} {
-                set target [expr {$left + $share * ($right - $left)}]
-                set x [free_column $left $right $target $power_trunk $bottom $top $net]
-                if {$x eq ""} {
-                    error "no free column for a trunk of $net"
-                }
-                occupy $x $power_trunk $bottom $top $net
-                lappend trunks [dict create net $net x $x top $top bottom $bottom width $power_trunk channels $used]
+                lappend trunks [trunk $left $right [expr {$left + $share * ($right - $left)}] $power_trunk \
+                    $bottom $top $net $used]
             }
             lappend trunk_done $net
             continue
@@ -531,12 +524,7 @@ proc build {} {
                 continue
             }
         }
-        set x [free_column $left $right $target $width $bottom $top $net]
-        if {$x eq ""} {
-            error "no free column for the trunk of $net"
-        }
-        occupy $x $width $bottom $top $net
-        lappend trunks [dict create net $net x $x top $top bottom $bottom width $width channels $used]
+        lappend trunks [trunk $left $right $target $width $bottom $top $net $used]
         lappend trunk_done $net
     }
 
@@ -607,6 +595,16 @@ proc build {} {
     return [dict create placed $placed lanes $lanes lane_y $lane_y lane_extent $lane_extent wiring $wiring \
         spines [llength $spines] trunks [llength $trunks] left $left right $right \
         top 0.0 bottom [lindex $row_bottom end]]
+}
+
+# a trunk in the free column nearest to target
+proc trunk {left right target width bottom top net channels} {
+    set x [free_column $left $right $target $width $bottom $top $net]
+    if {$x eq ""} {
+        error "no free column for a trunk of $net"
+    }
+    occupy $x $width $bottom $top $net
+    return [dict create net $net x $x top $top bottom $bottom width $width channels $channels]
 }
 
 # a cell in the same row whose box mirrors this one's about the axis: the cell itself on the axis
