@@ -268,10 +268,10 @@ ran each bench on the extracted netlist (parasitics rc) at tt on 24 December 202
      - 7.55 mV
    * - SFDR
      - 98.7 dB
-     - FFT_EXT
+     - 96.7 dB
    * - Settling
      - 72.1 ns
-     - SETTLE_EXT
+     - 101.5 ns
 
 The loops lose their margin to the wiring's capacitance, not its resistance: on the loop bench at tt, -40 C, 3.6 V,
 the extracted netlist of the first floorplan (the quiescent-current loop's cells at the row ends) gave 76.7, 61.9 and 49.7 deg for the main, CM and IQ loops; with every extracted capacitor
@@ -280,7 +280,7 @@ wiring capacitances are those of the CM cascode's nets (cm_tail 1052 fF, cm_mid 
 fingers on tracks 200 um long) and of first_p and first_n (387 fF each).
 
 A run on the extracted netlist costs far more than the plan's CPU time: op about 15 s, ac 32 s, loop 137 s, fft
-660 s and settle 1160 s at tt (each run's share of signoff sim's CPU time after its extraction of about 57 s), against 8, 8, 8, 60 and 30 s. The netlist holds 1531 kit devices (each finger and
+600 s and settle 1000 s at tt (each run's share of signoff sim's CPU time after its extraction of about 57 s), against 8, 8, 8, 60 and 30 s. The netlist holds 1531 kit devices (each finger and
 each dummy is one) and 44,000 resistors, and ngspice's expansion of the kit's device subcircuits alone takes about 20 s
 a run. The runs above used KLU (options = "klu" in the configuration's [spice] table, taken out again after them),
 which took an operating point in 31 s against Sparse 1.3's 107 s. These runs are why the whole run does not
