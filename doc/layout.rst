@@ -273,18 +273,32 @@ ran each bench on the extracted netlist (parasitics rc) at tt on 24 December 202
      - 72.1 ns
      - 101.5 ns
 
-The loops lose their margin to the wiring's capacitance, not its resistance: on the loop bench at tt, -40 C, 3.6 V,
-the extracted netlist of the first floorplan (the quiescent-current loop's cells at the row ends) gave 76.7, 61.9 and 49.7 deg for the main, CM and IQ loops; with every extracted capacitor
-removed 85.6, 72.7 and 61.5 deg, and with every wire resistance divided by 1000 73.7, 61.1 and 50.2 deg. The largest
-wiring capacitances are those of the CM cascode's nets (cm_tail 1052 fF, cm_mid 1076 fF, bias_cmc 860 fF, its 596
-fingers on tracks 200 um long) and of first_p and first_n (387 fF each).
+The loops lose their margin to the extracted capacitance, not to the resistance: on the loop bench at tt, -40 C, 3.6
+V, the extracted netlist of the first floorplan (the quiescent-current loop's cells at the row ends) gave 76.7, 61.9
+and 49.7 deg for the main, CM and IQ loops; with every extracted capacitor removed 85.6, 72.7 and 61.5 deg, and with
+every wire resistance divided by 1000 73.7, 61.1 and 50.2 deg. Removed from a few nets at a time, the capacitance of
+first_p and first_n (387 fF each) holds the main loop's loss (82.2 deg without it), that of sink_gate, iq_ctrl and
+iq_sense most of the IQ loop's (58.2 deg) and part of the CM loop's (66.1 deg), and that of the CM cascode's nets
+none, although they carry the most (cm_tail 1052 fF, cm_mid 1076 fF, bias_cmc 860 fF, on the 596 fingers' tracks 200
+um long). Most of it lies inside the cells: sink_gate, for one, keeps 144 of its 174 fF when its top-level wiring
+shrinks from 354 to 139 um.
 
-A run on the extracted netlist costs far more than the plan's CPU time: op about 15 s, ac 32 s, loop 137 s, fft
-600 s and settle 1000 s at tt (each run's share of signoff sim's CPU time after its extraction of about 57 s), against 8, 8, 8, 60 and 30 s. The netlist holds 1531 kit devices (each finger and
-each dummy is one) and 44,000 resistors, and ngspice's expansion of the kit's device subcircuits alone takes about 20 s
-a run. The runs above used KLU (options = "klu" in the configuration's [spice] table, taken out again after them),
-which took an operating point in 31 s against Sparse 1.3's 107 s. These runs are why the whole run does not
-name the layout yet (rimfire:adc_driver_layout).
+The settling time moves for the same reason. On the settle bench at tt (27 C, 3.3 V) on the present floorplan, the
+extracted netlist settles in 101.5 ns against the schematic's 72.1 ns; with every extracted capacitor removed it
+settles in 72.1 ns, with only the capacitance of first_p and first_n removed in 95.4 ns, with only that of the IQ
+loop's nets removed in 101.9 ns and with only that of the CM loop's nets removed in 102.1 ns. The wiring at first_p
+and first_n is the one that counts, and it is the node whose estimate the engine needs.
+
+The loop bench was also run with its break source's magnitude changed by alter @src[acmag] in place of alterparam and
+reset between the loops: the figures were the same and the run took 198 s against 161 s, so the bench keeps
+alterparam.
+
+A run on the extracted netlist costs far more than the plan's CPU time: op about 15 s, ac 32 s, loop 137 s, fft 600 s
+and settle 1000 s at tt (each run's share of signoff sim's CPU time after its extraction of about 57 s), against 8, 8,
+8, 60 and 30 s. The netlist holds 1531 kit devices (each finger and each dummy is one) and 44,000 resistors, and
+ngspice's expansion of the kit's device subcircuits alone takes about 20 s a run. The runs above used KLU (options =
+"klu" in the configuration's [spice] table, taken out again after them), which took an operating point in 31 s against
+Sparse 1.3's 107 s. These runs are why the whole run does not name the layout yet (rimfire:adc_driver_layout).
 
 Checks
 ------
