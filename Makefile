@@ -27,10 +27,10 @@ DESIGN := $(SIZES) build/design/adc_driver.predicted.tcl build/design/adc_driver
 BENCHES := op ac fft settle offset
 ENGINE := $(wildcard engine/*.tcl) spec/adc_driver.tcl
 
-.PHONY: all size schematics update-views update-fixture bench-engine mc500 cm-groups cace layout check-layout test test-own \
-	test-engine signoff compare clean
+.PHONY: all size schematics update-views update-fixture bench-engine mc500 cm-groups cace layout pex check-layout test \
+	test-own test-engine signoff compare clean
 
-all: tables size schematics layout check-layout
+all: tables size schematics layout pex check-layout
 	@cat build/design/adc_driver.table.txt
 
 include tables/tables.mk
@@ -134,8 +134,17 @@ build/gds/adc_driver.gds: layout/adc_driver.tcl layout/common.tcl $(GDS)
 	@grep -h '^adc_driver:' build/layout/adc_driver/magic.log
 	@test -s $@
 
-# the layout rules on every matched group whose two devices the rules can name, the symmetry of the extraction, and
-# the match of the top cell's extraction against the schematic (signoff extract, the layout named by -D)
+# the netlist that sign-off simulates: Magic's R and C extraction from signoff extract (the project's own netlist left
+# out by -D), its fingers merged and its wiring reduced to the nodes where the merged devices meet
+pex: build/pex/adc_driver.spice
+
+build/pex/adc_driver.spice: build/gds/adc_driver.gds build/netlist/adc_driver.spice layout/pex_reduce.py
+	@test -n "$(PYTHON)" || { echo "PYTHON_EXE is not set: no Python with numpy"; exit 1; }
+	@mkdir -p $(@D)
+	signoff extract -D own_extraction= signoff/adc_driver.toml adc_driver
+	OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 $(PYTHON) layout/pex_reduce.py build/extracted/adc_driver.spice $@
+
+# the layout rules on every matched group whose two devices the rules can name, and the symmetry of the extraction
 check-layout: $(GDS) build/gds/adc_driver.gds $(GROUPS:%=build/netlist/groups/%.spice) build/netlist/adc_driver.spice
 	@test -n "$(PYTHON)" || { echo "PYTHON_EXE is not set: no Python with the klayout module"; exit 1; }
 	$(PYTHON) checks/layout_rules.py build/gds/input_pair.gds --cell input_pair --group vinp,vinn
@@ -156,7 +165,6 @@ check-layout: $(GDS) build/gds/adc_driver.gds $(GROUPS:%=build/netlist/groups/%.
 	tclsh checks/symmetry.tcl build/extracted/mirror.spice --drains mirror_p,mirror_n
 	tclsh checks/symmetry.tcl build/extracted/fold.spice --drains cascode_p,cascode_n
 	tclsh checks/symmetry.tcl build/extracted/cascodes.spice --drains mirror_p,mirror_n
-	signoff extract -D top_layout=build/gds/adc_driver.gds signoff/adc_driver.toml adc_driver
 
 # every step runs, so one failure does not hide the others
 test:

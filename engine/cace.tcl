@@ -87,7 +87,7 @@ let ugf_hz = -1
 meas ac gain_db find vdb(gain) at=1
 meas ac ugf_hz when vdb(gain)=0 fall=1
 %4$s
-.endc} [header {CACE\{corner\}}] [writer::nodeset $spec 1] [active] [result {gain_db ugf_hz}]]
+.endc} [header {CACE\{corner\}}] [writer::nodeset $spec] [active] [result {gain_db ugf_hz}]]
     writer::bench $path "adc_driver ac template of the CACE datasheet" $parts $control
 }
 
@@ -192,7 +192,7 @@ proc cace::template_settle {path spec sizes} {
 set num_threads=1
 %s
 option reltol=1e-5
-tran 0.1n %gu 0 0.2n
+tran 0.1n %gu 0 0.5n
 let vcap = v(capp) - v(capn)
 %s
 .endc} [header {CACE\{corner\}}] [writer::nodeset $spec] [active] $record [join $lines \n]]

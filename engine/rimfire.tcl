@@ -8,7 +8,7 @@ source [file join $root benches montecarlo.tcl]
 proc usage {} {
     puts stderr "usage: tclsh engine/rimfire.tcl size BLOCK ?--spec FILE? ?--limits FILE? ?--out FOLDER?
        tclsh engine/rimfire.tcl compare BLOCK ?--spec FILE? ?--limits FILE? ?--predicted FILE? ?--runs FOLDER?
-           ?--values FILE? ?--pending FILE? ?--netlist schematic|extracted? ?--ac-log FILE? ?--fft-log FILE?
+           ?--values FILE? ?--pending FILE? ?--netlist layout|schematic? ?--ac-log FILE? ?--fft-log FILE?
        tclsh engine/rimfire.tcl cace BLOCK ?--corners LIST? ?--cace EXECUTABLE? ?--jobs N? ?--values FILE? ?--pending FILE?"
     exit 2
 }
@@ -62,7 +62,7 @@ set settings [dict create --spec [file join $root spec $block.tcl] --out [file j
     --limits [file join $root signoff $block.limits.toml] \
     --runs [file join $root build signoff $block spec] \
     --values [file join $root build signoff $block spec values.csv] \
-    --pending [file join $root signoff pending] --netlist schematic \
+    --pending [file join $root signoff pending] --netlist layout \
     --ac-log [file join $root build signoff $block spec ac tt_temp_27_vdd_3.0 post.log] \
     --fft-log [file join $root build signoff $block spec fft tt post.log] \
     --corners {tt ss_hot} --cace [file join $root build cace venv bin cace] --jobs 8]

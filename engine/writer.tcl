@@ -355,7 +355,10 @@ proc writer::supplies {spec {load 1}} {
 }
 
 # every DC solution starts from vocm on the outputs, because in unity-gain feedback the amplifier also rests with
-# every current off (outputs near vdd, the pmos pair cut off); a bench in unity-gain feedback starts its inputs there too
+# every current off (outputs near vdd, the pmos pair cut off); a bench in unity-gain feedback starts its inputs there
+# too. The ac bench, whose inputs sit behind 1 F, does not: with them held there, Newton failed at 21 of the 42
+# combinations on the extracted netlist and ngspice fell back to a transient, whose operating point moved the gain by
+# 0.5 dB (ff_cold, -40 C, 3.0 V)
 proc writer::nodeset {spec {inputs 0}} {
     set nodes {voutp voutn}
     if {$inputs} {
@@ -417,7 +420,7 @@ meas ac gain_db find vdb(gain) at=1 > measures.txt
 meas ac ugf_hz when vdb(gain)=0 fall=1 >> measures.txt
 let ugf_mhz = ugf_hz / 1e6
 print gain_db ugf_mhz > figures.txt
-.endc} [nodeset $spec 1] [live::control]]
+.endc} [nodeset $spec] [live::control]]
     bench $path "adc_driver ac bench" $parts $control
 }
 
@@ -468,7 +471,9 @@ print sfdr_db > figures.txt
     bench $path "adc_driver fft bench" $parts $control
 }
 
-# settle: gain of 2, each output through the sampling switch onto the load, a sequence of output steps
+# settle: gain of 2, each output through the sampling switch onto the load, a sequence of output steps. The time
+# step is at most 0.5 ns: on the extracted netlist 0.2 ns took 51 s a run against the plan's 30 s, and 0.5 ns moved
+# the settling time by 0.03 ns (ff_hot, 24 December 2026).
 proc writer::bench_settle {path spec sizes} {
     set cm [dict get $spec source_cm]
     set gain [dict get $spec gain]
@@ -512,7 +517,7 @@ proc writer::bench_settle {path spec sizes} {
 .control
 %s
 option reltol=1e-5
-tran 0.1n %gu 0 0.2n
+tran 0.1n %gu 0 0.5n
 let vin = v(src_p) - v(src_n)
 let vout = v(voutp) - v(voutn)
 let vcap = v(capp) - v(capn)

@@ -526,7 +526,7 @@ proc command {pending {fft fft_post.txt} {predicted ""}} {
         --limits [file join $cases limits.toml] --predicted $predicted \
         --values [file join $cases values.csv] --runs [file join $scratch good] \
         --pending [file join $cases $pending] --ac-log [file join $cases ac_run.txt] \
-        --fft-log [file join $cases $fft] 2>@1} output]
+        --fft-log [file join $cases $fft] --netlist schematic 2>@1} output]
     return [list $status [regsub {\nchild process exited abnormally$} $output ""]]
 }
 

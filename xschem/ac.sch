@@ -146,7 +146,7 @@ mult=1
 C {lab_pin.sym} 2120 270 0 0 {name=l56 sig_type=std_logic lab=tap_p}
 C {lab_pin.sym} 2120 330 0 0 {name=l57 sig_type=std_logic lab=top_n}
 C {lab_pin.sym} 2100 300 0 0 {name=l58 sig_type=std_logic lab=vss}
-C {code_shown.sym} -400 450 0 0 {name=control only_toplevel=false value=".nodeset v(voutp)=0.9 v(voutn)=0.9 v(vinp)=0.9 v(vinn)=0.9
+C {code_shown.sym} -400 450 0 0 {name=control only_toplevel=false value=".nodeset v(voutp)=0.9 v(voutn)=0.9
 .control
 op
 let iq_ua = -i(vddo) / 2 * 1e6

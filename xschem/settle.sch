@@ -170,7 +170,7 @@ op
 let iq_ua = -i(vddo) / 2 * 1e6
 print iq_ua > live.txt
 option reltol=1e-5
-tran 0.1n 4u 0 0.2n
+tran 0.1n 4u 0 0.5n
 let vin = v(src_p) - v(src_n)
 let vout = v(voutp) - v(voutn)
 let vcap = v(capp) - v(capn)

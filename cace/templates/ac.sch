@@ -154,7 +154,7 @@ C {code_shown.sym} -400 450 0 0 {name=control only_toplevel=false value=".lib CA
 .include CACE\{DUT_path\}
 .temp CACE\{temperature\}
 .param vdd=CACE\{vdd\}
-.nodeset v(voutp)=0.9 v(voutn)=0.9 v(vinp)=0.9 v(vinn)=0.9
+.nodeset v(voutp)=0.9 v(voutn)=0.9
 .control
 set num_threads=1
 op

@@ -178,7 +178,7 @@ set num_threads=1
 op
 let iq_a = -i(vddo) / 2
 option reltol=1e-5
-tran 0.1n 4u 0 0.2n
+tran 0.1n 4u 0 0.5n
 let vcap = v(capp) - v(capn)
 let settle_1 = -1
 let exit_1 = 1

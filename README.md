@@ -45,7 +45,8 @@ on the pending list, and CI accepts it. SIGNOFF FAIL fails CI.
 | make schematics | xschem netlists of the engine's schematic and benches into build/netlist/, and the input pair's netlist |
 | make update-views | copies the built schematics, symbol and benches from build/xschem/ onto xschem/, the CACE datasheet and templates onto cace/, and the last report of make cace onto doc/adc_driver_cace.md; never run in CI |
 | make layout | the Magic layout scripts on the engine's sizes file, one cell for each group of devices and of passives, and the top cell that places and routes them (layout/adc_driver.tcl), into build/gds/ (doc/layout.rst) |
-| make check-layout | the project's layout rules on every matched group, the symmetry of the extracted 1:1 groups, and the match of the top cell's extraction against the schematic (signoff extract) |
+| make pex | the top cell's netlist that sign-off simulates, build/pex/adc_driver.spice: Magic's R and C extraction (signoff extract) with the fingers of each device merged by layout/pex_reduce.py (doc/layout.rst) |
+| make check-layout | the project's layout rules on every matched group and the symmetry of the extracted 1:1 groups |
 | make test-own | the tcltest suites in tests/ |
 | make test-engine | the engine's suite alone (tests/engine.test) |
 | make signoff | both sign-off runs, then prints signoff/pending |
@@ -223,10 +224,10 @@ The load, gain, rin, vocm, source common mode and ibias of every bench are those
 supply of its own, so idd_ma and idd_pd_ua count the amplifier's pins alone. The benches take {vdd} from signoff and
 hold no model. tests/check_mult.tcl fails where a simulated netlist
 gives a kit device m= without an equal mult= (MF= for cap_mim_m3_1), since ngspice does not hand m to the kit's
-mismatch scaling. The whole run does not name the top cell's layout yet (its [[cell]] takes the variable
-top_layout, empty by default, because a run on the extracted netlist costs far more CPU time than the plan gives it;
-doc/layout.rst, Extracted netlist), so signoff holds the rows on the schematic. `signoff sim -D
-top_layout=build/gds/adc_driver.gds signoff/adc_driver.toml op --corner tt` runs a bench on the extracted netlist.
+mismatch scaling. The whole run holds the rows on the top cell's extracted netlist, which make pex writes from
+Magic's R and C extraction with the fingers of each device merged (doc/layout.rst, Extracted netlist). `signoff sim
+-D top_layout= signoff/adc_driver.toml op --corner tt` runs a bench on the schematic instead, and -D own_extraction=
+on Magic's netlist as signoff extract writes it.
 
 The loop bench (benches/loop.tcl) is a command bench. It copies the netlist that signoff gives it, moves the cm_sense
 ends of the two res_high_po on cm_sense (Rs1, Rs2) and the sink_gate end of the res_high_po on sink_gate (Rq) onto new
