@@ -142,9 +142,9 @@ Passives
      - each four segments of l 26.27 in series, interleaved ABAB, a dummy segment at each end tied to vss
      - 12.88 x 32.09
    * - rq
-     - Rq, res_high_po w 0.69 l 9.51
+     - Rq, res_high_po w 0.69 l 4.2
      - one strip in a p+ guard ring
-     - 2.35 x 15.33
+     - 2.35 x 10.02
    * - cq, ccm
      - Cq and Ccm, cap_mim_m3_1 5 x 5 um
      - one unit each
@@ -226,55 +226,105 @@ The first routing landed each supply once, on the cell's ring or one track: on t
 the sources sit at most 4.2 mV above vss and vddo's devices 2.4 mV below it, and the output common mode is 2.3 mV off
 (an operating point of signoff extract's netlist, 24 December 2026).
 
-The top cell is 300.30 x 348.32 um (adc_driver.area_um2 104690). It is clean in the kit's full DRC (KLayout and
-Magic) and in LVS against the schematic with pins and sizes (signoff run signoff/adc_driver.toml --only drc,lvs with
--D top_layout=build/gds/adc_driver.gds, 24 December 2026); make check-layout matches its extraction against the
-schematic in every run (signoff extract with the same -D). Every port of the symbol is labelled on its metal4 lane,
+The top cell is 300.30 x 348.32 um (adc_driver.area_um2 104695, with 8095 fF of wiring, adc_driver.wiring_fF). It
+is clean in the kit's full DRC (KLayout and Magic) and in LVS against the schematic with pins and sizes, in the whole
+run of 25 December 2026. Every port of the symbol is labelled on its metal4 lane,
 and so are cm_sense and sink_gate. vss is the only net that taps the substrate.
 
 Extracted netlist
 -----------------
 
-The whole run does not name the top cell yet (its [[cell]] takes the layout from the variable top_layout, empty by
-default), so every row is still signed off on the schematic. signoff sim with -D top_layout=build/gds/adc_driver.gds
-ran each bench on the extracted netlist (parasitics rc) at tt on 24 December 2026, with the layout of this section:
+The whole run holds every row on the top cell's extracted netlist, which make pex writes in two steps. signoff
+extract writes Magic's R and C extraction of the top cell (build/extracted/adc_driver.spice), in which each finger
+and each dummy is a kit device of its own: 1531 devices, about 44,000 resistors and 919 capacitors of 8.1 pF in all.
+layout/pex_reduce.py then writes build/pex/adc_driver.spice, which the configuration names as the cell's extracted
+netlist (the variable own_extraction):
+
+- Fingers of the same model, W and L on the same four nets become one device with m and mult equal to their count,
+  and with the mean of their ad, as, pd and ps. Drain and source are exchanged where Magic wrote them the other way.
+- The terminals of such a device that share a role (drain, gate, source or bulk) become one node. Each net's
+  wiring is reduced to these nodes, the pieces that carry its capacitors and the piece that bears the net's name, by
+  eliminating every other node of the net's conductance matrix, which is exact at DC for the nodes kept.
+- Each capacitor keeps its value, on the nodes that hold its two pieces, and a capacitor between two pieces of one
+  node is left out (0.5 fF in all).
+
+The result holds 70 devices, about 3,800 resistors and the same 8.1 pF. signoff checks in every run that it matches
+the schematic and holds at least half of the capacitance that Magic finds.
+
+The reduction leaves out the wiring between the fingers of one device, not the wiring between two devices or between
+two terminals of one device. A first version that joined a diode's drain and gate in one node moved the output
+common mode by 6.6 mV at tt, 27 C, 3.3 V, because Md's current flows in the wire between its drains and the point
+where its gates are tapped and the common-mode loop's gain is only about 7. With the terminals apart, the reduced
+netlist's operating point in the settle bench at tt, 27 C, 3.3 V is within 1.1 mV of Magic's at each of 27 named
+nodes (0.12 mV at cm_sense), and the loop bench at tt gave at worst 68.6, 63.5 and 52.2 deg for the main, CM and IQ
+loops, against 68.6, 63.6 and 52.1 deg on Magic's netlist (signoff sim, 24 December 2026). Test pex-3.1 holds the two
+netlists together in the ac bench at tt, 27 C, 3.3 V in every CI run: supply current within 0.2 %, the outputs and
+cm_sense within 0.5 mV, first_p and first_n within 1 mV, and the open-loop gain at 1, 10 and 100 MHz within 0.05,
+0.05 and 0.1 dB and 0.5, 0.5 and 1 deg. Its other tests hold the merging and the elimination against values worked
+by hand (10 ohm pieces in parallel, a star of 10, 20 and 30 ohm) and fail on a garbled or missing netlist.
+
+Every row at every point of sign-off, worst value and its point, on the schematic (signoff sim with -D top_layout=,
+each bench at every corner, 25 December 2026) and on the extracted netlist (the whole run of 25 December 2026, Rq of
+2.5 kohm in both):
 
 .. list-table::
    :header-rows: 1
 
-   * - Row (tt, worst of the six combinations)
+   * - Row
      - Schematic
      - Extracted
    * - DC gain
-     - 81.6 dB
-     - 81.6 dB
+     - 80.39 dB, fs_cold 125 C 3.0 V
+     - 80.39 dB, fs_cold 125 C 3.0 V
    * - Unity-gain frequency
-     - 50.6 MHz
-     - 49.6 MHz
+     - 44.83 MHz, ss_hot 125 C 3.0 V
+     - 44.54 MHz, ss_hot 125 C 3.0 V
    * - Main-loop phase margin
-     - 72.6 deg
-     - 68.6 deg
+     - 65.84 deg, ss_cold 125 C 3.6 V
+     - 60.80 deg, ss_cold 125 C 3.6 V
    * - CM loop phase margin
-     - 72.3 deg
-     - 63.6 deg
+     - 71.89 deg, sf_hot -40 C 3.6 V
+     - 61.97 deg, sf_hot -40 C 3.6 V
    * - IQ loop phase margin
-     - 62.4 deg
-     - 52.1 deg (-40 C, 3.6 V)
+     - 64.67 deg, sf_hot 125 C 3.6 V
+     - 53.81 deg, sf_hot 27 C 3.6 V
    * - Supply current
-     - 1.469 mA
-     - 1.465 mA
-   * - Output common-mode error
-     - 7.75 mV
-     - 7.55 mV
+     - 1.484 mA, fs_cold 125 C 3.6 V
+     - 1.479 mA, fs_cold 125 C 3.6 V
    * - SFDR
-     - 98.7 dB
-     - 96.7 dB
-   * - Settling
-     - 72.1 ns
-     - 101.5 ns
+     - 92.21 dB, ss_hot
+     - 90.39 dB, ss_hot
+   * - Settling (limit 120 ns)
+     - 95.97 ns, sf_hot
+     - 125.75 ns, ff_hot (missed)
+   * - Offset sigma, 30 samples
+     - 0.919 mV, tt
+     - 1.255 mV, tt
+   * - Output common-mode error
+     - 12.16 mV, fs_cold 125 C 3.6 V
+     - 11.78 mV, fs_cold 125 C 3.6 V
+   * - Power-down current
+     - 0.0168 uA, sf_hot 125 C 3.6 V
+     - 0.0168 uA, sf_hot 125 C 3.6 V
+   * - Quiescent-current error
+     - 6.32 %, sf_hot -40 C 3.0 V
+     - 6.87 %, sf_hot -40 C 3.0 V
+
+The settling row is missed after extraction (signoff/pending). At ff_hot the settle bench on the reduced netlist
+settles in 126.6 ns, in 102 ns with the capacitors of first_p and first_n removed, and in 121 ns with those of tail
+and bias_p removed, while removing those of voutp and voutn, czp and czn, mirror_p and mirror_n or the cascode nets
+moves it by at most 1.6 ns (ngspice on the whole run's ff_hot deck, 25 December 2026). The wiring at first_p and
+first_n is the engine's missing estimate (rimfire:engine_wiring). The offset sigma moves from 0.92 to 1.26 mV with
+the same 30 seeds; the reduced netlist lists the devices in another order, so each sample draws other numbers, and
+the cause was not looked into further (rimfire:offset_extracted_sigma).
+
+The quiescent-current loop kept 46.9 deg at sf_hot, -40 C, 3.6 V after extraction with Rq of 5 kohm, 9 of the 42
+combinations under the limit, because the wiring adds about 144, 74 and 109 fF at sink_gate, iq_ctrl and iq_sense,
+mostly inside the cells. Rq is now 2.5 kohm, which the engine's choices give (doc: Sizing engine), and the loop keeps
+53.8 deg at worst.
 
 The loops lose their margin to the extracted capacitance, not to the resistance: on the loop bench at tt, -40 C, 3.6
-V, the extracted netlist of the first floorplan (the quiescent-current loop's cells at the row ends) gave 76.7, 61.9
+V, Magic's netlist of the first floorplan (the quiescent-current loop's cells at the row ends) gave 76.7, 61.9
 and 49.7 deg for the main, CM and IQ loops; with every extracted capacitor removed 85.6, 72.7 and 61.5 deg, and with
 every wire resistance divided by 1000 73.7, 61.1 and 50.2 deg. Removed from a few nets at a time, the capacitance of
 first_p and first_n (387 fF each) holds the main loop's loss (82.2 deg without it), that of sink_gate, iq_ctrl and
@@ -283,22 +333,67 @@ none, although they carry the most (cm_tail 1052 fF, cm_mid 1076 fF, bias_cmc 86
 um long). Most of it lies inside the cells: sink_gate, for one, keeps 144 of its 174 fF when its top-level wiring
 shrinks from 354 to 139 um.
 
-The settling time moves for the same reason. On the settle bench at tt (27 C, 3.3 V) on the present floorplan, the
-extracted netlist settles in 101.5 ns against the schematic's 72.1 ns; with every extracted capacitor removed it
-settles in 72.1 ns, with only the capacitance of first_p and first_n removed in 95.4 ns, with only that of the IQ
-loop's nets removed in 101.9 ns and with only that of the CM loop's nets removed in 102.1 ns. The wiring at first_p
-and first_n is the one that counts, and it is the node whose estimate the engine needs.
+The settling time moves for the same reason. On the settle bench at tt (27 C, 3.3 V) on Magic's netlist, it
+settles in 101.5 ns against the schematic's 72.1 ns; with every extracted capacitor removed in 72.1 ns, with only
+the capacitance of first_p and first_n removed in 95.4 ns, with only that of the IQ loop's nets removed in 101.9 ns
+and with only that of the CM loop's nets removed in 102.1 ns.
 
 The loop bench was also run with its break source's magnitude changed by alter @src[acmag] in place of alterparam and
 reset between the loops: the figures were the same and the run took 198 s against 161 s, so the bench keeps
 alterparam.
 
-A run on the extracted netlist costs far more than the plan's CPU time: op about 15 s, ac 32 s, loop 137 s, fft 600 s
-and settle 1000 s at tt (each run's share of signoff sim's CPU time after its extraction of about 57 s), against 8, 8,
-8, 60 and 30 s. The netlist holds 1531 kit devices (each finger and each dummy is one) and 44,000 resistors, and
-ngspice's expansion of the kit's device subcircuits alone takes about 20 s a run. The runs above used KLU (options =
-"klu" in the configuration's [spice] table, taken out again after them), which took an operating point in 31 s against
-Sparse 1.3's 107 s. These runs are why the whole run does not name the layout yet (rimfire:adc_driver_layout).
+Run time. On Magic's netlist a run costs far more than the plan's CPU time: op about 15 s, ac 32 s, loop 137 s, fft
+600 s and settle 1000 s at tt (signoff sim, 24 December 2026) against 8, 8, 8, 60 and 30 s, and ngspice spends about
+11 s of each run reading the 44,000 resistors. On the reduced netlist, with KLU (options = "klu" in the
+configuration's [spice] table: Sparse 1.3 took 103 s on a loop run that KLU did in 15 s, to the same figures), the
+settle bench's time step at most 0.5 ns, and the ac bench's inputs no longer held at vocm while ngspice seeks the
+operating point (held there, Newton failed at 21 of the 42 combinations and ngspice fell back to a transient), the
+runs of the whole run took, eight at once:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Mean
+     - Longest
+     - Plan
+   * - op
+     - 42
+     - 0.6 s
+     - 1.3 s
+     - 8 s
+   * - ac
+     - 42
+     - 1.0 s
+     - 2.2 s
+     - 8 s
+   * - loop
+     - 42
+     - 9.4 s
+     - 44.2 s
+     - 8 s
+   * - fft
+     - 7
+     - 19.7 s
+     - 20.9 s
+     - 60 s
+   * - settle
+     - 7
+     - 15.4 s
+     - 18.0 s
+     - 30 s
+   * - offset
+     - 30
+     - 1.1 s
+     - 2.3 s
+     - 6 s
+
+These are wall times of each ngspice run from its deck to its log, with eight runs at once on this 8-core machine,
+so they include the share of the machine that the other runs take. A loop run whose operating point needs ngspice's
+transient fallback takes longest (rimfire:loop_bench_time). The whole run of the amplifier took 14 min 10 s on this
+machine and 46 CPU minutes (drc 59 s, lvs 9 s, pex 8 s, spec 112 s and faults 736 s of wall time, whole run of 25
+December 2026), against about 66 CPU minutes that the plan's table gives the amplifier's lines.
 
 Checks
 ------

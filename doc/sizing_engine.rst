@@ -147,8 +147,11 @@ The tables are swept on one finger of 5 um, the engine's own finger (finding E5)
    mirror cascodes carry the Md current at a gm/ID of 10, and their bias stacks an NMOS diode on a foot of one finger
    each at 2.5 uA. The common-mode tail is a copy of the bias_p diode (L = 1 um) whose whole finger count centres
    the output common-mode error over the 43 points, and its cascode (L = 1 um) carries it at a gm/ID of 20 (see "The
-   output common mode" below). Rq is 5 kohm. The capacitor C and the loop filter capacitor are each the smallest
-   square of the choices that gives its loop a margin of 60 deg at every point.
+   output common mode" below). Rq is 2.5 kohm. At 5 kohm the quiescent-current loop kept 46.9 deg at sf_hot, -40
+   C, 3.6 V on the extracted netlist, whose wiring adds about 144 fF at sink_gate, 74 fF at iq_ctrl and 109 fF at
+   iq_sense, and at 2.5 kohm it keeps 53.8 deg at worst over the 42 combinations (signoff sim, 25 December 2026).
+   The capacitor C and the loop filter capacitor are each the smallest square of the choices that gives its loop a
+   margin of 60 deg at every point.
 6. The headroom check runs every device at every table corner (tt, ss, ff, sf and fs at -40, 27 and 125 C), at 3.0
    and 3.6 V, with the output at 0.4 and 1.4 V. A device whose vds is less than its vdsat plus 50 mV stops the engine
    with its name and the corner. The passives do not enter the operating point, so the table corners cover the

@@ -58,7 +58,7 @@ namespace eval amplifier {
         rs_ohms 50e3
         rs_width 0.69
         rs_segments 4
-        rq_ohms 5e3
+        rq_ohms 2.5e3
         rq_width 0.69
         feedback_width 1.41
         cap_sides {5 6 7 8 10 12 14 17 20 24 28}

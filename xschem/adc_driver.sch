@@ -930,7 +930,7 @@ C {lab_pin.sym} 600 780 0 0 {name=l197 sig_type=std_logic lab=first_n}
 C {lab_pin.sym} 580 750 0 0 {name=l198 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 800 750 0 0 {name=rq
 W=0.69
-L=9.51
+L=4.2
 model=res_high_po
 spiceprefix=X
 mult=1
