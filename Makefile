@@ -142,7 +142,8 @@ build/pex/adc_driver.spice: build/gds/adc_driver.gds build/netlist/adc_driver.sp
 	@test -n "$(PYTHON)" || { echo "PYTHON_EXE is not set: no Python with numpy"; exit 1; }
 	@mkdir -p $(@D)
 	signoff extract -D own_extraction= signoff/adc_driver.toml adc_driver
-	OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 $(PYTHON) layout/pex_reduce.py build/extracted/adc_driver.spice $@
+	OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 $(PYTHON) layout/pex_reduce.py build/extracted/adc_driver.spice $@ \
+		--order build/netlist/adc_driver.spice
 
 # the layout rules on every matched group whose two devices the rules can name, and the symmetry of the extraction
 check-layout: $(GDS) build/gds/adc_driver.gds $(GROUPS:%=build/netlist/groups/%.spice) build/netlist/adc_driver.spice

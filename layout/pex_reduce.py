@@ -98,23 +98,70 @@ def read(path):
     return head, devices, resistors, capacitors, ties, tail
 
 
-def classes_of(devices):
-    """Fingers that are the same device on the same nets, each terminal kept apart by its role."""
-    classes, group = collections.OrderedDict(), {}
+def canonical(nodes, model):
+    nodes = list(nodes)
+    if "fet" in model and net_of(nodes[0]) > net_of(nodes[2]):
+        nodes[0], nodes[2] = nodes[2], nodes[0]
+    return nodes
+
+
+def classes_of(devices, order):
+    """Fingers that are the same device on the same nets, each terminal kept apart by its role. The classes come in
+    the schematic's order where a schematic device matches, then in sorted order, so that a mismatch sample draws the
+    same numbers in every extraction."""
+    classes = {}
     for nodes, model, values in devices:
-        nodes = list(nodes)
-        if "fet" in model and net_of(nodes[0]) > net_of(nodes[2]):
-            nodes[0], nodes[2] = nodes[2], nodes[0]
+        nodes = canonical(nodes, model)
         shape = tuple(sorted((key, value) for key, value in values.items() if key not in PER_FINGER))
         key = (model, shape, tuple(map(net_of, nodes)))
         classes.setdefault(key, []).append((nodes, values))
-        for role, node in enumerate(nodes):
-            group.setdefault(node, ("device", net_of(node), key, role))
-    return classes, group
+
+    def rank(key):
+        model, shape, nets = key
+        sizes = {name: number(value, name) for name, value in shape if name in ("l", "w")}
+        return (order.get((model, sizes.get("l"), sizes.get("w"), nets), len(order)), str(key))
+
+    ordered = collections.OrderedDict((key, sorted(classes[key], key=lambda member: member[0])) for key in sorted(classes, key=rank))
+    group = {}
+    for key, members in ordered.items():
+        for nodes, _ in members:
+            for role, node in enumerate(nodes):
+                group.setdefault(node, ("device", net_of(node), key, role))
+    return ordered, group
 
 
-def reduce(head, devices, resistors, capacitors, ties, tail):
-    classes, group = classes_of(devices)
+def schematic_order(path):
+    """{(model, l, w, nets): index} of the devices of the schematic's first subcircuit."""
+    try:
+        text = open(path).read()
+    except OSError as error:
+        raise ReduceError(f"cannot read {path}: {error.strerror}") from None
+    text = re.sub(r"\n\+", " ", text)
+    order, inside = {}, False
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = True
+        elif words[0].lower() == ".ends":
+            break
+        elif inside and words[0][0] in "Xx":
+            place = next((n for n, word in enumerate(words) if "=" in word), len(words))
+            if place < 3:
+                raise ReduceError(f"a schematic device without nodes or model: '{line[:80]}'")
+            model = words[place - 1]
+            values = dict(word.lower().split("=", 1) for word in words[place:] if "=" in word)
+            sizes = [number(values[key], line) if key in values else None for key in ("l", "w")]
+            nets = tuple(canonical(words[1:place - 1], model))
+            order.setdefault((model, *sizes, nets), len(order))
+    if not inside:
+        raise ReduceError(f"{path} holds no .subckt")
+    return order
+
+
+def reduce(head, devices, resistors, capacitors, ties, tail, order=None):
+    classes, group = classes_of(devices, order or {})
     for a, b, _ in capacitors:
         for node in (a, b):
             group.setdefault(node, ("node", node))
@@ -226,11 +273,13 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("extracted")
     parser.add_argument("reduced")
+    parser.add_argument("--order", help="the schematic netlist whose device order the merged devices take")
     args = parser.parse_args()
     try:
         head, *parts = read(args.extracted)
         head = [re.sub(r"extracted by Magic", "extracted by Magic, reduced by layout/pex_reduce.py", line) for line in head]
-        lines, summary = reduce(head, *parts)
+        order = schematic_order(args.order) if args.order else {}
+        lines, summary = reduce(head, *parts, order=order)
     except ReduceError as error:
         print(f"pex_reduce: {error}", file=sys.stderr)
         return 1

@@ -15,10 +15,10 @@ if {![info exists env(PYTHON_EXE)] || $env(PYTHON_EXE) eq ""} {
 set python $env(PYTHON_EXE)
 
 # exit status, then the reduced netlist's lines below its title, or the message
-proc reduce {name} {
+proc reduce {name args} {
     global python reduce cases work
     set out [file join $work $name]
-    if {[catch {exec $python $reduce [file join $cases $name.spice] $out 2>@1} output options]} {
+    if {[catch {exec $python $reduce [file join $cases $name.spice] $out {*}$args 2>@1} output options]} {
         set code [dict get $options -errorcode]
         if {[lindex $code 0] ne "CHILDSTATUS"} {
             return "error $output"
@@ -72,7 +72,22 @@ X0 d g vss vss sky130_fd_pr__nfet_g5v0d10v5 l=1 w=5 mult=1 m=1
 X1 d g vss vss sky130_fd_pr__nfet_g5v0d10v5 l=2 w=5 mult=1 m=1
 .ends cell}
 
+tcltest::test pex-1.6 {the devices take the schematic's order} -body {
+    reduce sizes --order [file join $cases order_schematic.spice]
+} -result {0 .subckt cell d g vss
+X0 d g vss vss sky130_fd_pr__nfet_g5v0d10v5 l=2 w=5 mult=1 m=1
+X1 d g vss vss sky130_fd_pr__nfet_g5v0d10v5 l=1 w=5 mult=1 m=1
+.ends cell}
+
 # inputs that must fail
+tcltest::test pex-2.9 {a schematic whose length is no number} -body {
+    reduce sizes --order [file join $cases order_garbled.spice]
+} -result {1 pex_reduce: no value in 'Xm1 d g vss vss sky130_fd_pr__nfet_g5v0d10v5 L=one W=5 mult=1 m=1'}
+
+tcltest::test pex-2.10 {a missing schematic} -body {
+    reduce sizes --order [file join $cases no_such_schematic.spice]
+} -match glob -result {1 pex_reduce: cannot read */no_such_schematic.spice: No such file or directory}
+
 tcltest::test pex-2.1 {a resistor without a value} -body {
     reduce garbled_value
 } -result {1 pex_reduce: no value in 'Rw0 d__t1 d ten'}
