@@ -247,8 +247,13 @@ netlist (the variable own_extraction):
   eliminating every other node of the net's conductance matrix, which is exact at DC for the nodes kept.
 - Each capacitor keeps its value, on the nodes that hold its two pieces, and a capacitor between two pieces of one
   node is left out (0.5 fF in all).
+- The merged devices come in the order of the schematic's devices where one matches (model, L, W and nets), then
+  the rest (dummies, resistor segments) in sorted order. Each kit device draws its mismatch when ngspice expands it,
+  so the order fixes what each sample draws. In Magic's order, which changes from run to run, two whole runs that
+  differed only in Rz, which carries no DC current, gave 6.5 and 4.3 mV for the output common-mode error sigma of
+  the 30 samples.
 
-The result holds 70 devices, about 3,800 resistors and the same 8.1 pF. signoff checks in every run that it matches
+The result holds 70 devices, about 3,700 resistors and the same 8.1 pF. signoff checks in every run that it matches
 the schematic and holds at least half of the capacitance that Magic finds.
 
 The reduction leaves out the wiring between the fingers of one device, not the wiring between two devices or between
@@ -264,8 +269,8 @@ cm_sense within 0.5 mV, first_p and first_n within 1 mV, and the open-loop gain 
 by hand (10 ohm pieces in parallel, a star of 10, 20 and 30 ohm) and fail on a garbled or missing netlist.
 
 Every row at every point of sign-off, worst value and its point, on the schematic (signoff sim with -D top_layout=,
-each bench at every corner, 25 December 2026) and on the extracted netlist (the whole run of 25 December 2026, Rq of
-2.5 kohm in both):
+each bench at every corner) and on the extracted netlist (the whole run), both of 25 December 2026 with the sizes of
+this release:
 
 .. list-table::
    :header-rows: 1
@@ -277,32 +282,32 @@ each bench at every corner, 25 December 2026) and on the extracted netlist (the 
      - 80.39 dB, fs_cold 125 C 3.0 V
      - 80.39 dB, fs_cold 125 C 3.0 V
    * - Unity-gain frequency
-     - 44.83 MHz, ss_hot 125 C 3.0 V
-     - 44.54 MHz, ss_hot 125 C 3.0 V
+     - 46.43 MHz, fs_cold 125 C 3.0 V
+     - 46.38 MHz, fs_cold 125 C 3.0 V
    * - Main-loop phase margin
-     - 65.84 deg, ss_cold 125 C 3.6 V
-     - 60.80 deg, ss_cold 125 C 3.6 V
+     - 71.11 deg, ss_cold 125 C 3.6 V
+     - 64.90 deg, ss_cold 125 C 3.6 V
    * - CM loop phase margin
-     - 71.89 deg, sf_hot -40 C 3.6 V
-     - 61.97 deg, sf_hot -40 C 3.6 V
+     - 72.93 deg, sf_hot -40 C 3.6 V
+     - 62.96 deg, sf_hot -40 C 3.6 V
    * - IQ loop phase margin
-     - 64.67 deg, sf_hot 125 C 3.6 V
-     - 53.81 deg, sf_hot 27 C 3.6 V
+     - 65.67 deg, sf_hot 125 C 3.6 V
+     - 54.78 deg, sf_hot 125 C 3.6 V
    * - Supply current
      - 1.484 mA, fs_cold 125 C 3.6 V
      - 1.479 mA, fs_cold 125 C 3.6 V
    * - SFDR
-     - 92.21 dB, ss_hot
+     - 92.20 dB, ss_hot
      - 90.39 dB, ss_hot
-   * - Settling (limit 120 ns)
-     - 95.97 ns, sf_hot
-     - 125.75 ns, ff_hot (missed)
+   * - Settling
+     - 89.13 ns, ff_hot
+     - 115.88 ns, sf_hot
    * - Offset sigma, 30 samples
      - 0.919 mV, tt
-     - 1.255 mV, tt
+     - 0.916 mV, tt
    * - Output common-mode error
      - 12.16 mV, fs_cold 125 C 3.6 V
-     - 11.78 mV, fs_cold 125 C 3.6 V
+     - 11.76 mV, fs_cold 125 C 3.6 V
    * - Power-down current
      - 0.0168 uA, sf_hot 125 C 3.6 V
      - 0.0168 uA, sf_hot 125 C 3.6 V
@@ -310,18 +315,22 @@ each bench at every corner, 25 December 2026) and on the extracted netlist (the 
      - 6.32 %, sf_hot -40 C 3.0 V
      - 6.87 %, sf_hot -40 C 3.0 V
 
-The settling row is missed after extraction (signoff/pending). At ff_hot the settle bench on the reduced netlist
-settles in 126.6 ns, in 102 ns with the capacitors of first_p and first_n removed, and in 121 ns with those of tail
-and bias_p removed, while removing those of voutp and voutn, czp and czn, mirror_p and mirror_n or the cascode nets
-moves it by at most 1.6 ns (ngspice on the whole run's ff_hot deck, 25 December 2026). The wiring at first_p and
-first_n is the engine's missing estimate (rimfire:engine_wiring). The offset sigma moves from 0.92 to 1.26 mV with
-the same 30 seeds; the reduced netlist lists the devices in another order, so each sample draws other numbers, and
-the cause was not looked into further (rimfire:offset_extracted_sigma).
+Every row is met after extraction. Two changes of the engine recovered the rows that the first extraction missed.
+With Rz from (1 + C2 / Cc) / Gm2 the steps settled in 125.8 ns at ff_hot; the settle bench there gave 102 ns with the
+capacitors of first_p and first_n removed and 121 ns with those of tail and bias_p removed, while those of voutp and
+voutn, czp and czn, mirror_p and mirror_n or the cascode nets moved it by at most 1.6 ns (ngspice on the whole run's
+ff_hot deck). The engine now takes Rz from the second pole with C1 in it, C1 holding its wiring estimate, which
+lengthens Rz from 1.85 to 2.95 um (doc: Sizing engine, step 4). The quiescent-current loop kept 46.9 deg at sf_hot,
+-40 C, 3.6 V with Rq of 5 kohm, 9 of the 42 combinations under the limit, because the wiring adds about 144, 74 and
+109 fF at sink_gate, iq_ctrl and iq_sense, mostly inside the cells; Rq is now 2.5 kohm.
 
-The quiescent-current loop kept 46.9 deg at sf_hot, -40 C, 3.6 V after extraction with Rq of 5 kohm, 9 of the 42
-combinations under the limit, because the wiring adds about 144, 74 and 109 fF at sink_gate, iq_ctrl and iq_sense,
-mostly inside the cells. Rq is now 2.5 kohm, which the engine's choices give (doc: Sizing engine), and the loop keeps
-53.8 deg at worst.
+The engine's wiring estimate of first_p and first_n is 244 fF (153 fingers at 1.4 fF and 250 um at 0.12 fF/um)
+against the 392 and 390 fF that the extraction finds on them. The estimate counts the fingers' own columns and the
+route, and leaves out that each net's metal2 track runs the length of every row that holds one of its fingers, so
+that a net with few fingers in a wide cell carries more than its fingers (rimfire:engine_wiring).
+
+The offset sigma is 0.916 mV on the extracted netlist against 0.919 mV on the schematic, with the same 30 seeds and
+the merged devices in the schematic's order; in Magic's order it was 1.35 mV, because each sample drew other numbers.
 
 The loops lose their margin to the extracted capacitance, not to the resistance: on the loop bench at tt, -40 C, 3.6
 V, Magic's netlist of the first floorplan (the quiescent-current loop's cells at the row ends) gave 76.7, 61.9
@@ -360,40 +369,44 @@ runs of the whole run took, eight at once:
      - Plan
    * - op
      - 42
-     - 0.6 s
-     - 1.3 s
+     - 0.8 s
+     - 1.4 s
      - 8 s
    * - ac
      - 42
-     - 1.0 s
-     - 2.2 s
+     - 1.8 s
+     - 3.5 s
      - 8 s
    * - loop
      - 42
-     - 9.4 s
-     - 44.2 s
+     - 9.9 s
+     - 42.0 s
      - 8 s
    * - fft
      - 7
-     - 19.7 s
-     - 20.9 s
+     - 27.5 s
+     - 28.5 s
      - 60 s
    * - settle
      - 7
-     - 15.4 s
-     - 18.0 s
+     - 19.4 s
+     - 21.7 s
      - 30 s
    * - offset
      - 30
      - 1.1 s
-     - 2.3 s
+     - 1.8 s
      - 6 s
 
 These are wall times of each ngspice run from its deck to its log, with eight runs at once on this 8-core machine,
-so they include the share of the machine that the other runs take. A loop run whose operating point needs ngspice's
-transient fallback takes longest (rimfire:loop_bench_time). The whole run of the amplifier took 14 min 10 s on this
-machine and 46 CPU minutes (drc 59 s, lvs 9 s, pex 8 s, spec 112 s and faults 736 s of wall time, whole run of 25
-December 2026), against about 66 CPU minutes that the plan's table gives the amplifier's lines.
+so they include the share of the machine that the other runs take. Fourteen of the 42 loop runs reach their operating
+points only by ngspice's transient fallback, after gmin and source stepping fail in unity-gain feedback, and take
+longest, so the loop runs take 9.9 s on average against the plan's 8 s (rimfire:loop_bench_time). The count moves
+between extractions of the same layout: a run before the devices took the schematic's order had six such runs and a
+mean of 7.6 s. The whole run of the amplifier took 17 min 35 s on this
+machine and 58 CPU minutes (drc 78 s, lvs 14 s, pex 13 s, spec 138 s and faults 914 s of wall time, whole run of 25
+December 2026, with make cace running beside it), against about 66 CPU minutes that the plan's table gives the
+amplifier's lines.
 
 Checks
 ------

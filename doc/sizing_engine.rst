@@ -139,8 +139,19 @@ The tables are swept on one finger of 5 um, the engine's own finger (finding E5)
 3. The output NMOS takes the gm that puts the second pole at 2.5 times each point's unity-gain frequency, at a
    gm/ID of 11 at its worst point, which sets Iq. Ms is Mn over ks = 4, and Md is the largest of the gm/ID choices
    (from 8 down) whose mirror pole clears 3 times the fastest unity-gain frequency. Mp is M = 2 times Md.
-4. Rz = (1 + C2 / Cc) / Gm2 at tt places the Miller zero on the second pole. Rz is a res_high_po of 2.85 um width,
-   since at 1.41 um even the shortest resistor of 0.5 um is above the 385 ohm that it takes.
+4. Rz = (1 + (C1 + C2) / Cc + C1 C2 / Cc^2) / Gm2 at tt places the Miller zero on the second pole, where C1 holds
+   the wiring estimate of first_p (below). Rz is a res_high_po of 2.85 um width, since at 1.41 um even the shortest
+   resistor of 0.5 um is above the ohms that it takes. The earlier (1 + C2 / Cc) / Gm2 left C1 out, which the layout's
+   wiring made matter: on the extracted netlist the steps at ff_hot settled in 125.8 ns, and with this Rz (l 2.95
+   against 1.85 um) in 104.4 ns, the worst of the seven corners 115.9 ns at sf_hot (signoff sim, 25 December 2026).
+
+   The wiring estimate of first_p (and first_n) is 1.4 fF for each finger on the net (the drains of the pair and the
+   sink, the gates of Mn, Ms and Mq), from the kit's Magic extraction rules for a 5 um contact column in li1 and
+   metal1 and its share of a 0.32 um metal2 track, and 0.12 fF/um over 250 um of top-level route: 244 fF for the
+   present sizes, against 392 and 390 fF that the extraction finds on first_p and first_n (doc: Layout, Extracted
+   netlist). The loops of the engine's predictions carry it on both nodes. Cc is still sized from the devices' C1
+   alone: with the estimate in C1 there, the engine grew the design to 2.07 mA of supply current, over the 2 mA
+   limit (rimfire:engine_wiring).
 5. The sinks, the quiescent-current loop and the fold mirror are sized for their currents. Of the sink counts from the
    least that the sinks' gm/ID allows to six more, the sink and reference (Mqx) fingers whose ratio puts the quiescent
    current nearest its target are taken. The PMOS mirror of the quiescent-current loop (Mqd, Mqm) has L = 4 um. The

@@ -65,6 +65,9 @@ namespace eval amplifier {
         pm_target 60.0
         saturation_margin 0.05
         switch_width 1.0
+        wiring_finger_ff 1.4
+        wiring_route_ff_per_um 0.12
+        wiring_route_um 250
     }
 }
 
@@ -162,6 +165,20 @@ proc amplifier::diode {role device process temp l vsb density} {
 
 proc amplifier::width {role sizes} {
     return [expr {[dict get $sizes $role fingers] * [choice finger]}]
+}
+
+# wiring capacitance of first_p (and of first_n) from the floorplan: each finger on the net brings its contact
+# column in li1 and metal1 and its share of the cell's metal2 track, about 1.4 fF by the kit's Magic extraction rules
+# (5 um columns, 0.32 um tracks 0.5 um apart), and the top-level route, about 250 um of metal3 and metal4, about 0.12
+# fF/um; roles not sized yet count nothing
+proc amplifier::first_stage_wiring {sizes} {
+    set fingers 0
+    foreach role {pair sink output_n sense iq_sense} {
+        if {[dict exists $sizes $role fingers]} {
+            incr fingers [dict get $sizes $role fingers]
+        }
+    }
+    return [expr {($fingers * [choice wiring_finger_ff] + [choice wiring_route_um] * [choice wiring_route_ff_per_um]) * 1e-15}]
 }
 
 proc amplifier::length_of {role sizes} {

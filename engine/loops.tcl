@@ -107,6 +107,9 @@ proc amplifier::circuit {sizes op values load mode} {
     }
     mna::capacitance c voutp vss $load
     mna::capacitance c voutn vss $load
+    set wiring [first_stage_wiring $sizes]
+    mna::capacitance c first_p vss $wiring
+    mna::capacitance c first_n vss $wiring
     return $c
 }
 

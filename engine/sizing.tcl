@@ -291,11 +291,12 @@ proc amplifier::size_candidate {spec corners combinations} {
     set units [expr {$per_side * $per_side}]
     dict set sizes passives cc [dict merge [square cc [passives::side nominal 27 [expr {$cc / $units}]]] [dict create units $units]]
 
-    # 4 Rz puts the zero on the second pole at tt
+    # 4 Rz puts the zero on the second pole at tt, with the first stage's node and its wiring in C1
     set gmn [device_point output_n $nmos tt 27 $length(output) $vocm 0 id [expr {$iq_target / [width output_n $sizes]}]]
     set gm2 [expr {[dict get $gmn gm] * [width output_n $sizes] * (1.0 + double($mirror_ratio) / $sense_ratio)}]
     set cc_value [passives::value nominal 27 [dict get $sizes passives cc]]
-    set rz [expr {(1.0 + $c2 / $cc_value) / $gm2}]
+    set c1_wired [expr {$c1 + [first_stage_wiring $sizes]}]
+    set rz [expr {(1.0 + ($c1_wired + $c2) / $cc_value + $c1_wired * $c2 / $cc_value ** 2) / $gm2}]
     dict set sizes passives rz [dict create model res_high_po w [choice rz_width] l [passives::length nominal 27 [choice rz_width] $rz]]
 
     # 5 sinks and the quiescent-current loop: the loop holds the sinks at the pair current

@@ -910,7 +910,7 @@ C {lab_pin.sym} 200 720 0 0 {name=l191 sig_type=std_logic lab=voutn}
 C {lab_pin.sym} 200 780 0 0 {name=l192 sig_type=std_logic lab=czn}
 C {sky130_fd_pr/res_high_po.sym} 400 750 0 0 {name=rz1
 W=2.85
-L=1.85
+L=2.95
 model=res_high_po
 spiceprefix=X
 mult=1
@@ -920,7 +920,7 @@ C {lab_pin.sym} 400 780 0 0 {name=l194 sig_type=std_logic lab=first_p}
 C {lab_pin.sym} 380 750 0 0 {name=l195 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 600 750 0 0 {name=rz2
 W=2.85
-L=1.85
+L=2.95
 model=res_high_po
 spiceprefix=X
 mult=1
