@@ -195,9 +195,9 @@ tcltest::test loop-2.2 {cm_sense missing fails} -body {
 } -returnCodes error -result {loop: no net cm_sense in the adc_driver subcircuit}
 
 # the cut of the top cell's extraction (written by tests/cases/cut_extracted.py): Rs1, Rs2 and Rq end on pieces
-proc extracted_cut {} {
+proc extracted_cut {{name loop_extracted_cut}} {
     global root
-    set in [open [file join $root tests cases loop_extracted_cut.spice]]
+    set in [open [file join $root tests cases $name.spice]]
     set text [read $in]
     close $in
     return $text
@@ -232,6 +232,16 @@ tcltest::test loop-6.3 {a third resistor on a piece of cm_sense fails} -body {
     set text [string map {{.ends} "Xextra cm_sense__label0xn3 vss vss sky130_fd_pr__res_high_po_0p69 l=2\n.ends"} $text]
     loop::broken $text
 } -returnCodes error -result {loop: 3 res_high_po on cm_sense, Rs1 and Rs2 must be two}
+
+tcltest::test loop-6.4 {in the reduced netlist of make pex Rs1, Rs2 and Rq end on pieces of cm_sense and sink_gate, and all three are broken} -body {
+    set text [loop::broken [extracted_cut loop_reduced_cut]]
+    list [break_ends $text] [regexp -line {^vcmprobe cm_break cm_sense } $text] [regexp -line {^viqprobe iq_break sink_gate } $text]
+} -result {{cm_break cm_break iq_break} 1 1}
+
+tcltest::test loop-6.5 {the same in the reduced netlist of a layout-fault copy (Cc halved, layout rebuilt)} -body {
+    set text [loop::broken [extracted_cut loop_reduced_cc_halved_cut]]
+    list [break_ends $text] [regexp -line {^vcmprobe cm_break cm_sense } $text] [regexp -line {^viqprobe iq_break sink_gate } $text]
+} -result {{cm_break cm_break iq_break} 1 1}
 
 tcltest::test loop-2.3 {a garbled netlist fails} -body {
     run no_ends
