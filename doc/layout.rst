@@ -236,7 +236,8 @@ Extracted netlist
 
 The whole run holds every row on the top cell's extracted netlist, which make pex writes in two steps. signoff
 extract writes Magic's R and C extraction of the top cell (build/extracted/adc_driver.spice), in which each finger
-and each dummy is a kit device of its own: 1531 devices, about 44,000 resistors and 919 capacitors of 8.1 pF in all.
+and each dummy is a kit device of its own: 1531 devices, about 44,000 resistors and 919 capacitors of 8.1 pF in all
+(make pex, 25 December 2026).
 layout/pex_reduce.py then writes build/pex/adc_driver.spice, which the configuration names as the cell's extracted
 netlist (the variable own_extraction):
 
@@ -251,15 +252,16 @@ netlist (the variable own_extraction):
   the rest (dummies, resistor segments) in sorted order. Each kit device draws its mismatch when ngspice expands it,
   so the order fixes what each sample draws. In Magic's order, which changes from run to run, two whole runs that
   differed only in Rz, which carries no DC current, gave 6.5 and 4.3 mV for the output common-mode error sigma of
-  the 30 samples.
+  the 30 samples (whole runs of 25 December 2026).
 
-The result holds 70 devices, about 3,700 resistors and the same 8.1 pF. signoff checks in every run that it matches
+The result holds 70 devices, about 3,700 resistors and the same 8.1 pF (make pex, 25 December 2026). signoff checks in every run that it matches
 the schematic and holds at least half of the capacitance that Magic finds.
 
 The reduction leaves out the wiring between the fingers of one device, not the wiring between two devices or between
 two terminals of one device. A first version that joined a diode's drain and gate in one node moved the output
 common mode by 6.6 mV at tt, 27 C, 3.3 V, because Md's current flows in the wire between its drains and the point
-where its gates are tapped and the common-mode loop's gain is only about 7. With the terminals apart, the reduced
+where its gates are tapped and the common-mode loop's gain is only about 7 (ngspice operating points of the settle
+bench's circuit, 24 December 2026). With the terminals apart, the reduced
 netlist's operating point in the settle bench at tt, 27 C, 3.3 V is within 1.1 mV of Magic's at each of 27 named
 nodes (0.12 mV at cm_sense), and the loop bench at tt gave at worst 68.6, 63.5 and 52.2 deg for the main, CM and IQ
 loops, against 68.6, 63.6 and 52.1 deg on Magic's netlist (signoff sim, 24 December 2026). Test pex-3.1 holds the two
@@ -318,19 +320,20 @@ this release:
 Every row is met after extraction. Two changes of the engine recovered the rows that the first extraction missed.
 With Rz from (1 + C2 / Cc) / Gm2 the steps settled in 125.8 ns at ff_hot; the settle bench there gave 102 ns with the
 capacitors of first_p and first_n removed and 121 ns with those of tail and bias_p removed, while those of voutp and
-voutn, czp and czn, mirror_p and mirror_n or the cascode nets moved it by at most 1.6 ns (ngspice on the whole run's
-ff_hot deck). The engine now takes Rz from the second pole with C1 in it, C1 holding its wiring estimate, which
+voutn, czp and czn, mirror_p and mirror_n or the cascode nets moved it by at most 1.6 ns (ngspice on the ff_hot deck of
+the whole run of 25 December 2026 with Rz of 1.85 um). The engine now takes Rz from the second pole with C1 in it, C1 holding its wiring estimate, which
 lengthens Rz from 1.85 to 2.95 um (doc: Sizing engine, step 4). The quiescent-current loop kept 46.9 deg at sf_hot,
 -40 C, 3.6 V with Rq of 5 kohm, 9 of the 42 combinations under the limit, because the wiring adds about 144, 74 and
-109 fF at sink_gate, iq_ctrl and iq_sense, mostly inside the cells; Rq is now 2.5 kohm.
+109 fF at sink_gate, iq_ctrl and iq_sense, mostly inside the cells (whole run of 25 December 2026); Rq is now 2.5 kohm.
 
 The engine's wiring estimate of first_p and first_n is 244 fF (153 fingers at 1.4 fF and 250 um at 0.12 fF/um)
-against the 392 and 390 fF that the extraction finds on them. The estimate counts the fingers' own columns and the
+against the 392 and 390 fF that the extraction finds on them (make pex, 25 December 2026). The estimate counts the fingers' own columns and the
 route, and leaves out that each net's metal2 track runs the length of every row that holds one of its fingers, so
 that a net with few fingers in a wide cell carries more than its fingers (rimfire:engine_wiring).
 
 The offset sigma is 0.916 mV on the extracted netlist against 0.919 mV on the schematic, with the same 30 seeds and
-the merged devices in the schematic's order; in Magic's order it was 1.35 mV, because each sample drew other numbers.
+the merged devices in the schematic's order (whole run and signoff sim of 25 December 2026); in Magic's order an
+earlier whole run of the same day gave 1.35 mV, because each sample drew other numbers.
 
 The loops lose their margin to the extracted capacitance, not to the resistance: on the loop bench at tt, -40 C, 3.6
 V, Magic's netlist of the first floorplan (the quiescent-current loop's cells at the row ends) gave 76.7, 61.9
@@ -354,10 +357,11 @@ alterparam.
 Run time. On Magic's netlist a run costs far more than the plan's CPU time: op about 15 s, ac 32 s, loop 137 s, fft
 600 s and settle 1000 s at tt (signoff sim, 24 December 2026) against 8, 8, 8, 60 and 30 s, and ngspice spends about
 11 s of each run reading the 44,000 resistors. On the reduced netlist, with KLU (options = "klu" in the
-configuration's [spice] table: Sparse 1.3 took 103 s on a loop run that KLU did in 15 s, to the same figures), the
+configuration's [spice] table: Sparse 1.3 took 103 s on the whole run's loop deck at sf_hot, -40 C, 3.0 V that KLU
+did in 15 s, to the same figures, 25 December 2026), the
 settle bench's time step at most 0.5 ns, and the ac bench's inputs no longer held at vocm while ngspice seeks the
-operating point (held there, Newton failed at 21 of the 42 combinations and ngspice fell back to a transient), the
-runs of the whole run took, eight at once:
+operating point (held there, Newton failed at 21 of the 42 combinations and ngspice fell back to a transient, whole
+run of 24 December 2026), the runs of the whole run of 25 December 2026 took, eight at once:
 
 .. list-table::
    :header-rows: 1
@@ -402,8 +406,8 @@ These are wall times of each ngspice run from its deck to its log, with eight ru
 so they include the share of the machine that the other runs take. Fourteen of the 42 loop runs reach their operating
 points only by ngspice's transient fallback, after gmin and source stepping fail in unity-gain feedback, and take
 longest, so the loop runs take 9.9 s on average against the plan's 8 s (rimfire:loop_bench_time). The count moves
-between extractions of the same layout: a run before the devices took the schematic's order had six such runs and a
-mean of 7.6 s. The whole run of the amplifier took 17 min 35 s on this
+between extractions of the same layout: an earlier whole run of the same day, before the devices took the schematic's
+order, had six such runs and a mean of 7.6 s. The whole run of the amplifier took 17 min 35 s on this
 machine and 58 CPU minutes (drc 78 s, lvs 14 s, pex 13 s, spec 138 s and faults 914 s of wall time, whole run of 25
 December 2026, with make cace running beside it), against about 66 CPU minutes that the plan's table gives the
 amplifier's lines.

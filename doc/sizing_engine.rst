@@ -148,10 +148,10 @@ The tables are swept on one finger of 5 um, the engine's own finger (finding E5)
    The wiring estimate of first_p (and first_n) is 1.4 fF for each finger on the net (the drains of the pair and the
    sink, the gates of Mn, Ms and Mq), from the kit's Magic extraction rules for a 5 um contact column in li1 and
    metal1 and its share of a 0.32 um metal2 track, and 0.12 fF/um over 250 um of top-level route: 244 fF for the
-   present sizes, against 392 and 390 fF that the extraction finds on first_p and first_n (doc: Layout, Extracted
-   netlist). The loops of the engine's predictions carry it on both nodes. Cc is still sized from the devices' C1
+   present sizes, against 392 and 390 fF that the extraction finds on first_p and first_n (make pex, 25 December
+   2026; doc: Layout, Extracted netlist). The loops of the engine's predictions carry it on both nodes. Cc is still sized from the devices' C1
    alone: with the estimate in C1 there, the engine grew the design to 2.07 mA of supply current, over the 2 mA
-   limit (rimfire:engine_wiring).
+   limit (make size, 25 December 2026; rimfire:engine_wiring).
 5. The sinks, the quiescent-current loop and the fold mirror are sized for their currents. Of the sink counts from the
    least that the sinks' gm/ID allows to six more, the sink and reference (Mqx) fingers whose ratio puts the quiescent
    current nearest its target are taken. The PMOS mirror of the quiescent-current loop (Mqd, Mqm) has L = 4 um. The

@@ -358,7 +358,7 @@ proc writer::supplies {spec {load 1}} {
 # every current off (outputs near vdd, the pmos pair cut off); a bench in unity-gain feedback starts its inputs there
 # too. The ac bench, whose inputs sit behind 1 F, does not: with them held there, Newton failed at 21 of the 42
 # combinations on the extracted netlist and ngspice fell back to a transient, whose operating point moved the gain by
-# 0.5 dB (ff_cold, -40 C, 3.0 V)
+# 0.5 dB (ff_cold, -40 C, 3.0 V, whole run of 24 December 2026)
 proc writer::nodeset {spec {inputs 0}} {
     set nodes {voutp voutn}
     if {$inputs} {
